@@ -1,0 +1,45 @@
+* column testbench: supplies, bench bias mirror, clock and sequencer, photodiode and loads around locds
+
+.include ../spice/locds.sp
+.include photodiode.sp
+.include sequencer.inc
+
+.param tclk=50n lead=4 trow={80*tclk}
+.param twake={21*tclk} trow1={twake+lead*tclk}
+.param code=16 vpin=0.4 ibias=5u
+
+* supplies; the bias mirror has its own rail, so only the current into IBIAS counts
+Vdd VDD 0 {vdd}
+Vddb VDDB 0 {vdd}
+
+* bench bias mirror with compliance to VDD
+Iref nref 0 {ibias}
+XMb1 nref nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMb2 ibm nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vib ibm IBIAS 0
+
+* 20 MHz clock, reset, and a frame request one clock before the wake edge
+Vclk clk 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+Vrstn rstn 0 PWL(0 0 120n 0 121n {vdd})
+Vstart start 0 PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd})
+xseq clk rstn start RSTI TXI SELI SHRI SHSI PDI sequencer vdd={vdd}
+
+* static trim pins through a source resistance
+Vt0 t0s 0 {vdd*(code-2*floor(code/2))}
+Vt1 t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4s 0 {vdd*floor(code/16)}
+Rt0 t0s T0 1k
+Rt1 t1s T1 1k
+Rt2 t2s T2 1k
+Rt3 t3s T3 1k
+Rt4 t4s T4 1k
+
+xdut VDD 0 IBIAS PDI RSTI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
+xpd PHOTO xdut.tx Q 0 photodiode vpin={vpin}
+
+* column line and buffer loads
+Ccol COL 0 2p
+Coutr OUTR 0 1p
+Couts OUTS 0 1p

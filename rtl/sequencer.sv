@@ -1,0 +1,104 @@
+`timescale 1ns/1ps
+
+module sequencer #(
+    parameter int LEAD = 4,
+    parameter int ROWS = 3
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic start,
+    output logic rst,
+    output logic tx,
+    output logic sel,
+    output logic shr,
+    output logic shs,
+    output logic pd
+);
+
+    localparam int ROW_LENGTH  = 80;
+    localparam int CYCLE_MAX   = (LEAD > ROW_LENGTH) ? LEAD : ROW_LENGTH;
+    localparam int CYCLE_WIDTH = $clog2(CYCLE_MAX + 1);
+    localparam int ROW_WIDTH   = $clog2(ROWS + 1);
+
+    // row timing in clock cycles
+    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST = CYCLE_WIDTH'(2);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST  = CYCLE_WIDTH'(4);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST   = CYCLE_WIDTH'(7);
+    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST   = CYCLE_WIDTH'(9);
+    localparam logic [CYCLE_WIDTH-1:0] TX_LAST    = CYCLE_WIDTH'(11);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST  = CYCLE_WIDTH'(13);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST   = CYCLE_WIDTH'(17);
+
+    localparam logic [1:0] IDLE = 2'd0;
+    localparam logic [1:0] WAKE = 2'd1;
+    localparam logic [1:0] READ = 2'd2;
+
+    logic [1:0]             state, state_next;
+    logic [CYCLE_WIDTH-1:0] cycle, cycle_next;
+    logic [ROW_WIDTH-1:0]   row, row_next;
+
+    // next state
+    always_comb begin
+        state_next = state;
+        cycle_next = cycle + 1'b1;
+        row_next   = row;
+
+        case (state)
+            IDLE: begin
+                cycle_next = '0;
+                row_next   = '0;
+                if (start)
+                    state_next = (LEAD == 0) ? READ : WAKE;
+            end
+
+            WAKE: begin
+                if (cycle == CYCLE_WIDTH'(LEAD - 1)) begin
+                    state_next = READ;
+                    cycle_next = '0;
+                end
+            end
+
+            READ: begin
+                if (cycle == CYCLE_WIDTH'(ROW_LENGTH - 1)) begin
+                    cycle_next = '0;
+                    row_next   = row + 1'b1;
+                    if (row == ROW_WIDTH'(ROWS - 1))
+                        state_next = IDLE;
+                end
+            end
+
+            default: begin
+                state_next = IDLE;
+                cycle_next = '0;
+                row_next   = '0;
+            end
+        endcase
+    end
+
+    // Outputs are decoded from the next state and registered, so every
+    // line changes on the clock edge that starts its cycle and never glitches.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            cycle <= '0;
+            row   <= '0;
+            pd    <= 1'b1;
+            sel   <= 1'b0;
+            rst   <= 1'b0;
+            shr   <= 1'b0;
+            tx    <= 1'b0;
+            shs   <= 1'b0;
+        end else begin
+            state <= state_next;
+            cycle <= cycle_next;
+            row   <= row_next;
+            pd    <= (state_next == IDLE);
+            sel   <= (state_next != IDLE);
+            rst   <= (state_next == READ) && (cycle_next <= RESET_LAST);
+            shr   <= (state_next == READ) && (cycle_next >= SHR_FIRST) && (cycle_next <= SHR_LAST);
+            tx    <= (state_next == READ) && (cycle_next >= TX_FIRST) && (cycle_next <= TX_LAST);
+            shs   <= (state_next == READ) && (cycle_next >= SHS_FIRST) && (cycle_next <= SHS_LAST);
+        end
+    end
+
+endmodule

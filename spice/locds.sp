@@ -1,0 +1,29 @@
+* locds column: blocks wired, with estimated wire loads
+
+.subckt locds VDD VSS IBIAS PDI RSTI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS
+xdrv VDD RSTI TXI SELI SHRI SHSI PDI RST TX SEL SHR SHS PD PDB VSS drivers
+xpix VDD RST TX SEL PHOTO COL VSS pixel
+xload COL VBN PD PDB VSS column_load
+xbias VDD IBIAS PD PDB VBN VBP VSS bias
+xsh COL SHR SHS VR VS VSS sample_hold
+xbuf VDD VR VS OUTR OUTS VBP PD PDB VSS buffer_pair
+xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 VSS trim_dac
+
+* row lines across the column pitch
+Cwrst RST VSS 15f
+Cwtx TX VSS 15f
+Cwsel SEL VSS 15f
+* hold-switch controls and power-down lines
+Cwshr SHR VSS 10f
+Cwshs SHS VSS 10f
+Cwpd PD VSS 20f
+Cwpdb PDB VSS 20f
+* bias lines
+Cwvbn VBN VSS 20f
+Cwvbp VBP VSS 20f
+* hold nodes and follower outputs, n-well to substrate included on the outputs
+Cwvr VR VSS 5f
+Cwvs VS VSS 5f
+Cwoutr OUTR VSS 60f
+Cwouts OUTS VSS 60f
+.ends locds
