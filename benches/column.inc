@@ -3,25 +3,34 @@
 .include ../spice/locds.sp
 .include photodiode.sp
 .include sequencer.inc
+.model sequencer_logic d_cosim(simulation="ivlng" delay=100p sim_args=["$ROOT/build/sequencer.vvp"])
 
 .param tclk=50n lead=4 trow={80*tclk}
+* cycles that end SHR and SHS, and the first cycle of the valid output
+.param shr_end=12 shs_end=30 valid=31
 .param twake={21*tclk} trow1={twake+lead*tclk}
-.param code=16 vpin=0.4 ibias=5u
+.param code=16 vpin=0.4 ibias=5u tibias=0
+* the clock slows eight times at tslow, and a second frame is requested just after
+.param tslow=1
 
 * supplies; the bias mirror has its own rail, so only the current into IBIAS counts
 Vdd VDD 0 {vdd}
 Vddb VDDB 0 {vdd}
 
 * bench bias mirror with compliance to VDD
-Iref nref 0 {ibias}
+Iref nref 0 PWL(0 {ibias*(tibias<=0)} {max(tibias,1n)} {ibias*(tibias<=0)} {max(tibias,1n)+10n} {ibias})
 XMb1 nref nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMb2 ibm nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Vib ibm IBIAS 0
 
 * 20 MHz clock, reset, and a frame request one clock before the wake edge
-Vclk clk 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk})
+Vclkf clkf 0 PULSE(0 {vdd} 0 1n 1n {tclk/2-1n} {tclk} {ceil(tslow/tclk)})
+Vclks clks 0 PULSE(0 {vdd} {tslow} 1n 1n {4*tclk-1n} {8*tclk})
+Bclk clkb 0 V = time < tslow ? V(clkf) : V(clks)
+Rclk clkb clk 100
 Vrstn rstn 0 PWL(0 0 120n 0 121n {vdd})
-Vstart start 0 PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd})
+Vstart start 0 PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd} {twake+tclk} {vdd} {twake+tclk+1n} 0
++ {tslow+2*tclk} 0 {tslow+2*tclk+1n} {vdd})
 xseq clk rstn start RSTI TXI SELI SHRI SHSI PDI sequencer vdd={vdd}
 
 * static trim pins through a source resistance
@@ -37,7 +46,7 @@ Rt3 t3s T3 1k
 Rt4 t4s T4 1k
 
 xdut VDD 0 IBIAS PDI RSTI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
-xpd PHOTO xdut.tx Q 0 photodiode vpin={vpin}
+xpd PHOTO xdut.tx xdut.xpix.fd Q 0 photodiode vpin={vpin}
 
 * column line and buffer loads
 Ccol COL 0 2p

@@ -3,25 +3,25 @@ locds readout: wake from power-down, then a dark, a mid-scale and a full-scale r
 .include column.inc
 
 * photocharge in fC for 0.2 V on FD, loaded before each transfer
-.param qfull=0.6
-Iq 0 Q PWL(0 0 {trow1+trow+200n} 0 {trow1+trow+201n} {0.5*qfull*1e-15/199n} {trow1+trow+400n} {0.5*qfull*1e-15/199n}
-+ {trow1+trow+401n} 0 {trow1+2*trow+200n} 0 {trow1+2*trow+201n} {qfull*1e-15/199n} {trow1+2*trow+400n} {qfull*1e-15/199n}
-+ {trow1+2*trow+401n} 0)
+.param qfull=0.34
+Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*tclk-1n)} {trow1+trow+8*tclk} {0.5*qfull*1e-15/(4*tclk-1n)}
++ {trow1+trow+8*tclk+1n} 0 {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {qfull*1e-15/(4*tclk-1n)} {trow1+2*trow+8*tclk} {qfull*1e-15/(4*tclk-1n)}
++ {trow1+2*trow+8*tclk+1n} 0)
 
-.tran 0.5n {trow1+3*trow+200n}
+.tran 0.5n {trow1+3*trow+4*tclk} 0 5n
 
 * idle supply before the frame request
-.meas tran idle_current_na avg par('-1e9*(i(vdd)+i(vib))') from=500n to={twake-100n}
+.meas tran idle_current_na avg par('1e9*(i(vib)-i(vdd))') from=500n to={twake-100n}
 
 * each row: FD at the end of SHR and SHS, CDS output late in the valid window
-.meas tran fdr1 find v(xdut.xpix.fd) at={trow1+400n}
-.meas tran fds1 find v(xdut.xpix.fd) at={trow1+900n}
+.meas tran fdr1 find v(xdut.xpix.fd) at={trow1+shr_end*tclk}
+.meas tran fds1 find v(xdut.xpix.fd) at={trow1+shs_end*tclk}
 .meas tran cds1 avg par('v(outr)-v(outs)') from={trow1+3.5u} to={trow1+3.95u}
-.meas tran fdr2 find v(xdut.xpix.fd) at={trow1+trow+400n}
-.meas tran fds2 find v(xdut.xpix.fd) at={trow1+trow+900n}
+.meas tran fdr2 find v(xdut.xpix.fd) at={trow1+trow+shr_end*tclk}
+.meas tran fds2 find v(xdut.xpix.fd) at={trow1+trow+shs_end*tclk}
 .meas tran cds2 avg par('v(outr)-v(outs)') from={trow1+trow+3.5u} to={trow1+trow+3.95u}
-.meas tran fdr3 find v(xdut.xpix.fd) at={trow1+2*trow+400n}
-.meas tran fds3 find v(xdut.xpix.fd) at={trow1+2*trow+900n}
+.meas tran fdr3 find v(xdut.xpix.fd) at={trow1+2*trow+shr_end*tclk}
+.meas tran fds3 find v(xdut.xpix.fd) at={trow1+2*trow+shs_end*tclk}
 .meas tran cds3 avg par('v(outr)-v(outs)') from={trow1+2*trow+3.5u} to={trow1+2*trow+3.95u}
 
 .meas tran swing_mv param='1e3*((fdr3-fds3)-(fdr1-fds1))'

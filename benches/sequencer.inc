@@ -9,7 +9,7 @@ abridge_in [CLK RSTN START] [clk_d rstn_d start_d] sequencer_adc
 * A reset that is already low at time zero is only taken at the first rising
 * clock edge, because Icarus starts its processes after the inputs are set.
 alogic [clk_d rstn_d start_d] [rst_d tx_d sel_d shr_d shs_d pd_d] sequencer_logic
-.model sequencer_logic d_cosim(simulation="ivlng" delay=100p sim_args=["$ROOT/build/sequencer.vvp"])
+* the deck defines sequencer_logic, the compiled frame it runs
 
 * output bridges
 * Unknown is driven at 0 V rather than the default mid-rail, so no driver input sits half on before the reset.

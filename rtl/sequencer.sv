@@ -23,11 +23,11 @@ module sequencer #(
     // row timing in clock cycles
     localparam logic [CYCLE_WIDTH-1:0] RESET_LAST = CYCLE_WIDTH'(2);
     localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST  = CYCLE_WIDTH'(4);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST   = CYCLE_WIDTH'(7);
-    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST   = CYCLE_WIDTH'(9);
-    localparam logic [CYCLE_WIDTH-1:0] TX_LAST    = CYCLE_WIDTH'(11);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST  = CYCLE_WIDTH'(13);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST   = CYCLE_WIDTH'(17);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST   = CYCLE_WIDTH'(11);
+    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST   = CYCLE_WIDTH'(13);
+    localparam logic [CYCLE_WIDTH-1:0] TX_LAST    = CYCLE_WIDTH'(15);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST  = CYCLE_WIDTH'(17);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST   = CYCLE_WIDTH'(29);
 
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] WAKE = 2'd1;

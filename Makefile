@@ -1,0 +1,36 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+vvp = build/sequencer.vvp build/sequencer_rows11.vvp
+
+.PHONY: all rtl frame check sweep gmid clean
+
+all: rtl frame
+
+rtl: $(vvp)
+
+build/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+build/sequencer_rows11.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -P sequencer.ROWS=11 -o $@ $<
+
+frame: rtl
+	$(SIGNOFF) sim signoff/locds.toml readout --corner $(CORNER)
+
+configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: rtl
+	status=0; for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+sweep: rtl
+	$(PYTHON) -m model.sweep
+
+gmid:
+	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv
+
+clean:
+	rm -rf build

@@ -1,0 +1,18 @@
+locds supply: mean supply current over steady rows, bias input included
+
+.include column.inc
+
+.param qfull=0.34
+Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*tclk-1n)}
++ {trow1+trow+8*tclk} {0.5*qfull*1e-15/(4*tclk-1n)} {trow1+trow+8*tclk+1n} 0)
+
+.tran 0.5n {trow1+3*trow} 0 5n
+
+* rows 2 and 3, the first row after wake left out
+.meas tran supply_current_ua avg par('1e6*(i(vib)-i(vdd))') from={trow1+trow} to={trow1+3*trow}
+.meas tran bias_current_ua avg par('1e6*i(vib)') from={trow1+trow} to={trow1+3*trow}
+
+.control
+set num_threads=1
+.endc
+.end

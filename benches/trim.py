@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "trim_dark.sp"
+TOP_CODE = 31
+TYPICAL_VDD = 1.8
+TYPICAL_TEMP = 27
+MEASURES = ("outr_late", "outs_late", "dark", "window_end", "fd_shr", "fd_shs")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FAULT = re.compile(r"(?im)^\s*(error|fatal)\b|error:|failed!|simulation\(s\) aborted|timestep too small|"
+                   r"mismatched|failed to load|no such vector|undefined parameter|unable to open|cannot open|"
+                   r"no such command|is not a valid")
+
+
+class BenchError(Exception):
+    pass
+
+
+def expand(path):
+    lines = []
+    for line in path.read_text().split("\n"):
+        found = re.match(r"(?i)\s*\.include\s+[\"']?([^\"'\s]+)", line)
+        if found and not Path(found[1]).is_absolute():
+            lines.append(expand(path.parent / found[1]))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def link_cosim(text, folder):
+    # ngspice lowers the case of sim_args, after which Icarus finds no file, so
+    # the compiled sequencer is linked into the run folder under a lower-case name
+    def link(found):
+        target = ROOT / found[2]
+        if not target.is_file():
+            raise BenchError(f"{target} is missing (make build/sequencer.vvp)")
+        place = folder / target.name.lower()
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f'{found[1]}./{place.name}"'
+
+    text, count = re.subn(r'(?i)(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)"', link, text)
+    if count == 0:
+        raise BenchError(f"{DECK.name} names no co-simulation model under $ROOT")
+    return text
+
+
+def kit_section(library, name):
+    found = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text())
+    if not found:
+        raise BenchError(f"{library} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from kit_section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def typical_header(header, mismatch):
+    lines = header.rstrip("\n").split("\n")
+    start = next((n for n, line in enumerate(lines) if line.lower().startswith(".option")), None)
+    if start is None or not re.search(r"(?i)\bseed\s*=\s*\d+", lines[start]):
+        raise BenchError("the corner's header has no .option seed line")
+    kits = {found[1] for found in re.finditer(r"(?m)^\.include (\S+)/continuous/", "\n".join(lines[:start]))}
+    if len(kits) != 1:
+        raise BenchError("the corner's header does not name exactly one model folder of the kit")
+    models = list(kit_section(Path(kits.pop()) / "sky130.lib.spice", "tt_mm" if mismatch else "tt"))
+
+    rest = []
+    for line in lines[start:]:
+        if line.lower().startswith(".temp"):
+            line = f".temp {TYPICAL_TEMP}"
+        elif re.match(r"(?i)\.param\s+vdd\s*=", line):
+            line = f".param vdd={TYPICAL_VDD}"
+        rest.append(line)
+    if f".temp {TYPICAL_TEMP}" not in rest or f".param vdd={TYPICAL_VDD}" not in rest:
+        raise BenchError("the corner's header sets no .temp or no vdd")
+    return "\n".join(["* typical conditions for the trim search", *models, *rest]) + "\n"
+
+
+def dark_row(name, header, netlist, code, folder):
+    # one process for each transient, because the Icarus co-simulation can't be
+    # started twice in one process: after a reset the sequencer stays idle
+    title, *body = link_cosim(expand(DECK), folder).split("\n")
+    body = [line for line in body if line.strip().lower() != ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", *body,
+                               ".control", f"alterparam code={code}", "reset", "run", "quit", ".endc", ".end", ""]))
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                              stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
+    if fault := FAULT.search(text):
+        raise BenchError(f"ngspice printed '{fault[0].strip()}'; see {log}")
+
+    values = {}
+    for line in text.split("\n"):
+        found = re.match(rf"\s*({'|'.join(MEASURES)})\s*=\s*(\S+)(.*)", line)
+        if not found:
+            continue
+        if found[1] in values or not re.fullmatch(NUMBER, found[2]):
+            raise BenchError(f"{found[1]} is repeated or not a number; see {log}")
+        window = re.search(rf"from=\s*({NUMBER})\s+to=\s*({NUMBER})", found[3])
+        if window and float(window[2]) <= float(window[1]):
+            raise BenchError(f"the window of {found[1]} lies outside the run; see {log}")
+        values[found[1]] = float(found[2])
+    if set(values) != set(MEASURES) or not all(map(math.isfinite, values.values())):
+        raise BenchError(f"the dark row at code {code} lacks a measure; see {log}")
+    return values
+
+
+def choose(low, high):
+    step = (high - low) / TOP_CODE
+    if not step:
+        raise BenchError("the trim step is zero")
+    return step, min(max(math.floor(-low / step + 0.5), 0), TOP_CODE)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    typical = (os.environ["SIGNOFF_PROCESS"] == "tt" and float(os.environ["SIGNOFF_VDD"]) == TYPICAL_VDD
+               and float(os.environ["SIGNOFF_TEMP"]) == TYPICAL_TEMP
+               and os.environ.get("SIGNOFF_RES", "typ") == "typ" and os.environ.get("SIGNOFF_CAP", "typ") == "typ")
+
+    # search at typical conditions
+    search_header = header
+    if not typical:
+        search_header = folder / "typical_header.spice"
+        search_header.write_text(typical_header(header.read_text(), os.environ.get("SIGNOFF_SEED", "") != ""))
+    low = dark_row("code_low", search_header, netlist, 0, folder)
+    high = dark_row("code_high", search_header, netlist, TOP_CODE, folder)
+    step, code = choose(low["dark"], high["dark"])
+
+    # chosen code at the corner
+    trimmed = dark_row("trimmed", header, netlist, code, folder)
+
+    figures = {
+        "code": code,
+        "step_mv": 1e3 * step,
+        "dark_code0_mv": 1e3 * low["dark"],
+        f"dark_code{TOP_CODE}_mv": 1e3 * high["dark"],
+        "untrimmed_offset_mv": 1e3 * (low["dark"] + high["dark"]) / 2,
+        "residual_offset_mv": 1e3 * abs(trimmed["dark"]),
+        "pedestal_mv": 1e3 * (trimmed["fd_shs"] - trimmed["fd_shr"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
