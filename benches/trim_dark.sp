@@ -2,7 +2,7 @@ locds trim: dark rows after wake, read late in row 2
 
 .include column.inc
 
-.tran 1n {trow1+trow+4u}
+.tran 0.5n {trow1+trow+4u} 0 5n
 .save v(outr) v(outs) v(xdut.xpix.fd)
 
 * row 1 is the first after wake, so the offset is read in row 2

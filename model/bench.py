@@ -16,8 +16,8 @@ from model import noise, rawfile
 
 # sequence
 ROW_TIME = 4e-6
-SHR_END = 0.4e-6
-SAMPLE_SPACING = 0.5e-6
+SHR_END = 0.6e-6
+SAMPLE_SPACING = 0.9e-6
 
 # bench conditions
 IBIAS = 5e-6
@@ -192,7 +192,7 @@ def reset_deck(header, netlist, loads):
         f"Vphoto photo 0 {PINNING_LEVEL}",
         "* RST is high at the operating point, so the run starts from the settled soft reset",
         "Vrst rst 0 pwl(0 {vdd} 150n {vdd} 153n 0)",
-        "Vshr shr 0 pwl(0 0 200n 0 202n {vdd} 400n {vdd} 402n 0)",
+        f"Vshr shr 0 pwl(0 0 200n 0 202n {{vdd}} {SHR_END:g} {{vdd}} {SHR_END + 2e-9:g} 0)",
         "Vshs shs 0 0",
         "xpix vdd rst tx sel photo col 0 pixel",
         "xload col vbn pd pdb 0 column_load",

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause that was found, and the fix. Figures name the run that
+produced them.
+
+FD pushed above VDD by the column
+---------------------------------
+
+The first whole-column run at tt, with control pulses in place of the sequencer, gave a CDS gain of
+0.32. FD reset to 1.9 V, above VDD, and COL sat at 1.0 V, where the row select transistor, with its
+gate at VDD, acts as the follower and clamps the column.
+
+The soft reset can only pull FD up. During the reset the 2 pF column lags FD, and as it catches up
+it lifts FD through the follower's gate-source capacitance after RST has stopped conducting. The
+fix ramps RST up over about 40 ns with a long pull-up in its driver, so the column follows FD while
+RST still holds it.
+
+Driver leakage in power-down
+----------------------------
+
+The first powerdown run at ff, 1.98 V and 70 C read 309 nA against a limit of 100 nA. The final
+inverters of the drivers, 0.15 um long, leaked about 53 nA each. Every driver device is now 0.5 um
+long, and the same run reads 0.29 nA.
+
+Dark output moved by the integration tolerance
+-----------------------------------------------
+
+The readout bench at tt gave a dark output between 2.7 mV and 8.0 mV, and a full-scale output between
+157 mV and 170 mV, depending on the time step and ngspice's default tolerances. FD and the holds are
+floating nodes that keep their charge for microseconds, so the local truncation error accumulates on
+them. With ``reltol=1e-5 abstol=1e-14 vntol=1e-7`` and a maximum step of 5 ns, runs with maximum steps
+of 5 ns and 10 ns agree within 0.2 mV. These options are set for every simulation in
+``signoff/locds.toml``.
+
+FD leakage was gmin
+-------------------
+
+The settling bench showed FD falling at 1.5 mV/us between samples, 2.8 pA. This was ngspice's default
+gmin of 1e-12 S across each junction on FD, not the kit's junction current, which is about 3 fA at tt.
+It made the stretched reference of the settling bench differ from the 4 us row by up to 10 mV. gmin is
+set to 1e-15 S.
+
+Column slower than planned
+--------------------------
+
+The noise model's .noise run gives a column pole of 1.9 MHz (time constant 84 ns) at tt, against the
+18 ns planned. The pixel follower runs in strong inversion at the width chosen for the lowest noise per
+electron (0.42 um), and its gate-source capacitance bootstraps the floating FD. SHR and SHS were
+widened so that the column settles before each sample closes:
+
+======  ================  ================
+signal  planned cycles    cycles now
+======  ================  ================
+SHR     4 to 7            4 to 11
+TX      9 to 11           13 to 15
+SHS     13 to 17          17 to 29
+valid   19 to 79          31 to 79
+======  ================  ================
+
+With LEAD = 4 the first valid output after wake is at 1.75 us, inside the 2 us limit.
+
+Dark pedestal set by the photodiode model
+-----------------------------------------
+
+The first photodiode model let PHOTO float up to FD while TX was high, then pinned it again as TX
+fell. The charge on PHOTO depended on how long TX had been high, so the dark pedestal changed when
+the phases were stretched and the settling bench read it as a settling error. The model now holds
+PHOTO at the FD level while TX is high and delivers the photocharge into FD directly, so an empty
+photodiode neither gives nor takes charge through the transfer gate.
+
+No operating point at ss
+------------------------
+
+Every whole-column deck failed its operating point at ss, 1.62 V and 0 C, with NaN on every node.
+The TX driver's pull-down, nfet_01v8 at W = 0.42 um and L = 20 um, sits on the edge of the kit's
+longest bin and gives NaN there. It is now 16 um long.
