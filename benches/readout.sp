@@ -24,6 +24,12 @@ Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*
 .meas tran fds3 find v(xdut.xpix.fd) at={trow1+2*trow+shs_end*tclk}
 .meas tran cds3 avg par('v(outr)-v(outs)') from={trow1+2*trow+3.5u} to={trow1+2*trow+3.95u}
 
+* headroom at ss: follower source to VDD at the reset level, and the column at reset and at full swing
+.meas tran outr_reset avg v(outr) from={trow1+3.5u} to={trow1+3.95u}
+.meas tran headroom_v param='vdd-outr_reset'
+.meas tran col_reset find v(col) at={trow1+shr_end*tclk}
+.meas tran col_full find v(col) at={trow1+2*trow+shs_end*tclk}
+
 .meas tran swing_mv param='1e3*((fdr3-fds3)-(fdr1-fds1))'
 .meas tran dark_mv param='1e3*cds1'
 .meas tran mid_mv param='1e3*cds2'

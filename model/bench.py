@@ -191,7 +191,7 @@ def reset_deck(header, netlist, loads):
         "Vtx tx 0 0",
         f"Vphoto photo 0 {PINNING_LEVEL}",
         "* RST is high at the operating point, so the run starts from the settled soft reset",
-        "Vrst rst 0 pwl(0 {vdd} 150n {vdd} 153n 0)",
+        "Vrst rst 0 pwl(0 {vdd} 200n {vdd} 203n 0)",
         f"Vshr shr 0 pwl(0 0 200n 0 202n {{vdd}} {SHR_END:g} {{vdd}} {SHR_END + 2e-9:g} 0)",
         "Vshs shs 0 0",
         "xpix vdd rst tx sel photo col 0 pixel",

@@ -159,7 +159,7 @@ def document(results, current_width):
     if failed:
         lines += ["", f"The model failed at W = {', '.join(f'{w:g}' for w in failed)} um, "
                   "and those rows give the reason."]
-    lines += ["", "The sweep is rerun by ``python3 -m model.sweep`` from the project root.", ""]
+    lines += ["", "This page is written by ``model/sweep.py``. ``make sweep`` reruns it from the project root.", ""]
     return "\n".join(lines)
 
 

@@ -21,7 +21,7 @@ module sequencer #(
     localparam int ROW_WIDTH   = $clog2(ROWS + 1);
 
     // row timing in clock cycles
-    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST = CYCLE_WIDTH'(2);
+    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST = CYCLE_WIDTH'(3);
     localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST  = CYCLE_WIDTH'(4);
     localparam logic [CYCLE_WIDTH-1:0] SHR_LAST   = CYCLE_WIDTH'(11);
     localparam logic [CYCLE_WIDTH-1:0] TX_FIRST   = CYCLE_WIDTH'(13);
