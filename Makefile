@@ -30,7 +30,7 @@ sweep: rtl
 	$(PYTHON) -m model.sweep
 
 gmid:
-	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv
+	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv --plot doc/gmid.png
 
 clean:
 	rm -rf build

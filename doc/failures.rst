@@ -13,8 +13,10 @@ gate at VDD, acts as the follower and clamps the column.
 
 The soft reset can only pull FD up. During the reset the 2 pF column lags FD, and as it catches up
 it lifts FD through the follower's gate-source capacitance after RST has stopped conducting. The
-fix ramps RST up over about 40 ns with a long pull-up in its driver, so the column follows FD while
-RST still holds it.
+fix ramps RST up with a long pull-up in its driver, so the column follows FD while RST still holds
+it. The pull-up is 12 um long and RST is high for cycles 0 to 3. With 8 um the first row after wake
+was 3.3 mV off its settled value at ff, with 16 um 1.5 mV off at ss, and with 10 um 1.7 mV off at ff
+(wake bench). At 12 um it is within 0.6 mV at every corner.
 
 Driver leakage in power-down
 ----------------------------
@@ -52,6 +54,7 @@ widened so that the column settles before each sample closes:
 ======  ================  ================
 signal  planned cycles    cycles now
 ======  ================  ================
+RST     0 to 2            0 to 3
 SHR     4 to 7            4 to 11
 TX      9 to 11           13 to 15
 SHS     13 to 17          17 to 29
@@ -75,3 +78,41 @@ No operating point at ss
 Every whole-column deck failed its operating point at ss, 1.62 V and 0 C, with NaN on every node.
 The TX driver's pull-down, nfet_01v8 at W = 0.42 um and L = 20 um, sits on the edge of the kit's
 longest bin and gives NaN there. It is now 16 um long.
+
+VBP too slow for the first row
+------------------------------
+
+The wake bench at tt first read 5.7 us, because the first row after wake was 15 mV off its settled
+value. VBP starts at VDD in power-down and its 5 uA leg had to pull about 3.7 pF of follower source
+gates down by 1.2 V, which by hand arithmetic takes about 0.9 us. The follower outputs and wells were
+still moving after SHR closed, and the followers' gate capacitance coupled that onto the holds. The
+follower sources are now 40/2 um instead of 80/4 um, and the leg runs at 10 uA. The same bench reads
+1.75 us at tt, ss and ff, and at trim codes 0 and 31.
+
+Photocharge one part in 200 too large
+-------------------------------------
+
+The photocharge source in the benches was a current pulse with 1 ns edges whose height assumed a
+flat top 1 ns shorter than the pulse. The charge was therefore 0.5% high in a 4 us row and 0.06% high
+in the stretched reference, and the settling bench read the difference as 0.8 mV of settling error.
+The current is now the charge over the whole pulse width.
+
+Settling at ff
+--------------
+
+The settling row is still unmet at ff. The stretched reference holds FD for 7.2 us between the two
+samples instead of 0.9 us, and at ff and 70 C the junctions on FD leak about 0.45 pA, which moves a
+dark row by 1.6 mV. The attempts so far, each a whole settling run at tt, ss and ff:
+
+=======================================================  ======  ======  ======
+attempt                                                  tt      ss      ff
+=======================================================  ======  ======  ======
+tolerances, gmin, photodiode model, wider SHR and SHS    1.05    0.49    2.37
+RST ramp for wake, rows full, dark, full                 1.47    1.16    1.64
+photocharge pulse corrected                              0.70    0.50    1.64
+FD diffusion halved to 0.5 um2                           1.69    1.19    0.75
+=======================================================  ======  ======  ======
+
+The last attempt lowers the leakage but lets the column bootstrap FD further, so the full-scale row
+and the first row after wake at ff get worse (1.35 mV off at ff, wake bench). The design keeps the
+1 um2 diffusion, and the row stays open at 1.64 mV.

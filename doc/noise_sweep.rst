@@ -24,116 +24,116 @@ Results
      - COL at reset (V)
      - note
    * - 0.42
-     - 285
+     - 289
      - 170
-     - 73
-     - 145
+     - 81
+     - 147
      - 121
-     - 101
+     - 102
      - 1.58
      - 84.4
-     - 3.38
-     - 0.573
+     - 3.43
+     - 0.577
      - minimum
    * - 0.5
-     - 280
+     - 284
      - 168
-     - 67
-     - 141
+     - 75
+     - 142
      - 121
-     - 101
+     - 102
      - 1.65
      - 81.2
-     - 3.45
-     - 0.591
+     - 3.49
+     - 0.595
      -
    * - 0.75
-     - 274
+     - 277
      - 166
-     - 59
-     - 134
+     - 65
+     - 136
      - 121
-     - 101
+     - 102
      - 1.85
      - 72.5
-     - 3.78
-     - 0.629
+     - 3.82
+     - 0.632
      -
    * - 1
-     - 272
+     - 275
      - 166
-     - 55
-     - 132
+     - 61
+     - 133
      - 121
-     - 101
+     - 102
      - 2.05
      - 65.6
-     - 4.15
-     - 0.653
+     - 4.19
+     - 0.657
      -
    * - 1.5
-     - 272
+     - 275
      - 168
-     - 53
-     - 131
+     - 57
+     - 132
      - 122
-     - 101
+     - 102
      - 2.42
      - 55.5
-     - 4.91
-     - 0.695
+     - 4.95
+     - 0.699
      -
    * - 2
-     - 272
+     - 274
      - 169
-     - 51
-     - 130
+     - 56
+     - 131
      - 122
-     - 101
+     - 102
      - 2.79
      - 48.0
-     - 5.67
-     - 0.722
+     - 5.72
+     - 0.726
      -
    * - 3
-     - 272
+     - 274
      - 169
-     - 50
-     - 130
+     - 54
+     - 131
      - 122
-     - 101
+     - 102
      - 3.53
      - 37.8
-     - 7.20
-     - 0.756
+     - 7.26
+     - 0.760
      -
    * - 4
-     - 270
+     - 272
      - 168
-     - 48
-     - 128
+     - 52
+     - 129
      - 122
-     - 101
+     - 102
      - 4.33
      - 30.6
-     - 8.81
-     - 0.780
+     - 8.88
+     - 0.784
      -
    * - 6
-     - 267
+     - 269
      - 165
-     - 47
-     - 126
+     - 50
+     - 127
      - 122
-     - 101
+     - 102
      - 5.86
      - 22.4
-     - 11.91
-     - 0.812
+     - 12.00
+     - 0.815
      -
 
-The lowest input noise is at W = 0.42 um. The schematic uses W = 2 um.
+The lowest input noise is at W = 0.42 um. The schematic uses W = 0.42 um.
 
-Over the sweep the output noise moves by 7% while C_FD changes by a factor of 3.7, so the conversion gain sets the minimum. The minimum lies at the end of the sweep, so the sweep shows no optimum between its widths.
+Over the sweep the output noise moves by 8% while C_FD changes by a factor of 3.7, so the conversion gain sets the minimum. The minimum lies at the end of the sweep, so the sweep shows no optimum between its widths.
 
-The sweep is rerun by ``python3 -m model.sweep`` from the project root.
+This page is written by ``model/sweep.py``. ``make sweep`` reruns it from the project root.

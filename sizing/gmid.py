@@ -1,6 +1,7 @@
 """gm/ID tables of the four SKY130 devices used in locds, from ngspice DC sweeps on the kit's models.
 
-Writes sizing/gmid_<corner>.csv: device, L, VGS, ID/W, gm/ID, VDSAT and Cgg/W at VDS = 0.9 V, source and bulk at 0.
+Writes a CSV of device, L, VGS, ID/W, gm/ID, VDSAT and Cgg/W at VDS = 0.9 V, source and bulk at 0,
+and optionally a plot of gm/ID against ID/W.
 """
 
 import argparse
@@ -60,8 +61,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--output", default="sizing/gmid_tt.csv")
+    parser.add_argument("--plot", help="PNG of gm/ID against ID/W at L = 0.5 um and 2 um")
     options = parser.parse_args()
-    rows = ["device,l_um,vgs_v,id_per_w_a_um,gm_id_per_v,vdsat_v,cgg_per_w_f_um"]
+    rows = [f"# written by sizing/gmid.py at {options.corner}, {options.temp:g} C (make gmid)",
+            "device,l_um,vgs_v,id_per_w_a_um,gm_id_per_v,vdsat_v,cgg_per_w_f_um"]
     with tempfile.TemporaryDirectory() as scratch:
         cases = [(device, length) for device in DEVICES for length in LENGTHS[device]]
         with ThreadPoolExecutor(4) as pool:
@@ -73,6 +76,29 @@ def main():
                     rows.append(f"{device},{length},{vgs[point]:.3f},{current[point] / WIDTH:.4e},"
                                 f"{gm[point] / current[point]:.3f},{vdsat[point]:.4f},{cgg[point] / WIDTH:.4e}")
     Path(options.output).write_text("\n".join(rows) + "\n")
+    if options.plot:
+        plot(rows[2:], options.plot)
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for device in DEVICES:
+        for length, style in ((0.5, "-"), (2, "--")):
+            points = [row.split(",") for row in rows if row.startswith(device + ",") and float(row.split(",")[1]) == length]
+            if points:
+                axes.semilogx([float(point[3]) for point in points], [float(point[4]) for point in points], style,
+                              label=f"{device} L={length:g}")
+    axes.set_xlabel("ID/W (A/um)")
+    axes.set_ylabel("gm/ID (1/V)")
+    axes.set_ylim(0, 32)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 if __name__ == "__main__":

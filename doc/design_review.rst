@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second set of cases was read against the plan
+later. The table gives each failing case, its severity, the fix, and the test or run that covers it.
+Unless a run is named otherwise, the figures come from the sign-off run of 2026-12-22
+(``signoff run signoff/locds.toml``), which simulates every bench at tt, ss and ff.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - Followers on pfet_01v8 leave 0.12 to 0.17 V of source headroom at ss, 1.62 V and 0 C.
+     - binding
+     - Followers on pfet_01v8_lvt, each in its own n-well tied to its source.
+     - The readout bench prints ``headroom_v`` (VDD - OUTR at the reset level) at every corner: 0.73 V
+       at ss against 0.35 V.
+   * - R2
+     - The headroom chain at ss does not close with a 10 uA strong-inversion sink.
+     - binding
+     - 5 uA sink at gm/ID about 19, saturated from about 0.1 V, and a 0.25 V over-range point in the
+       linearity sweep.
+     - The readout bench prints FD at reset (``fdr1``) and the column at reset and at full swing
+       (``col_reset``, ``col_full``): 1.26 V, 0.42 V and 0.23 V at ss against 0.80 V, 0.28 V and 0.12 V.
+       The linearity bench runs at ss in every sign-off run, with the over-range point 1.0% below the
+       line there (``overrange_pct``), and its row is met at 0.66%.
+   * - R3
+     - Power-down polarity and ports did not fit, so VBP could not reach VDD.
+     - binding
+     - Top port PDI; the drivers alone make PD and PDB; bias, column_load and buffer_pair take both.
+     - The powerdown bench prints VBP, VBN, OUTR, OUTS, PD and PDB beside the current. At ff it reads
+       0.20 nA with VBP at 1.98 V and the outputs at 0 V.
+   * - R4
+     - The first row sampled before the bias had settled.
+     - binding
+     - LEAD = 4 cycles, VBN gate area about 0.6 pF, the trim DAC on its own gate line. VBP was still
+       slewing for about 0.9 us at 5 uA by hand arithmetic, so its leg now runs at 10 uA and its gate
+       load is about 1 pF (doc/failures.rst).
+     - Wake bench at ss: 1.75 us, as at tt and ff. A wake with IBIAS arriving 300 ns after PD falls
+       (``signoff sim signoff/locds.toml wake --at tibias=1.35e-6``, run by hand at tt and ss) moves
+       the first valid row to row 2, 5.75 us.
+   * - R5
+     - A settling figure read against a long hold cannot fail.
+     - binding
+     - The settling bench compares the same rows with every phase stretched eight times, for a
+       full-to-dark and a dark-to-full pair.
+     - Settling bench at every corner. The row is unmet and pending. The planted fault aimed at it (a
+       sink current too small) waits until the row is met, because a fault must turn a passing item
+       into a failing one.
+   * - R6
+     - The wake figure could be read before any output was valid.
+     - binding
+     - Full-scale charge in rows 1 to 3. The figure runs from PD falling to the start of the valid
+       window of the first row that stays within 1 mV of row 3. With no such row the figure's division
+       fails and so does the run.
+     - Wake bench. Note that row 3 is its own reference, so a run in which no bias current ever arrives
+       (``--at tibias=20e-6``, run by hand at tt) still qualifies row 3 and prints 9.75 us, a miss.
+   * - R7
+     - The state before reset was not power-down.
+     - binding
+     - Asynchronous reset to PD high and every other line low; bridges drive 0 V for low and unknown.
+     - The readout and wake benches print ``idle_current_na`` before the frame request: 0.017 nA at tt.
+   * - R8
+     - The offset figure left out the dark pedestal.
+     - binding
+     - The offset is the dark CDS output on the real sequence, TX pulsed with no charge; TX at minimum
+       area with a slow falling edge.
+     - The trim bench measures dark rows on the real sequence and prints ``pedestal_mv``.
+   * - R9
+     - Trim units mirrored from VBN were too small to match.
+     - binding
+     - The DAC has its own reference leg from VBP and its own gate line; units of 3.4 um2.
+     - The trim bench prints ``step_mv`` for every sample and corner.
+   * - R10
+     - The trim step drifts with temperature while the offset does not.
+     - binding
+     - Followers with W*L = 150 um2.
+     - ``untrimmed_offset_sigma`` is 1.17 mV over 40 samples at tt. The worst residual over 120 runs
+       is 1.08 mV (ff, sample 38).
+   * - R11
+     - The follower noise line left no room for its flicker noise.
+     - budget
+     - The model integrates follower flicker over the readout band, after the hold.
+     - The model bench prints each source's share at every corner.
+   * - R12
+     - The CI budget left out the trim search and the kit's .lib cost.
+     - budget
+     - Three short ngspice processes a run, on the flattened header.
+     - A trim run took 18 s to 28 s of one core over the 120 runs (median 22 s), read from its run
+       folders. The whole ``.ci/run`` time is in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - With the trim at code 0 or 31 a slow DAC gate line leaves the first valid output after wake
+       wrong by several millivolts, which a wake bench at mid code hides.
+     - binding
+     - The DAC reference leg runs at 2 uA into a 22-unit diode, so VBT carries about 0.9 pF, and VBP
+       settles in about 0.15 us.
+     - Project row ``wake_time_trim_ends``: the wake bench at codes 0 and 31 at every corner, 1.75 us
+       at worst.
