@@ -4,7 +4,7 @@ CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp
 
-.PHONY: all rtl frame check sweep gmid clean
+.PHONY: all rtl frame check sweep gmid plots clean
 
 all: rtl frame
 
@@ -31,6 +31,9 @@ sweep: rtl
 
 gmid:
 	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv --plot doc/gmid.png
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ the edge that ends its last.
 signal     cycles      time in row
 =========  ==========  ===============
 SEL        0 to 79     whole frame
-RST        0 to 2      0 to 0.15 us
+RST        0 to 3      0 to 0.2 us
 SHR        4 to 11     0.2 to 0.6 us
 TX         13 to 15    0.65 to 0.8 us
 SHS        17 to 29    0.85 to 1.5 us
@@ -60,10 +60,10 @@ block          contents
 =============  ========================================================================================
 pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, FD as a drawn 1 um2 diffusion
 column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate
-bias           NMOS diode for IBIAS, VBP leg with a PMOS diode, power-down pull-down and pull-up
-drivers        two CMOS inverters a line, RST ramped up over about 40 ns, TX falling over about 15 ns
+bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, power-down pull-down and pull-up
+drivers        two CMOS inverters a line, RST ramped up by a 12 um pull-up, TX falling over about 15 ns
 sample_hold    two nfet_01v8 switches, two 0.5 pF cap_mim_m3_1 with the hold node on the top plate
-buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5, 20 uA pfet_01v8 sources W/L = 80/4
+buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5, 20 uA pfet_01v8 sources W/L = 40/2
 trim_dac       2 uA reference into a 22-unit diode, 31 units of 91 nA, steered by bit pairs
 =============  ========================================================================================
 
@@ -73,4 +73,12 @@ come from are made by ``make gmid`` (``sizing/gmid.py``).
 Performance
 -----------
 
-The figures, their runs and whether each limit is met are in the results table of the README.
+The figures, their runs and whether each limit is met are in the results table of the README. The
+transfer curve below comes from the linearity bench of the same sign-off run, at tt, ss and ff
+(``make plots`` redraws it from that run's logs).
+
+.. image:: linearity.png
+
+The device tables behind the sizes:
+
+.. image:: gmid.png

@@ -1,7 +1,7 @@
 * PMOS follower pair, each in its own n-well tied to its source
 
 .subckt buffer_pair VDD VR VS OUTR OUTS VBP PD PDB VSS
-* followers: W*L = 150 um2 for 1.1 mV sigma each; gm/ID about 18 at 20 uA
+* followers: W*L = 150 um2 for 1.1 mV sigma each, in weak to moderate inversion at 20 uA
 XMfr VSS VR OUTR OUTR sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
 XMfs VSS VS OUTS OUTS sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 ad=87 as=87 pd=600.58 ps=600.58
 * 20 uA sources, regular Vt, 80 um2 for 0.5% current match at gm/ID 10; short enough to keep VBP light for wake

@@ -6,8 +6,8 @@
 XMrst1n RSTB RSTI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrst1p RSTB RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrst2n RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a 12 um pull-up ramps RST over about 70 ns, so the column follows FD up and the soft reset is not
-* bootstrapped far above its level; 8 um left the first row after wake 3 mV off at ff, 16 um 1.5 mV off at ss
+* a 12 um pull-up ramps RST, so the column follows FD up and the soft reset is not bootstrapped far above
+* its level; 8 um left the first row after wake 3 mV off at ff, 16 um 1.5 mV off at ss
 XMrst2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * sel
 XMsel1n SELB SELI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -2,11 +2,11 @@
 
 .subckt pixel VDD RST TX SEL PHOTO COL VSS
 * soft reset to VDD less one lvt threshold; L = 0.5 keeps the off leakage into FD small at ff and 70 C
-* FD is a drawn 1 um2 diffusion shared by RST and TX, about 1.6 fF of junction
+* FD is a drawn 1 um2 diffusion shared by RST and TX; half that lets the column bootstrap FD further
 XMrst VDD RST FD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
 * transfer gate at minimum area for a small, steady pedestal; its source is the bench photodiode, so no junction there
 XMtx FD TX PHOTO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0 pd=3 ps=0
-* source follower at the kit's narrowest width, where the CDS noise per electron is lowest (doc/noise_sweep.rst)
+* source follower at the kit's narrowest width, where the width sweep puts the lowest CDS noise per electron
 XMsf VDD FD SFS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * row select, wide so that it drops little at 5 uA
 XMsel SFS SEL COL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58

@@ -3,7 +3,7 @@
 .subckt trim_dac VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 VSS
 * reference leg, 2 uA from VBP, a tenth of a follower source
 XMref VBT VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 22-unit diode sets 91 nA a unit, 0.5 mV a step at gm/ID 18; the gate line carries about 0.9 pF
+* 22-unit diode sets 91 nA a unit, about 0.6 mV a step; the gate line carries about 0.9 pF
 XMd1 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd2 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd3 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
