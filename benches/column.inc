@@ -17,7 +17,7 @@
 Vdd VDD 0 {vdd}
 Vddb VDDB 0 {vdd}
 
-* bench bias mirror with compliance to VDD
+* bench bias mirror with compliance to VDD; a positive tibias holds its current off until then
 Iref nref 0 PWL(0 {ibias*(tibias<=0)} {max(tibias,1n)} {ibias*(tibias<=0)} {max(tibias,1n)+10n} {ibias})
 XMb1 nref nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMb2 ibm nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,5 +1,6 @@
 * control line drivers: two CMOS inverters per line for real edges at the pixel and hold switches
 * every driver device is 0.5 um long, since 0.15 um parts leak about 50 nA each at ff and 70 C
+* first stages at minimum width; second stages 1/2 um, a few ns into a row line and its 15 fF
 
 .subckt drivers VDD RSTI TXI SELI SHRI SHSI PDI RST TX SEL SHR SHS PD PDB VSS
 * rst
