@@ -65,7 +65,7 @@ The noise figures come from the model and are estimates from .noise.
 
 The planted fault in `tests/faults/` widens the follower current sources four times and is caught by
 the supply row. signoff/pending lists every open row and every part not built yet.
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 6 minutes of wall time, 43 CPU minutes, on 8 cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 6 to 7 minutes of wall time, 43 to 50 CPU minutes, on 8 cores, over three runs.
 
 ## Files
 
