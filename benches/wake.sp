@@ -17,7 +17,7 @@ Bcds cds 0 V = V(OUTR)-V(OUTS)
 .meas tran pd_fall when v(xdut.pd)='vdd/2' fall=1
 
 * row 3 at the end of its window is the settled output
-.meas tran settled avg par('v(outr)-v(outs)') from={trow1+2*trow+78*tclk} to={trow1+2*trow+79*tclk}
+.meas tran settled avg v(cds) from={trow1+2*trow+78*tclk} to={trow1+2*trow+79*tclk}
 
 * largest excursion of each row over its valid window, cycles 31 to 79
 .meas tran high1 max v(cds) from={trow1+valid*tclk} to={trow1+79*tclk}
