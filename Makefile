@@ -4,7 +4,7 @@ CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp
 
-.PHONY: all rtl frame check sweep gmid plots clean
+.PHONY: all rtl frame test check sweep gmid plots plotting clean
 
 all: rtl frame
 
@@ -23,16 +23,24 @@ frame: rtl
 
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+test: rtl
+	$(PYTHON) tests/trim_header.py
+
 check: rtl
-	status=0; for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; $(PYTHON) tests/trim_header.py || status=1; \
+	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 sweep: rtl
 	$(PYTHON) -m model.sweep
 
-gmid:
+# matplotlib is needed by the plotting targets only
+plotting:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+gmid: plotting
 	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv --plot doc/gmid.png
 
-plots:
+plots: plotting
 	$(PYTHON) doc/plots.py
 
 clean:
