@@ -116,3 +116,31 @@ FD diffusion halved to 0.5 um2                           1.69    1.19    0.75
 The last attempt lowers the leakage but lets the column bootstrap FD further, so the full-scale row
 and the first row after wake at ff get worse (1.35 mV off at ff, wake bench). The design keeps the
 1 um2 diffusion, and the row stays open at 1.64 mV.
+
+Settling reference with a longer reset
+--------------------------------------
+
+The settling figure compared each 4 us row with the same row on a clock eight times slower, and the
+slow clock stretched RST and TX as well. The longer soft reset left FD lower in the reference (1.4268 V
+at the end of SHR in the 4 us full row, 1.4197 V in the stretched one, settling bench at tt), and the
+4 us row read 0.7 mV above its reference, which no settling shortfall can do. At ff the figure was set
+by junction leakage from FD over the longer hold, 2.3 mV in the stretched dark row against 0.3 mV in
+the 4 us one, and read 1.64 mV.
+
+In the slow frame the bench now cuts RST and TX back to 4 and 3 fast cycles, on the timing of a
+sequencer edge, so only the gaps in which the column settles are stretched. The error is referred
+to the FD difference between the ends of SHR and SHS in the same row. The slow frame's dark and full
+rows give the gain and offset from that difference to the CDS output, and each 4 us row is compared
+with its own prediction (settling_error_mv). The direct comparison is still printed
+(settling_raw_mv). Figures from ``signoff sim signoff/locds.toml settling --corner X``, in mV:
+
+======  ==================  ================  =================
+corner  settling_error_mv   settling_raw_mv   figure before
+======  ==================  ================  =================
+tt      0.26                0.35              0.70
+ss      0.20                0.31              0.50
+ff      0.49                1.64              1.64
+======  ==================  ================  =================
+
+With the column sink drawn at a quarter of its width (tests/faults/column_sink_width.patch) the same
+bench reads 3.87 mV at tt, 3.58 mV at ss and 2.05 mV at ff.
