@@ -132,7 +132,8 @@ sequencer edge, so only the gaps in which the column settles are stretched. The 
 to the FD difference between the ends of SHR and SHS in the same row. The slow frame's dark and full
 rows give the gain and offset from that difference to the CDS output, and each 4 us row is compared
 with its own prediction (settling_error_mv). The direct comparison is still printed
-(settling_raw_mv). Figures from ``signoff sim signoff/locds.toml settling --corner X``, in mV:
+(settling_raw_mv). Figures from ``signoff sim signoff/locds.toml settling --corner X`` with the pixel
+follower still 0.5 um long, in mV:
 
 ======  ==================  ================  =================
 corner  settling_error_mv   settling_raw_mv   figure before
@@ -142,5 +143,40 @@ ss      0.20                0.31              0.50
 ff      0.49                1.64              1.64
 ======  ==================  ================  =================
 
-With the column sink drawn at a quarter of its width (tests/faults/column_sink_width.patch) the same
-bench reads 3.87 mV at tt, 3.58 mV at ss and 2.05 mV at ff.
+With the column sink drawn at a quarter of its width the same bench read 3.87 mV at tt, 3.58 mV at
+ss and 2.05 mV at ff.
+
+Follower size from one width sweep
+----------------------------------
+
+The follower width had been chosen from a sweep of the output noise per electron at one length, and
+the sweep's minimum sat at its narrowest width. The output noise alone kept falling as the follower
+widened (289.1 uV at 0.42 um, 268.9 uV at 6 um, ``make sweep``), so it cannot set the size. The
+sweep also built its own typical header without the simulator options of ``signoff/locds.toml`` and
+read 289.1 uV where the model bench read 291.7 uV on the same circuit.
+
+The sweep now uses the header that signoff writes for tt, sweeps the length at the narrowest width
+as well, and picks the size of the lowest noise referred to FD (doc/noise_sweep.rst). That lies at
+W = 0.42 um and L = 0.15 um, the smallest device the kit models, where the model reads 2.37 e- rms
+and 226.9 uV rms against 3.36 e- rms and 291.7 uV rms at L = 0.5 um. The follower is now 0.15 um long.
+Its larger transconductance makes the column settle faster, and the checks at the new size read:
+
+============================================  =========================================
+run                                           result
+============================================  =========================================
+model bench at tt                             readout_noise_uv 226.93 (sweep 226.93)
+readout at tt                                 cds_gain 0.847, swing_mv 231.1
+readout at ss                                 cds_gain 0.824, col_full 0.175 V
+settling at tt, ss, ff                        0.0050, 0.0006 and 0.098 mV (raw 0.025, 0.0087, 1.97)
+linearity at tt, ss                           nonlinearity_pct 0.47, 0.57
+wake at tt, ff                                wake_time_us 1.75, 1.75
+============================================  =========================================
+
+The full-scale charge now gives 231 mV on FD at tt instead of about 200 mV, because C_FD fell from
+1.54 fF to 1.42 fF.
+
+With the faster column, the planted sink fault at a quarter of the sink's width no longer failed the
+settling row (0.50 mV at tt). Below that width the column slews through its windows and the error
+jumps (8.6 mV at 3 um, 39 mV at 2 um, tt). The fault in tests/faults/column_sink_width.patch draws
+the sink 2 um wide, and the settling bench reads 38.96 mV at tt, 35.09 mV at ss and 48.47 mV at ff
+with it applied.

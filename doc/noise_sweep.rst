@@ -1,17 +1,21 @@
-Pixel follower width
-====================
+Pixel follower size
+===================
 
-The pixel source follower (XMsf, nfet_01v8_lvt) is sized at the width that gives the lowest readout noise per electron at the floating diffusion. A wider follower has less flicker noise and a larger transconductance, but it adds gate capacitance to the floating diffusion and so lowers the conversion gain.
+The pixel source follower (XMsf, nfet_01v8_lvt) is sized for the lowest readout noise referred to the sense node, which is the CDS output noise divided by the conversion gain from FD to the output, in electrons. The output noise alone is no criterion, because it keeps falling as the follower widens, while the gate capacitance that the follower adds to the floating diffusion lowers the conversion gain faster. Both figures are given for every size.
 
-The table gives the noise model at the typical corner (1.8 V, 27 C) for widths from 0.42 um, the narrowest nfet_01v8_lvt in the kit, to 6 um at L = 0.5 um, with the follower's drain and source diffusions scaled with its width. Every other device is as drawn in the schematics. The output noise is the estimate at the differential output OUTR - OUTS, and the shares are its main parts in uV rms. The input noise is the output noise divided by the conversion gain, which is the CDS output variance at a fixed photocharge. ngspice has no periodic noise analysis, so every figure is an estimate from .noise at the readout operating point and not a simulation of the sampled circuit.
+The tables give the noise model at the typical corner (1.8 V, 27 C) with the models and simulator options that signoff uses, so the drawn size reads the same as ``signoff sim signoff/locds.toml model --corner tt``. The follower's drain and source diffusions scale with its width, and every other device is as drawn in the schematics. The output noise is the estimate at the differential output OUTR - OUTS, and the shares are its main parts in uV rms. ngspice has no periodic noise analysis, so every figure is an estimate from .noise at the readout operating point and not a simulation of the sampled circuit.
 
-Results
--------
+Length
+------
+
+The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from 0.15 um, its shortest length, to 2 um.
 
 .. list-table::
    :header-rows: 1
 
    * - W (um)
+     - L (um)
+     - input (e- rms)
      - output (uV rms)
      - pixel thermal
      - pixel flicker
@@ -20,120 +24,271 @@ Results
      - follower thermal
      - C_FD (fF)
      - conversion (uV/e-)
-     - input (e- rms)
      - COL at reset (V)
      - note
    * - 0.42
-     - 289
-     - 170
-     - 81
-     - 147
-     - 121
-     - 102
-     - 1.58
-     - 84.4
-     - 3.43
-     - 0.577
-     - minimum
-   * - 0.5
-     - 284
-     - 168
-     - 75
-     - 142
-     - 121
-     - 102
-     - 1.65
-     - 81.2
-     - 3.49
-     - 0.595
-     -
-   * - 0.75
-     - 277
-     - 166
-     - 65
-     - 136
-     - 121
-     - 102
-     - 1.85
-     - 72.5
-     - 3.82
-     - 0.632
-     -
-   * - 1
-     - 275
-     - 166
-     - 61
-     - 133
-     - 121
-     - 102
-     - 2.05
-     - 65.6
-     - 4.19
-     - 0.657
-     -
-   * - 1.5
-     - 275
-     - 168
-     - 57
-     - 132
+     - 0.15
+     - 2.37
+     - 226.9
+     - 122
+     - 38
+     - 93
      - 122
      - 102
-     - 2.42
-     - 55.5
-     - 4.95
-     - 0.699
-     -
-   * - 2
-     - 274
-     - 169
-     - 56
-     - 131
+     - 1.42
+     - 95.9
+     - 0.751
+     - lowest, drawn
+   * - 0.42
+     - 0.18
+     - 2.52
+     - 234.0
+     - 126
+     - 44
+     - 101
      - 122
      - 102
-     - 2.79
-     - 48.0
-     - 5.72
-     - 0.726
+     - 1.45
+     - 92.8
+     - 0.745
      -
-   * - 3
-     - 274
-     - 169
+   * - 0.42
+     - 0.25
+     - 2.71
+     - 247.8
+     - 138
      - 54
-     - 131
+     - 113
      - 122
      - 102
-     - 3.53
-     - 37.8
-     - 7.26
-     - 0.760
+     - 1.46
+     - 91.5
+     - 0.742
      -
-   * - 4
-     - 272
-     - 168
-     - 52
+   * - 0.42
+     - 0.35
+     - 2.97
+     - 266.2
+     - 153
+     - 66
      - 129
      - 122
      - 102
-     - 4.33
-     - 30.6
-     - 8.88
-     - 0.784
+     - 1.49
+     - 89.5
+     - 0.735
      -
-   * - 6
-     - 269
-     - 165
-     - 50
-     - 127
+   * - 0.42
+     - 0.5
+     - 3.36
+     - 291.7
+     - 172
+     - 82
+     - 149
      - 122
      - 102
-     - 5.86
-     - 22.4
-     - 12.00
-     - 0.815
+     - 1.54
+     - 86.8
+     - 0.721
+     -
+   * - 0.42
+     - 0.75
+     - 4.01
+     - 330.6
+     - 200
+     - 104
+     - 179
+     - 121
+     - 102
+     - 1.63
+     - 82.5
+     - 0.692
+     -
+   * - 0.42
+     - 1
+     - 4.65
+     - 365.6
+     - 224
+     - 122
+     - 205
+     - 121
+     - 102
+     - 1.71
+     - 78.6
+     - 0.664
+     -
+   * - 0.42
+     - 1.5
+     - 6.16
+     - 419.3
+     - 259
+     - 149
+     - 245
+     - 121
+     - 102
+     - 1.95
+     - 68.1
+     - 0.605
+     -
+   * - 0.42
+     - 2
+     - 7.79
+     - 464.6
+     - 288
+     - 169
+     - 279
+     - 121
+     - 102
+     - 2.20
+     - 59.7
+     - 0.554
      -
 
-The lowest input noise is at W = 0.42 um. The schematic uses W = 0.42 um.
+Width
+-----
 
-Over the sweep the output noise moves by 8% while C_FD changes by a factor of 3.7, so the conversion gain sets the minimum. The minimum lies at the end of the sweep, so the sweep shows no optimum between its widths.
+The width is swept at the length of the lowest noise in the table above, L = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W (um)
+     - L (um)
+     - input (e- rms)
+     - output (uV rms)
+     - pixel thermal
+     - pixel flicker
+     - column bias
+     - hold kT/C
+     - follower thermal
+     - C_FD (fF)
+     - conversion (uV/e-)
+     - COL at reset (V)
+     - note
+   * - 0.42
+     - 0.15
+     - 2.37
+     - 226.9
+     - 122
+     - 38
+     - 93
+     - 122
+     - 102
+     - 1.42
+     - 95.9
+     - 0.751
+     - lowest, drawn
+   * - 0.5
+     - 0.15
+     - 2.44
+     - 225.6
+     - 121
+     - 36
+     - 92
+     - 122
+     - 102
+     - 1.46
+     - 92.6
+     - 0.770
+     -
+   * - 0.75
+     - 0.15
+     - 2.67
+     - 224.0
+     - 119
+     - 34
+     - 91
+     - 122
+     - 102
+     - 1.59
+     - 83.8
+     - 0.808
+     -
+   * - 1
+     - 0.15
+     - 2.93
+     - 223.7
+     - 118
+     - 34
+     - 91
+     - 122
+     - 102
+     - 1.72
+     - 76.4
+     - 0.832
+     -
+   * - 1.5
+     - 0.15
+     - 3.53
+     - 223.1
+     - 119
+     - 33
+     - 89
+     - 122
+     - 102
+     - 1.98
+     - 63.3
+     - 0.873
+     -
+   * - 2
+     - 0.15
+     - 4.19
+     - 222.6
+     - 118
+     - 33
+     - 89
+     - 122
+     - 102
+     - 2.23
+     - 53.1
+     - 0.896
+     -
+   * - 3
+     - 0.15
+     - 5.76
+     - 220.5
+     - 114
+     - 36
+     - 87
+     - 122
+     - 102
+     - 2.74
+     - 38.3
+     - 0.924
+     -
+   * - 4
+     - 0.15
+     - 7.73
+     - 216.4
+     - 106
+     - 42
+     - 84
+     - 122
+     - 102
+     - 3.26
+     - 28.0
+     - 0.942
+     -
+   * - 6
+     - 0.15
+     - 13.84
+     - 211.9
+     - 95
+     - 57
+     - 77
+     - 122
+     - 102
+     - 4.24
+     - 15.3
+     - 0.961
+     -
+
+Result
+------
+
+Over length the lowest noise lies at L = 0.15 um, the shortest length the kit models, so the optimum cannot lie inside the range. The output noise and C_FD both fall as the channel shortens.
+Over width it lies at W = 0.42 um, the narrowest width the kit models, so the optimum cannot lie inside the range. The noise in electrons still falls as the width shrinks, because the conversion gain rises faster than the output noise.
+
+The schematic draws W = 0.42 um and L = 0.15 um, where the model gives 2.37 e- rms and 226.9 uV rms at the output.
 
 This page is written by ``model/sweep.py``. ``make sweep`` reruns it from the project root.

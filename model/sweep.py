@@ -1,4 +1,4 @@
-"""Pixel follower width sweep of the readout noise model at tt, written to doc/noise_sweep.rst."""
+"""Pixel follower size sweep of the readout noise model at tt, written to doc/noise_sweep.rst."""
 
 import os
 import re
@@ -9,21 +9,21 @@ from pathlib import Path
 
 from model import bench
 
-# 0.42 um is the narrowest nfet_01v8_lvt in the kit
+# nfet_01v8_lvt has no model below W = 0.42 um; 0.15 um is its shortest length
+NARROWEST = 0.42
 WIDTHS = [0.42, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0]
-LENGTH = 0.5
+LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]
 CONFIGURATION = Path("signoff/locds.toml")
+CORNER = "tt"
 SCRATCH = Path("build/noise_sweep")
 DOCUMENT = Path("doc/noise_sweep.rst")
-
-# typical corner, as signoff sets it
-VDD = 1.8
-TEMP_C = 27.0
 SEED = 1
-SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 
-# three widths at once, each running its decks one after another, keeps to three ngspice processes
-WORKERS = 3
+# ngspice start-up lines as signoff writes them for sky130
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+# two sizes at once, each running its decks one after another
+WORKERS = 2
 
 SHARES = [
     ("noise_pixel_thermal_uv", "pixel thermal"),
@@ -34,39 +34,80 @@ SHARES = [
 ]
 
 
-def typical_header(pdk_root):
-    """the kit's tt library section with absolute paths, then seed, temperature and supply"""
-    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
-    text = (combined / "sky130.lib.spice").read_text()
-    match = re.search(r"^\.lib tt\s*$(.*?)^\.endl tt\s*$", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise bench.SimulationError("no tt section in the kit's sky130.lib.spice")
-    lines = ["* tt"]
-    for line in match.group(1).splitlines():
-        include = re.match(r"^\.include\s+(\S+)", line)
-        if include:
-            lines.append(f".include {combined / include.group(1)}")
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    lines += [f".option seed={SEED}", f".temp {TEMP_C:g}", f".param vdd={VDD:g}"]
-    return "\n".join(lines) + "\n"
+# configuration
+
+def read_configuration(path):
+    """the configuration with its included files merged, lists joined"""
+    data = tomllib.loads(path.read_text())
+    includes = data.pop("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        for key, value in read_configuration(Path(include)).items():
+            if isinstance(value, list):
+                data[key] = data.get(key, []) + value
+            else:
+                data.setdefault(key, value)
+    return data
+
+
+def corner(configuration, name):
+    for entry in configuration.get("corner", []):
+        if entry["name"] == name:
+            if entry.get("res", "typ") != "typ" or entry.get("params"):
+                raise bench.SimulationError(f"corner {name} has passive corners or parameters the sweep does not set")
+            return entry
+    raise bench.SimulationError(f"no corner {name} in {CONFIGURATION}")
 
 
 def bench_cells(configuration):
-    """the cells that the model bench lists in the signoff configuration"""
-    data = tomllib.loads(configuration.read_text())
-    for entry in data.get("bench", []):
+    """the cells that the model bench lists"""
+    for entry in configuration.get("bench", []):
         if entry.get("name") == "model":
             return entry["cell"]
-    raise bench.SimulationError(f"no model bench in {configuration}")
+    raise bench.SimulationError(f"no model bench in {CONFIGURATION}")
 
+
+# header
+
+def library_section(path, name):
+    """the dot cards of a section of the kit's library, with whole paths and called sections written out"""
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.MULTILINE | re.DOTALL)
+    if not match:
+        raise bench.SimulationError(f"no section {name} in {path}")
+    lines = []
+    for line in match.group(1).split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += library_section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {path.parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def corner_header(pdk_root, entry, options):
+    """models, simulator options, temperature and supply, as signoff writes them for a corner"""
+    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
+    lines = library_section(combined / "sky130.lib.spice", entry["process"])
+    lines += [f".option seed={SEED} {options}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+# netlist
 
 def cells_netlist(cells):
     return "\n".join(Path(f"spice/{cell}.sp").read_text() for cell in cells)
 
 
+def follower_size(netlist):
+    match = re.search(r"^XMsf\s.*\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)", netlist, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise bench.SimulationError("no XMsf width and length in the pixel")
+    return float(match.group(1)), float(match.group(2))
+
+
 def resize_follower(netlist, width, length):
-    """the netlist with XMsf at the new width, diffusion areas and perimeters following it"""
+    """the netlist with XMsf at the new size, diffusion areas and perimeters following its width"""
     pattern = re.compile(r"^(XMsf\s.*)$", re.MULTILINE | re.IGNORECASE)
     lines = pattern.findall(netlist)
     if len(lines) != 1:
@@ -76,46 +117,55 @@ def resize_follower(netlist, width, length):
     old = values["w"]
     scale = width / old
     values.update(w=width, l=length, ad=values["ad"] * scale, pd=values["pd"] + 2 * (width - old),
-                  **{"as": values["as"] * scale, "ps": values["ps"] + (width - old)})
+                  **{"as": values["as"] * scale, "ps": values["ps"] + 2 * (width - old)})
     resized = line
     for key in ("w", "l", "ad", "as", "pd", "ps"):
         resized = re.sub(rf"\b{key}=[0-9.eE+-]+", f"{key}={values[key]:.6g}", resized, flags=re.IGNORECASE)
     return netlist.replace(line, resized)
 
 
-def run_width(width, header, netlist):
-    """the model at one follower width, or the reason it failed"""
-    directory = SCRATCH / f"w{width:g}".replace(".", "p")
+# runs
+
+def run_size(size, header, netlist, temp_c):
+    """(size, figures, failure) of the model at one follower size"""
+    width, length = size
+    directory = SCRATCH / f"w{width:g}_l{length:g}".replace(".", "p")
     directory.mkdir(parents=True, exist_ok=True)
     cells = directory / "cells.spice"
-    cells.write_text(resize_follower(netlist, width, LENGTH))
+    cells.write_text(resize_follower(netlist, width, length))
     try:
-        return width, bench.run_corner(header.resolve(), cells.resolve(), directory.resolve(), TEMP_C), None
+        return size, bench.run_corner(header.resolve(), cells.resolve(), directory.resolve(), temp_c), None
     except (bench.SimulationError, ValueError, OSError) as error:
-        return width, None, str(error)
+        return size, None, str(error)
 
 
-def minimum_width(results):
-    """width of the lowest input-referred noise among the widths that ran"""
-    ran = [(figures["input_noise_e"], width) for width, figures, _ in results if figures]
-    if not ran:
-        return None
-    return min(ran)[1]
+def sweep(sizes, header, netlist, temp_c):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda size: run_size(size, header, netlist, temp_c), sizes))
 
 
-def table(results, best):
-    header = ["W (um)", "output (uV rms)", *[label for _, label in SHARES],
-              "C_FD (fF)", "conversion (uV/e-)", "input (e- rms)", "COL at reset (V)", "note"]
+def lowest(results):
+    """size of the lowest noise in electrons among the sizes that ran"""
+    ran = [(figures["input_noise_e"], size) for size, figures, _ in results if figures]
+    return min(ran)[1] if ran else None
+
+
+# document
+
+def table(results, best, drawn):
+    header = ["W (um)", "L (um)", "input (e- rms)", "output (uV rms)", *[label for _, label in SHARES],
+              "C_FD (fF)", "conversion (uV/e-)", "COL at reset (V)", "note"]
     rows = []
-    for width, figures, failure in results:
+    for size, figures, failure in results:
+        width, length = size
         if figures is None:
-            rows.append([f"{width:g}", *["n/a"] * (len(header) - 2), f"failed: {failure}"])
+            rows.append([f"{width:g}", f"{length:g}", *["n/a"] * (len(header) - 3), f"failed: {failure}"])
             continue
-        rows.append([f"{width:g}", f"{figures['readout_noise_uv']:.0f}",
-                     *[f"{figures[name]:.0f}" for name, _ in SHARES],
+        notes = [text for text, flag in (("lowest", size == best), ("drawn", size == drawn)) if flag]
+        rows.append([f"{width:g}", f"{length:g}", f"{figures['input_noise_e']:.2f}",
+                     f"{figures['readout_noise_uv']:.1f}", *[f"{figures[name]:.0f}" for name, _ in SHARES],
                      f"{figures['c_fd_ff']:.2f}", f"{figures['conversion_uv_per_e']:.1f}",
-                     f"{figures['input_noise_e']:.2f}", f"{figures['col_reset_v']:.3f}",
-                     "minimum" if width == best else ""])
+                     f"{figures['col_reset_v']:.3f}", ", ".join(notes)])
 
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
@@ -124,99 +174,130 @@ def table(results, best):
     return lines
 
 
-def document(results, current_width):
-    best = minimum_width(results)
-    failed = [width for width, figures, _ in results if figures is None]
+def failures(results):
+    failed = [f"W = {width:g} um, L = {length:g} um" for (width, length), figures, _ in results if figures is None]
+    if not failed:
+        return []
+    return ["", f"The model failed at {'; '.join(failed)}, and those rows give the reason."]
+
+
+def document(entry, length_results, width_results, chosen, drawn):
+    best_length = lowest(length_results)
+    best_width = lowest(width_results)
     lines = [
-        "Pixel follower width",
-        "====================",
+        "Pixel follower size",
+        "===================",
         "",
-        "The pixel source follower (XMsf, nfet_01v8_lvt) is sized at the width that gives the lowest "
-        "readout noise per electron at the floating diffusion. A wider follower has less flicker noise "
-        "and a larger transconductance, but it adds gate capacitance to the floating diffusion and so "
-        "lowers the conversion gain.",
+        "The pixel source follower (XMsf, nfet_01v8_lvt) is sized for the lowest readout noise referred to "
+        "the sense node, which is the CDS output noise divided by the conversion gain from FD to the output, "
+        "in electrons. The output noise alone is no criterion, because it keeps falling as the follower widens, "
+        "while the gate capacitance that the follower adds to the floating diffusion lowers the conversion "
+        "gain faster. Both figures are given for every size.",
         "",
-        f"The table gives the noise model at the typical corner ({VDD:g} V, {TEMP_C:g} C) for widths from "
-        f"{WIDTHS[0]:g} um, the narrowest nfet_01v8_lvt in the kit, to {WIDTHS[-1]:g} um at L = {LENGTH:g} um, "
-        "with the follower's drain and source diffusions scaled with its width. "
-        "Every other device is as drawn in the schematics. The output noise is the estimate at the "
-        "differential output OUTR - OUTS, and the shares are its main parts in uV rms. The input noise "
-        "is the output noise divided by the conversion gain, which is the CDS output variance at a fixed "
-        "photocharge. ngspice has no periodic noise analysis, so every figure is an estimate from "
-        ".noise at the readout operating point and not a simulation of the sampled circuit.",
+        f"The tables give the noise model at the typical corner ({entry['vdd']:g} V, {entry['temp']:g} C) "
+        f"with the models and simulator options that signoff uses, so the drawn size reads the same as "
+        f"``signoff sim {CONFIGURATION} model --corner {CORNER}``. The follower's drain and source diffusions "
+        "scale with its width, and every other device is as drawn in the schematics. The output noise is the "
+        "estimate at the differential output OUTR - OUTS, and the shares are its main parts in uV rms. "
+        "ngspice has no periodic noise analysis, so every figure is an estimate from .noise at the readout "
+        "operating point and not a simulation of the sampled circuit.",
         "",
-        "Results",
-        "-------",
+        "Length",
+        "------",
         "",
-        *table(results, best),
+        f"The length is swept at W = {NARROWEST:g} um, the narrowest nfet_01v8_lvt in the kit, from "
+        f"{LENGTHS[0]:g} um, its shortest length, to {LENGTHS[-1]:g} um.",
+        "",
+        *table(length_results, best_length, drawn),
+        *failures(length_results),
+        "",
+        "Width",
+        "-----",
+        "",
+        f"The width is swept at the length of the lowest noise in the table above, L = {chosen[1]:g} um.",
+        "",
+        *table(width_results, best_width, drawn),
+        *failures(width_results),
+        "",
+        "Result",
+        "------",
         "",
     ]
-    if best is None:
-        lines.append("No width ran, so the sweep gives no minimum.")
-    else:
-        lines.append(f"The lowest input noise is at W = {best:g} um. The schematic uses W = {current_width:g} um.")
-        lines += ["", *trend(results, best)]
-    if failed:
-        lines += ["", f"The model failed at W = {', '.join(f'{w:g}' for w in failed)} um, "
-                  "and those rows give the reason."]
+    lines += conclusion(length_results, width_results, best_length, best_width, drawn)
     lines += ["", "This page is written by ``model/sweep.py``. ``make sweep`` reruns it from the project root.", ""]
     return "\n".join(lines)
 
 
-def trend(results, best):
-    """sentences on what sets the minimum, from the figures themselves"""
-    ran = [(width, figures) for width, figures, _ in results if figures]
-    noise_values = [figures["readout_noise_uv"] for _, figures in ran]
-    capacitances = [figures["c_fd_ff"] for _, figures in ran]
-    spread = 100 * (max(noise_values) - min(noise_values)) / min(noise_values)
-    ratio = max(capacitances) / min(capacitances)
-    lines = [f"Over the sweep the output noise moves by {spread:.0f}% while C_FD changes by a factor of {ratio:.1f}"]
-    if 1 + spread / 100 < ratio:
-        lines[0] += ", so the conversion gain sets the minimum."
+def conclusion(length_results, width_results, best_length, best_width, drawn):
+    if best_length is None or best_width is None:
+        return ["The sweep gives no lowest point, because the model did not run."]
+    lines = []
+    if best_length[1] == LENGTHS[0]:
+        lines.append(f"Over length the lowest noise lies at L = {LENGTHS[0]:g} um, the shortest length the kit "
+                     "models, so the optimum cannot lie inside the range. The output noise and C_FD both fall "
+                     "as the channel shortens.")
+    elif best_length[1] == LENGTHS[-1]:
+        lines.append(f"Over length the lowest noise lies at the longest point, L = {LENGTHS[-1]:g} um, "
+                     "so the range is too short.")
     else:
-        lines[0] += ", so the output noise and the conversion gain both set the minimum."
-    if best in (ran[0][0], ran[-1][0]):
-        lines[0] += (" The minimum lies at the end of the sweep, so the sweep shows no optimum "
-                     "between its widths.")
+        lines.append(f"Over length the lowest noise lies inside the sweep, at L = {best_length[1]:g} um.")
+    if best_width[0] == NARROWEST:
+        lines.append(f"Over width it lies at W = {NARROWEST:g} um, the narrowest width the kit models, so the "
+                     "optimum cannot lie inside the range. The noise in electrons still falls as the width "
+                     "shrinks, because the conversion gain rises faster than the output noise.")
+    elif best_width[0] == WIDTHS[-1]:
+        lines.append(f"Over width it lies at the widest point, W = {WIDTHS[-1]:g} um, so the range is too narrow.")
+    else:
+        lines.append(f"Over width it lies inside the sweep, at W = {best_width[0]:g} um.")
+    figures = {size: result for size, result, _ in width_results + length_results if result}
+    if drawn in figures:
+        lines += ["", f"The schematic draws W = {drawn[0]:g} um and L = {drawn[1]:g} um, where the model gives "
+                  f"{figures[drawn]['input_noise_e']:.2f} e- rms and {figures[drawn]['readout_noise_uv']:.1f} uV rms "
+                  "at the output."]
+    else:
+        lines += ["", f"The schematic draws W = {drawn[0]:g} um and L = {drawn[1]:g} um, which the sweep does not hold."]
     return lines
-
-
-def current_follower_width(netlist):
-    match = re.search(r"^XMsf\s.*\bw=([0-9.eE+-]+)", netlist, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise bench.SimulationError("no XMsf width in the pixel")
-    return float(match.group(1))
 
 
 def main():
     try:
+        configuration = read_configuration(CONFIGURATION)
+        entry = corner(configuration, CORNER)
+        options = configuration.get("spice", {}).get("options", "")
         SCRATCH.mkdir(parents=True, exist_ok=True)
         header = SCRATCH / "header.spice"
-        header.write_text(typical_header(os.environ.get("PDK_ROOT", "/opt/pdk")))
+        header.write_text(corner_header(os.environ.get("PDK_ROOT", "/opt/pdk"), entry, options))
         init = SCRATCH / "spice"
         init.mkdir(exist_ok=True)
-        (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+        extra = [str(line) for line in configuration.get("spice", {}).get("init", [])]
+        (init / ".spiceinit").write_text("\n".join(SPICE_INIT + extra) + "\n")
         os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
-        netlist = cells_netlist(bench_cells(CONFIGURATION))
-        current = current_follower_width(netlist)
+        netlist = cells_netlist(bench_cells(configuration))
+        drawn = follower_size(netlist)
     except (bench.SimulationError, OSError, KeyError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(lambda width: run_width(width, header, netlist), WIDTHS))
+    temp_c = float(entry["temp"])
+    length_results = sweep([(NARROWEST, length) for length in LENGTHS], header, netlist, temp_c)
+    best_length = lowest(length_results)
+    chosen_length = best_length[1] if best_length else drawn[1]
+    width_results = sweep([(width, chosen_length) for width in WIDTHS], header, netlist, temp_c)
+    best = lowest(width_results)
 
     DOCUMENT.parent.mkdir(exist_ok=True)
-    DOCUMENT.write_text(document(results, current))
-    for width, figures, failure in results:
+    DOCUMENT.write_text(document(entry, length_results, width_results, (NARROWEST, chosen_length), drawn))
+    for (width, length), figures, failure in length_results + width_results:
         if figures:
-            print(f"w = {width:g} um: {figures['readout_noise_uv']:.1f} uV rms, "
-                  f"{figures['input_noise_e']:.2f} e- rms, C_FD {figures['c_fd_ff']:.2f} fF")
+            print(f"w = {width:g} um, l = {length:g} um: {figures['input_noise_e']:.3f} e- rms, "
+                  f"{figures['readout_noise_uv']:.2f} uV rms, C_FD {figures['c_fd_ff']:.2f} fF")
         else:
-            print(f"w = {width:g} um: failed: {failure}")
-    best = minimum_width(results)
-    print(f"minimum of input noise at w = {best:g} um" if best is not None else "no width ran")
-    return 0 if best is not None else 1
+            print(f"w = {width:g} um, l = {length:g} um: failed: {failure}")
+    if best is None:
+        print("no size ran")
+        return 1
+    print(f"lowest noise in electrons at w = {best[0]:g} um, l = {best[1]:g} um; drawn w = {drawn[0]:g} um, l = {drawn[1]:g} um")
+    return 0
 
 
 if __name__ == "__main__":
