@@ -30,6 +30,13 @@ Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*
 .meas tran col_reset find v(col) at={trow1+shr_end*tclk}
 .meas tran col_full find v(col) at={trow1+2*trow+shs_end*tclk}
 
+* worst excursion of the control lines beyond either rail, never below zero
+Bline_high line_high 0 V = max(max(max(v(xdut.rst), v(xdut.rd)), max(v(xdut.tx), v(xdut.sel))), max(max(v(xdut.shr), v(xdut.shs)), max(v(xdut.pd), v(xdut.pdb))))
+Bline_low line_low 0 V = min(min(min(v(xdut.rst), v(xdut.rd)), min(v(xdut.tx), v(xdut.sel))), min(min(v(xdut.shr), v(xdut.shs)), min(v(xdut.pd), v(xdut.pdb))))
+.meas tran line_max max v(line_high)
+.meas tran line_min min v(line_low)
+.meas tran line_overshoot_mv param='1e3*max(0, max(line_max-vdd, -line_min))'
+
 .meas tran swing_mv param='1e3*((fdr3-fds3)-(fdr1-fds1))'
 .meas tran dark_mv param='1e3*cds1'
 .meas tran mid_mv param='1e3*cds2'

@@ -18,6 +18,7 @@ VDD, VSS    supply     1.62 V to 1.98 V
 IBIAS       input      5 uA bias current into the macro, opened in power-down
 PDI         input      power-down, high between frames
 RSTI        input      pixel reset
+RDI         input      reset drain, low while the sense node is flushed
 TXI         input      transfer
 SELI        input      row select
 SHRI        input      reset sample
@@ -37,16 +38,18 @@ Row timing
 A row is 80 cycles (4 us). Each signal is high from the clock edge that starts its first cycle to
 the edge that ends its last.
 
-=========  ==========  ===============
-signal     cycles      time in row
-=========  ==========  ===============
-SEL        0 to 79     whole frame
-RST        0 to 3      0 to 0.2 us
-SHR        4 to 11     0.2 to 0.6 us
-TX         13 to 15    0.65 to 0.8 us
-SHS        17 to 29    0.85 to 1.5 us
-valid      31 to 79    1.55 to 4 us
-=========  ==========  ===============
+==============  ================================  ======================
+signal          cycles                            time in row
+==============  ================================  ======================
+SEL             0 to 79                           whole frame
+RST             0 to 1                            0 to 0.1 us
+SHR             2 to 11                           0.1 to 0.6 us
+TX              13 to 15                          0.65 to 0.8 us
+SHS             17 to 29                          0.85 to 1.5 us
+valid           31 to 79                          1.55 to 4 us
+RST, RD (low)   60 to 79, in every row but last   3 to 4 us
+RST, RD (low)   the LEAD cycles of wake           before the first row
+==============  ================================  ======================
 
 After its asynchronous reset the sequencer is in power-down: PD high and every other line low. A
 frame request lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 4). PD

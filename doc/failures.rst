@@ -116,3 +116,48 @@ FD diffusion halved to 0.5 um2                           1.69    1.19    0.75
 The last attempt lowers the leakage but lets the column bootstrap FD further, so the full-scale row
 and the first row after wake at ff get worse (1.35 mV off at ff, wake bench). The design keeps the
 1 um2 diffusion, and the row stays open at 1.64 mV.
+
+Control lines beyond the rails
+------------------------------
+
+The readout bench at tt (``signoff sim signoff/locds.toml readout --corner tt``) showed TX at 2.39 V
+and -0.72 V and RST at 2.24 V and -0.47 V. The slow edges came from long output devices whose gates
+a fast first stage switched, and their channel charge went onto the 15 fF lines. The first fix kept
+the long devices with their gates at a rail and put a short switch between them and the rail. The
+source of the long device then swung instead, and TX reached 2.63 V and RST -0.56 V. With the switch
+on the line side the long channel stays at its rail and the lines stayed within 0.15 V of the rails.
+
+The fast drivers then set the worst case, with SHR and SHS 0.11 V beyond the rails, because their
+second stages were driven by 0.5 um first stages in a fraction of a nanosecond. With first stages
+2 um long the worst line was 77 mV out at tt, and with 4 um 68 mV. The readout bench now reads
+``line_overshoot_mv`` 67.8 at tt, 69.4 at ss and 65.6 at ff.
+
+The overshoot at the fall of RST had been lifting FD during the soft reset. Without it FD reset to
+1.30 V instead of 1.43 V at tt and to 1.07 V instead of 1.26 V at ss, and COL at ss fell to 0.27 V at
+the reset level and 0.10 V at full swing (readout bench).
+
+Reset level remembered the previous read
+----------------------------------------
+
+The history bench (rows full, full, dark, full) at tt read the full row 1.55 mV higher after the dark
+row than after the full row (``signoff sim signoff/locds.toml history --corner tt``), because the soft
+reset ends in subthreshold and FD reset 22 mV higher after the dark row. The pixel now resets from a
+reset drain line RD, which is pulled low while RST is high to empty FD.
+
+A flush in the first cycles of RST made the history worse: 1.66 mV with RD low for two cycles and
+1.27 mV with one, FD resetting 41 mV and 28 mV lower after the dark row. During the flush the column
+falls at the 5 uA of its sink from the level of the previous row, so it starts each reset from a
+different level and lifts FD by different amounts. The flush now fills the end of each row, cycles 60
+to 79, where the column has 1 us to fall to its floor, and it continues into the next reset. The same
+bench reads 0.016 mV at tt, 0.018 mV at ss and 0.021 mV at ff.
+
+With the flush in place RST need not ramp, and RD ramps up instead through a 12 um pull-up. FD follows
+RD, and the column that lags it lifts FD before RST falls, by the same amount in every row. FD resets
+to 1.36 V at tt and 1.09 V at ss, and COL at ss is 0.28 V at the reset level and 0.13 V at full swing.
+
+With RST high for cycles 0 to 3 and SHR from cycle 4 the first row after wake at ff was 1.1 mV off
+its settled value, and wake_time became 5.7 us (``signoff sim signoff/locds.toml wake --corner ff``).
+After RST falls the column comes down to the reset level at the 5 uA of its sink, while in the first
+row the empty hold capacitor pulls it below that level. RST now ends after cycle 1 and SHR starts at
+cycle 2, which gives the column two more cycles with the hold connected. The first row is then
+0.24 mV off at ff, and wake_time is 1.74 us at tt, ss and ff.

@@ -8,6 +8,7 @@ module sequencer #(
     input  logic rst_n,
     input  logic start,
     output logic rst,
+    output logic rd,
     output logic tx,
     output logic sel,
     output logic shr,
@@ -21,13 +22,14 @@ module sequencer #(
     localparam int ROW_WIDTH   = $clog2(ROWS + 1);
 
     // row timing in clock cycles
-    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST = CYCLE_WIDTH'(3);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST  = CYCLE_WIDTH'(4);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST   = CYCLE_WIDTH'(11);
-    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST   = CYCLE_WIDTH'(13);
-    localparam logic [CYCLE_WIDTH-1:0] TX_LAST    = CYCLE_WIDTH'(15);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST  = CYCLE_WIDTH'(17);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST   = CYCLE_WIDTH'(29);
+    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(1);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(2);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(11);
+    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(13);
+    localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(15);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(17);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(29);
+    localparam logic [CYCLE_WIDTH-1:0] FLUSH_FIRST = CYCLE_WIDTH'(60);
 
     localparam logic [1:0] IDLE = 2'd0;
     localparam logic [1:0] WAKE = 2'd1;
@@ -36,6 +38,7 @@ module sequencer #(
     logic [1:0]             state, state_next;
     logic [CYCLE_WIDTH-1:0] cycle, cycle_next;
     logic [ROW_WIDTH-1:0]   row, row_next;
+    logic                   flush_next;
 
     // next state
     always_comb begin
@@ -75,6 +78,11 @@ module sequencer #(
         endcase
     end
 
+    // FD is flushed (RST high, RD low) from FLUSH_FIRST to the end of each row and through WAKE, so every
+    // reset starts from an empty FD and a column at its floor. The flush runs into the reset, and the last
+    // row of a frame has none, so RST never falls on an empty FD and kicks it below VSS.
+    assign flush_next = (cycle_next >= FLUSH_FIRST) && (row_next != ROW_WIDTH'(ROWS - 1));
+
     // Outputs are decoded from the next state and registered, so every
     // line changes on the clock edge that starts its cycle and never glitches.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -85,6 +93,7 @@ module sequencer #(
             pd    <= 1'b1;
             sel   <= 1'b0;
             rst   <= 1'b0;
+            rd    <= 1'b1;
             shr   <= 1'b0;
             tx    <= 1'b0;
             shs   <= 1'b0;
@@ -94,7 +103,8 @@ module sequencer #(
             row   <= row_next;
             pd    <= (state_next == IDLE);
             sel   <= (state_next != IDLE);
-            rst   <= (state_next == READ) && (cycle_next <= RESET_LAST);
+            rst   <= ((state_next == READ) && ((cycle_next <= RESET_LAST) || flush_next)) || (state_next == WAKE);
+            rd    <= !(((state_next == READ) && flush_next) || (state_next == WAKE));
             shr   <= (state_next == READ) && (cycle_next >= SHR_FIRST) && (cycle_next <= SHR_LAST);
             tx    <= (state_next == READ) && (cycle_next >= TX_FIRST) && (cycle_next <= TX_LAST);
             shs   <= (state_next == READ) && (cycle_next >= SHS_FIRST) && (cycle_next <= SHS_LAST);

@@ -1,8 +1,8 @@
 * locds column: blocks wired, with estimated wire loads
 
-.subckt locds VDD VSS IBIAS PDI RSTI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS
-xdrv VDD RSTI TXI SELI SHRI SHSI PDI RST TX SEL SHR SHS PD PDB VSS drivers
-xpix VDD RST TX SEL PHOTO COL VSS pixel
+.subckt locds VDD VSS IBIAS PDI RSTI RDI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS
+xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI RST RD TX SEL SHR SHS PD PDB VSS drivers
+xpix VDD RD RST TX SEL PHOTO COL VSS pixel
 xload COL VBN PD PDB VSS column_load
 xbias VDD IBIAS PD PDB VBN VBP VSS bias
 xsh COL SHR SHS VR VS VSS sample_hold
@@ -11,6 +11,7 @@ xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 VSS trim_dac
 
 * row lines across the column pitch
 Cwrst RST VSS 15f
+Cwrd RD VSS 15f
 Cwtx TX VSS 15f
 Cwsel SEL VSS 15f
 * hold-switch controls and power-down lines

@@ -1,9 +1,10 @@
 * 4T pixel: reset, transfer, source follower and row select around the floating diffusion
 
-.subckt pixel VDD RST TX SEL PHOTO COL VSS
-* soft reset to VDD less one lvt threshold; L = 0.5 keeps the off leakage into FD small at ff and 70 C
+.subckt pixel VDD RD RST TX SEL PHOTO COL VSS
+* soft reset from RD, which is held low first so that every reset starts from an empty FD
+* lvt for headroom; L = 0.5 keeps the off leakage into FD small at ff and 70 C
 * FD is a drawn 1 um2 diffusion shared by RST and TX; half that lets the column bootstrap FD further
-XMrst VDD RST FD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
+XMrst RD RST FD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
 * transfer gate at minimum area for a small, steady pedestal; its source is the bench photodiode, so no junction there
 XMtx FD TX PHOTO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0 pd=3 ps=0
 * source follower at the kit's narrowest width, where the width sweep puts the lowest CDS noise per electron
