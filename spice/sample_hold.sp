@@ -5,6 +5,13 @@
 XMswr COL SHR VR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsws COL SHS VS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 0.5 pF holds, top plate on the hold node; kT/C of 91 uV each at 27 C
-XCr VR VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-XCs VS VSS sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+* four 7.825 um units each, common-centroid with the other hold inside a ring of grounded dummies
+XCr1 VR VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCr2 VR VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCr3 VR VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCr4 VR VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCs1 VS VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCs2 VS VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCs3 VS VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
+XCs4 VS VSS sky130_fd_pr__cap_mim_m3_1 w=7.825 l=7.825
 .ends sample_hold

@@ -1,0 +1,328 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+import gdstk
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# contact columns on source and drain strips, and the gap that keeps their met1 apart from a gate's
+SD = 0.4
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def label(cell, layer, text, x, y):
+    number, datatype = LABEL[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """Centred array of square cuts filling a box."""
+    columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
+    rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
+    left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(left + column * (size + space))
+            y = snap(bottom + row * (size + space))
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+# straight wires and vias
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    if abs(y1 - y0) < 1e-9:
+        rect(cell, layer, min(x0, x1), y0 - width / 2, max(x0, x1), y0 + width / 2)
+    else:
+        rect(cell, layer, x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
+
+
+def via1(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    rect(cell, "met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def via3(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def stack(cell, x, y, top):
+    """Vias from met1 up to met2, met3 or met4 at one point."""
+    via1(cell, x, y)
+    if top >= 3:
+        via2(cell, x, y)
+    if top >= 4:
+        via3(cell, x, y)
+
+
+def track(cell, net, y, xs, layer="met2", width=0.32):
+    """Horizontal met2 track with a via from met1 at each x."""
+    wire(cell, layer, min(xs) - 0.16, y, max(xs) + 0.16, y, width)
+    for x in xs:
+        via1(cell, x, y)
+
+
+def strap(cell, x, y0, y1, width=0.23):
+    wire(cell, "met1", x, y0, x, y1, width)
+
+
+# devices
+
+def contact_strip(cell, x, y0, y1, met1=True):
+    """Licons, li and (optionally) mcons with met1 along a vertical strip of diffusion or tap."""
+    cuts(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.17)
+    rect(cell, "li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    if met1:
+        cuts(cell, "mcon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.19)
+        rect(cell, "met1", x - 0.115, y0 - 0.02, x + 0.115, y1 + 0.02)
+
+
+class Mos:
+    """A row of gates across one horizontal diffusion; sd[] and gate[] hold the strip centres."""
+
+    def __init__(self, cell, x, y, w, l, fingers, kind, lvt=False, sd=SD):
+        self.y0, self.y1 = y, y + w
+        self.l = l
+        self.sd = [snap(x + sd / 2 + i * (l + sd)) for i in range(fingers + 1)]
+        self.gate = [snap(x + sd + i * (l + sd) + l / 2) for i in range(fingers)]
+        self.x0, self.x1 = x, snap(x + fingers * (l + sd) + sd)
+        rect(cell, "diff", self.x0, y, self.x1, y + w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        rect(cell, implant, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, y + w + 0.125)
+        for g in self.gate:
+            rect(cell, "poly", g - l / 2, y - 0.13, g + l / 2, y + w + 0.13)
+        for s in self.sd:
+            contact_strip(cell, s, y, y + w)
+        if lvt:
+            rect(cell, "lvtn", self.x0 - 0.18, y - 0.18, self.x1 + 0.18, y + w + 0.18)
+
+    def gates(self, cell, which, side, met1_to=None):
+        """Joins the chosen gates with a contacted poly bar below (side -1) or above (+1) the diffusion.
+        Returns the bar's centre line; met1_to draws each gate's met1 on to that y."""
+        xs = [self.gate[i] for i in which]
+        edge = self.y0 if side < 0 else self.y1
+        centre = snap(edge + side * 0.47)
+        half = max(self.l / 2, 0.135)
+        for x in xs:
+            rect(cell, "poly", x - self.l / 2, edge, x + self.l / 2, centre)
+        rect(cell, "poly", xs[0] - half, centre - 0.165, xs[-1] + half, centre + 0.165)
+        rect(cell, "npc", xs[0] - half - 0.1, centre - 0.265, xs[-1] + half + 0.1, centre + 0.265)
+        rect(cell, "li", xs[0] - 0.085, centre - 0.085, xs[-1] + 0.085, centre + 0.085)
+        for x in xs:
+            rect(cell, "licon", x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+            rect(cell, "li", x - 0.085, centre - 0.165, x + 0.085, centre + 0.165)
+            rect(cell, "mcon", x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+            rect(cell, "met1", x - 0.115, centre - 0.195, x + 0.115, centre + 0.195)
+            if met1_to is not None:
+                strap(cell, x, centre, met1_to)
+        return centre
+
+
+def tap_bar(cell, x0, x1, y, kind, mcon_xs):
+    """Horizontal substrate or well tap of 0.41 um, contacted where met1 straps cross it."""
+    rect(cell, "tap", x0, y, x1, y + 0.41)
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(cell, implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    cuts(cell, "licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29, 0.17, 0.17)
+    rect(cell, "li", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37)
+    for x in mcon_xs:
+        rect(cell, "mcon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+        rect(cell, "met1", x - 0.115, y + 0.06, x + 0.115, y + 0.35)
+
+
+# sample and hold
+
+UNIT = 7.825
+CAP_GAP = 2.0
+
+
+def sample_hold():
+    cell = gdstk.Cell("sample_hold")
+    pitch = UNIT + CAP_GAP
+    # 2x4 common-centroid core in a ring of dummies: r holds VR, s holds VS, d is a dummy
+    pattern = ["dddddd", "drssrd", "dsrrsd", "dddddd"]
+    rows, columns = len(pattern), len(pattern[0])
+    width, height = columns * pitch - CAP_GAP, rows * pitch - CAP_GAP
+    rect(cell, "met3", -1.0, -1.0, width + 1.0, height + 1.0)
+    lane = {"r": 2.0, "s": -2.0}
+    lane_y = {"r": [], "s": []}
+    for row, line in enumerate(pattern):
+        for column, kind in enumerate(line):
+            x0, y0 = column * pitch, row * pitch
+            xc, yc = snap(x0 + UNIT / 2), snap(y0 + UNIT / 2)
+            rect(cell, "capm", x0, y0, x0 + UNIT, y0 + UNIT)
+            if kind == "d":
+                cuts(cell, "via3", xc - 1.2, yc - 0.4, xc + 1.2, yc + 0.4, 0.2, 0.2)
+                gap = x0 + UNIT + CAP_GAP / 2 if column < columns - 1 else x0 - CAP_GAP / 2
+                wire(cell, "met4", min(xc - 1.4, gap), yc, max(xc + 1.4, gap), yc, 1.0)
+                via3(cell, gap, yc)
+            else:
+                ys = yc + lane[kind]
+                cuts(cell, "via3", x0 + 0.6, ys - 0.3, x0 + UNIT - 0.6, ys + 0.3, 0.2, 0.2)
+                if ys not in lane_y[kind]:
+                    lane_y[kind].append(ys)
+
+    # hold lanes leave to the left (VR) and right (VS) in met4
+    left, right = -3.0, width + 3.0
+    for ys in lane_y["r"]:
+        wire(cell, "met4", left - 0.5, ys, 4 * pitch + UNIT, ys, 1.0)
+    for ys in lane_y["s"]:
+        wire(cell, "met4", pitch, ys, right + 0.5, ys, 1.0)
+    wire(cell, "met4", left, min(lane_y["r"]) - 0.5, left, max(lane_y["r"]) + 0.5, 1.0)
+    wire(cell, "met4", right, min(lane_y["s"]) - 0.5, right, max(lane_y["s"]) + 0.5, 1.0)
+    label(cell, "met4", "VR", left, max(lane_y["r"]))
+    label(cell, "met4", "VS", right, max(lane_y["s"]))
+    label(cell, "met3", "VSS", width / 2, -0.5)
+
+    # hold switches below the array, their VR and VS drains climbing to met4
+    switch_y = -6.0
+    col_y = switch_y - 2.2
+    col_xs = []
+    for net, gate_net, x, top_x in (("VR", "SHR", left - 1.2, left), ("VS", "SHS", right - 0.4, right)):
+        device = Mos(cell, x, switch_y, 1.0, 0.15, 1, "n", sd=0.9)
+        source, drain = device.sd if net == "VR" else device.sd[::-1]
+        strap(cell, source, switch_y, col_y)
+        col_xs.append(source)
+        gate_y = device.gates(cell, [0], -1)
+        label(cell, "met1", gate_net, device.gate[0], gate_y)
+        strap(cell, drain, switch_y + 1.0, switch_y + 2.0)
+        wire(cell, "met2", drain, switch_y + 2.0, top_x, switch_y + 2.0, 0.32)
+        via1(cell, drain, switch_y + 2.0)
+        via2(cell, top_x, switch_y + 2.0)
+        wire(cell, "met3", top_x, switch_y + 2.0, top_x, min(lane_y[net[1].lower()]), 0.6)
+        via3(cell, top_x, min(lane_y[net[1].lower()]))
+    track(cell, "COL", col_y, col_xs)
+    label(cell, "met2", "COL", col_xs[0], col_y)
+
+    # substrate tie under the array, to the VSS plate
+    tie_y = switch_y + 0.2
+    tap_x0, tap_x1 = 1.0, width - 1.0
+    xs = [snap(tap_x0 + 0.5 + i * 2.0) for i in range(int((tap_x1 - tap_x0 - 1.0) / 2.0) + 1)]
+    tap_bar(cell, tap_x0, tap_x1, tie_y, "p", xs)
+    for x in xs:
+        strap(cell, x, tie_y + 0.2, -0.5)
+        stack(cell, x, -0.5, 3)
+    return cell
+
+
+# buffer pair
+
+def buffer_pair():
+    cell = gdstk.Cell("buffer_pair")
+    tracks_low = {"VR": -2.4, "VS": -3.1, "PD": -3.8}
+    width = 18.75
+    tap_y = width + 0.5
+    tracks_mid = {"VSS": tap_y + 1.35, "OUTR": tap_y + 2.05, "OUTS": tap_y + 2.75, "PDB": tap_y + 3.45}
+    vias = {net: [] for net in list(tracks_low) + list(tracks_mid) + ["VDD", "VBP"]}
+
+    # followers: four-finger islands in ABBAABBA order, each in its own n-well tied to its source
+    pitch = 6.0
+    for index, side in enumerate("RSSRRSSR"):
+        x = index * pitch
+        device = Mos(cell, x, 0.0, width, 0.5, 4, "p", lvt=True)
+        source = "OUT" + side
+        gate_track = tracks_low["V" + side]
+        device.gates(cell, range(4), -1, met1_to=gate_track)
+        vias["V" + side] += device.gate
+        for number, strip in enumerate(device.sd):
+            net = source if number % 2 == 0 else "VSS"
+            strap(cell, strip, width, tracks_mid[net])
+            vias[net].append(strip)
+        tap_bar(cell, device.x0, device.x1, tap_y, "n", device.sd[::2])
+        # a second tap under the gate bar keeps every p-diffusion within 15 um of one
+        tap_bar(cell, device.x0, device.x1, -1.45, "n", [])
+        rect(cell, "nwell", device.x0 - 0.3, -1.75, device.x1 + 0.3, tap_y + 0.71)
+
+    # output clamps, sharing a source on VSS, with their substrate tie
+    x = 8 * pitch
+    clamp = Mos(cell, x, 0.0, 0.42, 0.15, 2, "n")
+    clamp.gates(cell, [0, 1], -1, met1_to=tracks_low["PD"])
+    vias["PD"] += clamp.gate
+    for strip, net in zip(clamp.sd, ("OUTR", "VSS", "OUTS")):
+        strap(cell, strip, 0.42, tracks_mid[net])
+        vias[net].append(strip)
+    tap_bar(cell, clamp.x0, clamp.x1, 1.0, "p", [clamp.sd[1]])
+
+    # current sources, AABBBBAA in one n-well on VDD, and the VBP pull-up beside them
+    base = tapped = tracks_mid["PDB"] + 0.9
+    high = 10.0
+    x = 4 * pitch - 0.3 - (8 * 2.4 + 0.4) / 2
+    source_row = Mos(cell, x, base, high, 2.0, 8, "p")
+    bar = source_row.gates(cell, range(8), 1)
+    tapped = base + high + 1.0
+    tracks_top = {"VDD": tapped + 1.1, "VBP": tapped + 1.8}
+    for x_gate in source_row.gate:
+        strap(cell, x_gate, bar, tracks_top["VBP"])
+    vias["VBP"] += source_row.gate
+    drains = "R S S R".split()
+    for number, strip in enumerate(source_row.sd):
+        if number % 2 == 0:
+            strap(cell, strip, base + high, tracks_top["VDD"])
+            vias["VDD"].append(strip)
+        else:
+            net = "OUT" + drains[number // 2]
+            strap(cell, strip, base, tracks_mid[net])
+            vias[net].append(strip)
+    tap_bar(cell, source_row.x0, source_row.x1, tapped, "n", source_row.sd[::2])
+    pullup = Mos(cell, source_row.x1 + 1.5, base, 0.84, 0.15, 1, "p", sd=0.9)
+    pullup.gates(cell, [0], -1, met1_to=tracks_mid["PDB"])
+    vias["PDB"] += pullup.gate
+    strap(cell, pullup.sd[0], base + 0.84, tracks_top["VDD"])
+    strap(cell, pullup.sd[1], base + 0.84, tracks_top["VBP"])
+    vias["VDD"].append(pullup.sd[0])
+    vias["VBP"].append(pullup.sd[1])
+    rect(cell, "nwell", source_row.x0 - 0.3, base - 0.3, pullup.x1 + 0.3, tapped + 0.71)
+
+    # tracks
+    every = dict(tracks_low, **tracks_mid, **tracks_top)
+    left, right = -0.5, 8 * pitch + 2.0
+    for net, y in every.items():
+        track(cell, net, y, vias[net])
+        wire(cell, "met2", left, y, right, y, 0.32)
+        label(cell, "met2", net, left + 0.2, y)
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for build in (sample_hold, buffer_pair):
+        cell = build()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(os.path.join(out, cell.name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()
