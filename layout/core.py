@@ -314,10 +314,126 @@ def buffer_pair():
     return cell
 
 
+# trim dac
+
+def unit_order():
+    """Unit rows from the bottom: bit 0 at the centre, the other groups in mirrored pairs spread outwards."""
+    groups = {"VBT": 11, "D4": 8, "D3": 4, "D2": 2, "D1": 1}
+    slots = sum(groups.values())
+    used = dict.fromkeys(groups, 0)
+    outward = []
+    for slot in range(slots):
+        name = max(groups, key=lambda g: (slot + 1) * groups[g] / slots - used[g])
+        used[name] += 1
+        outward.append(name)
+    return outward[::-1] + ["D0"] + outward
+
+
+def trim_dac():
+    cell = gdstk.Cell("trim_dac")
+    t = {"OUTR": 1.6, "OUTS": 2.3, "VSS": 3.0, "PD": 3.7, "T": 4.4, "TB": 5.1, "stack": 5.8, "VBP": 6.5}
+    vias = {net: [] for net in ("OUTR", "OUTS", "VSS", "PD", "VBP", "VDD")}
+    band_p = 7.7
+    tap_p = band_p + 4.5
+    vdd_y = tap_p + 1.1
+    columns = {}
+
+    # substrate tie under the n row
+    vss_straps = []
+
+    # gate line pull-down and reference leg, sharing the VBT column
+    off = Mos(cell, 10.0, 0.0, 0.42, 0.15, 1, "n", sd=0.9)
+    off.gates(cell, [0], 1, met1_to=t["PD"])
+    vias["PD"].append(off.gate[0])
+    reference = Mos(cell, off.sd[0] - 0.2, band_p, 4.0, 2.0, 1, "p")
+    reference.gates(cell, [0], -1, met1_to=t["VBP"])
+    vias["VBP"].append(reference.gate[0])
+    strap(cell, off.sd[0], 0.42, t["stack"])
+    strap(cell, reference.sd[0], band_p, t["stack"])
+    stack(cell, off.sd[0], t["stack"], 3)
+    columns["VBT"] = off.sd[0]
+    vss_straps.append(off.sd[1])
+    columns["VSS"] = off.sd[1]
+    via2(cell, off.sd[1], t["VSS"])
+    vdd_straps = [(reference.sd[1], band_p + 4.0)]
+    x_start, x_end = 9.5, 0
+
+    # bit slices: inverter above and below, steering pair beside it
+    for bit in range(5):
+        x = 14.0 + bit * 5.5
+        inverter_n = Mos(cell, x, 0.0, 0.42, 0.5, 1, "n")
+        inverter_p = Mos(cell, x, band_p, 0.84, 0.5, 1, "p")
+        steer = Mos(cell, x + 2.3, 0.0, 0.42, 0.5, 2, "n")
+        inverter_n.gates(cell, [0], 1, met1_to=t["T"])
+        inverter_p.gates(cell, [0], -1, met1_to=t["T"])
+        steer.gates(cell, [0], 1, met1_to=t["T"])
+        steer.gates(cell, [1], 1, met1_to=t["TB"])
+        rect(cell, "npc", steer.gate[0], 0.625, steer.gate[1], 1.155)
+        track(cell, "T%d" % bit, t["T"], [inverter_n.gate[0], steer.gate[0]])
+        label(cell, "met2", "T%d" % bit, steer.gate[0], t["T"])
+        strap(cell, inverter_n.sd[1], 0.42, t["TB"])
+        strap(cell, inverter_p.sd[1], band_p, t["TB"])
+        track(cell, "T%dB" % bit, t["TB"], [inverter_n.sd[1], steer.gate[1]])
+        vss_straps.append(inverter_n.sd[0])
+        vdd_straps.append((inverter_p.sd[0], band_p + 0.84))
+        for strip, net in zip(steer.sd, ("OUTR", None, "OUTS")):
+            if net:
+                strap(cell, strip, 0.42, t[net])
+                vias[net].append(strip)
+        strap(cell, steer.sd[1], 0.42, t["stack"])
+        stack(cell, steer.sd[1], t["stack"], 3)
+        columns["D%d" % bit] = steer.sd[1]
+        x_end = steer.x1
+
+    for x in vss_straps:
+        strap(cell, x, -0.7, t["VSS"])
+        vias["VSS"].append(x)
+    tap_bar(cell, x_start, x_end + 0.5, -0.9, "p", vss_straps)
+    for x, bottom in vdd_straps:
+        strap(cell, x, bottom, vdd_y)
+        vias["VDD"].append(x)
+    tap_bar(cell, x_start, x_end + 0.5, tap_p, "n", [x for x, _ in vdd_straps])
+    rect(cell, "nwell", x_start - 0.3, band_p - 0.3, x_end + 0.8, tap_p + 0.71)
+
+    # unit array above: one poly gate on VBT across every row, dummies shorted to VSS at both ends
+    order = ["VSS", "VSS"] + unit_order() + ["VSS", "VSS"]
+    pitch = 0.69
+    base = vdd_y + 1.2
+    top = base + (len(order) - 1) * pitch + 0.42
+    for row, net in enumerate(order):
+        y = base + row * pitch
+        unit = Mos(cell, 0.0, y, 0.42, 8.0, 1, "n")
+        end = columns[net]
+        start = unit.sd[0] if net == "VSS" else unit.sd[1]
+        wire(cell, "met1", start - 0.115, y + 0.21, end, y + 0.21, 0.23)
+        stack(cell, end, y + 0.21, 3)
+    rect(cell, "poly", unit.gate[0] - 4.0, base - 0.13, unit.gate[0] + 4.0, top + 0.13)
+    rect(cell, "nsdm", -0.125, base - 0.125, unit.x1 + 0.125, top + 0.125)
+    bar = unit.gates(cell, [0], 1)
+    wire(cell, "met1", unit.gate[0], bar, columns["VBT"], bar, 0.23)
+    stack(cell, columns["VBT"], bar, 3)
+    strap(cell, unit.sd[0], base, top)
+    rect(cell, "tap", -0.91, base, -0.5, top)
+    rect(cell, "psdm", -1.035, base - 0.125, -0.375, top + 0.125)
+    contact_strip(cell, -0.705, base, top)
+    rect(cell, "met1", -0.82, base, unit.sd[0], base + 0.42)
+    for net, x in columns.items():
+        low = t["VSS"] if net == "VSS" else t["stack"]
+        wire(cell, "met3", x, low - 0.19, x, bar + 0.19 if net == "VBT" else top, 0.38)
+
+    # tracks
+    every = dict(t, VDD=vdd_y)
+    for net in vias:
+        track(cell, net, every[net], vias[net])
+        wire(cell, "met2", x_start, every[net], x_end + 0.5, every[net], 0.32)
+        label(cell, "met2", net, x_start + 0.2, every[net])
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for build in (sample_hold, buffer_pair):
+    for build in (sample_hold, buffer_pair, trim_dac):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
