@@ -174,35 +174,55 @@ def sample_hold():
     pattern = ["dddddd", "drssrd", "dsrrsd", "dddddd"]
     rows, columns = len(pattern), len(pattern[0])
     width, height = columns * pitch - CAP_GAP, rows * pitch - CAP_GAP
-    rect(cell, "met3", -1.0, -1.0, width + 1.0, height + 1.0)
-    lane = {"r": 2.0, "s": -2.0}
-    lane_y = {"r": [], "s": []}
+    margin = 1.5
+    rect(cell, "met3", -margin, -margin, width + margin, height + margin)
+
+    # each unit's plate reaches the nearest gap, where VR lanes run up and VS lanes down,
+    # so no lane passes over a unit of the other hold
+    top_y, bottom_y = height + margin + 1.0, -margin - 1.0
+    lanes = {"r": {}, "s": {}}
     for row, line in enumerate(pattern):
         for column, kind in enumerate(line):
             x0, y0 = column * pitch, row * pitch
             xc, yc = snap(x0 + UNIT / 2), snap(y0 + UNIT / 2)
             rect(cell, "capm", x0, y0, x0 + UNIT, y0 + UNIT)
             if kind == "d":
-                cuts(cell, "via3", xc - 1.2, yc - 0.4, xc + 1.2, yc + 0.4, 0.2, 0.2)
-                gap = x0 + UNIT + CAP_GAP / 2 if column < columns - 1 else x0 - CAP_GAP / 2
-                wire(cell, "met4", min(xc - 1.4, gap), yc, max(xc + 1.4, gap), yc, 1.0)
-                via3(cell, gap, yc)
+                cuts(cell, "via3", xc - 0.4, yc - 0.4, xc + 0.4, yc + 0.4, 0.2, 0.2)
+                if row in (0, rows - 1):
+                    edge = -margin / 2 if row == 0 else height + margin / 2
+                    wire(cell, "met4", xc, min(yc, edge) - 0.5, xc, max(yc, edge) + 0.5, 1.0)
+                    via3(cell, xc, edge)
+                else:
+                    edge = -margin / 2 if column == 0 else width + margin / 2
+                    wire(cell, "met4", min(xc, edge) - 0.5, yc, max(xc, edge) + 0.5, yc, 1.0)
+                    via3(cell, edge, yc)
+                continue
+            neighbours = line[column - 1], line[column + 1]
+            if neighbours[0] == kind:
+                side = -1
+            elif neighbours[1] == kind:
+                side = 1
+            elif kind == "r":
+                side = -1 if column == 1 else 1
             else:
-                ys = yc + lane[kind]
-                cuts(cell, "via3", x0 + 0.6, ys - 0.3, x0 + UNIT - 0.6, ys + 0.3, 0.2, 0.2)
-                if ys not in lane_y[kind]:
-                    lane_y[kind].append(ys)
+                side = 1 if column == 1 else -1
+            gap = snap(x0 - CAP_GAP / 2) if side < 0 else snap(x0 + UNIT + CAP_GAP / 2)
+            cuts(cell, "via3", xc - 2.5, yc - 0.3, xc + 2.5, yc + 0.3, 0.2, 0.2)
+            wire(cell, "met4", min(xc - 2.7, gap - 0.5), yc, max(xc + 2.7, gap + 0.5), yc, 1.0)
+            lanes[kind].setdefault(gap, []).append(yc)
+    for gap, ys in lanes["r"].items():
+        wire(cell, "met4", gap, min(ys) - 0.5, gap, top_y + 0.5, 1.0)
+    for gap, ys in lanes["s"].items():
+        wire(cell, "met4", gap, bottom_y - 0.5, gap, max(ys) + 0.5, 1.0)
 
-    # hold lanes leave to the left (VR) and right (VS) in met4
+    # collectors: VR along the top and down the left side, VS along the bottom to the right side
     left, right = -3.0, width + 3.0
-    for ys in lane_y["r"]:
-        wire(cell, "met4", left - 0.5, ys, 4 * pitch + UNIT, ys, 1.0)
-    for ys in lane_y["s"]:
-        wire(cell, "met4", pitch, ys, right + 0.5, ys, 1.0)
-    wire(cell, "met4", left, min(lane_y["r"]) - 0.5, left, max(lane_y["r"]) + 0.5, 1.0)
-    wire(cell, "met4", right, min(lane_y["s"]) - 0.5, right, max(lane_y["s"]) + 0.5, 1.0)
-    label(cell, "met4", "VR", left, max(lane_y["r"]))
-    label(cell, "met4", "VS", right, max(lane_y["s"]))
+    wire(cell, "met4", left - 0.5, top_y, max(lanes["r"]) + 0.5, top_y, 1.0)
+    wire(cell, "met4", min(lanes["s"]) - 0.5, bottom_y, right + 0.5, bottom_y, 1.0)
+    wire(cell, "met4", left, -4.5, left, top_y + 0.5, 1.0)
+    wire(cell, "met4", right, -4.5, right, bottom_y + 0.5, 1.0)
+    label(cell, "met4", "VR", left, top_y)
+    label(cell, "met4", "VS", right, bottom_y)
     label(cell, "met3", "VSS", width / 2, -0.5)
 
     # hold switches below the array, their VR and VS drains climbing to met4
@@ -220,8 +240,8 @@ def sample_hold():
         wire(cell, "met2", drain, switch_y + 2.0, top_x, switch_y + 2.0, 0.32)
         via1(cell, drain, switch_y + 2.0)
         via2(cell, top_x, switch_y + 2.0)
-        wire(cell, "met3", top_x, switch_y + 2.0, top_x, min(lane_y[net[1].lower()]), 0.6)
-        via3(cell, top_x, min(lane_y[net[1].lower()]))
+        via3(cell, top_x, switch_y + 2.0)
+        rect(cell, "met3", top_x - 0.3, switch_y + 1.7, top_x + 0.3, switch_y + 2.3)
     track(cell, "COL", col_y, col_xs)
     label(cell, "met2", "COL", col_xs[0], col_y)
 
@@ -240,11 +260,12 @@ def sample_hold():
 
 def buffer_pair():
     cell = gdstk.Cell("buffer_pair")
-    tracks_low = {"VR": -2.4, "VS": -3.1, "PD": -3.8}
+    tracks_low = {"VR": -2.4, "VS": -3.8}
+    shield_y, pd_y = -3.1, -4.5
     width = 18.75
     tap_y = width + 0.5
     tracks_mid = {"VSS": tap_y + 1.35, "OUTR": tap_y + 2.05, "OUTS": tap_y + 2.75, "PDB": tap_y + 3.45}
-    vias = {net: [] for net in list(tracks_low) + list(tracks_mid) + ["VDD", "VBP"]}
+    vias = {net: [] for net in list(tracks_low) + list(tracks_mid) + ["VDD", "VBP", "PD"]}
 
     # followers: four-finger islands in ABBAABBA order, each in its own n-well tied to its source
     pitch = 6.0
@@ -267,7 +288,7 @@ def buffer_pair():
     # output clamps, sharing a source on VSS, with their substrate tie
     x = 8 * pitch
     clamp = Mos(cell, x, 0.0, 0.42, 0.15, 2, "n")
-    clamp.gates(cell, [0, 1], -1, met1_to=tracks_low["PD"])
+    clamp.gates(cell, [0, 1], -1, met1_to=pd_y)
     vias["PD"] += clamp.gate
     for strip, net in zip(clamp.sd, ("OUTR", "VSS", "OUTS")):
         strap(cell, strip, 0.42, tracks_mid[net])
@@ -306,11 +327,20 @@ def buffer_pair():
 
     # tracks
     every = dict(tracks_low, **tracks_mid, **tracks_top)
-    left, right = -0.5, 8 * pitch + 2.0
+    left, right = -0.5, 8 * pitch + 3.0
     for net, y in every.items():
         track(cell, net, y, vias[net])
         wire(cell, "met2", left, y, right, y, 0.32)
         label(cell, "met2", net, left + 0.2, y)
+
+    # PD stays at the clamps, and a VSS track between VR and VS keeps the holds from coupling
+    track(cell, "PD", pd_y, vias["PD"])
+    label(cell, "met2", "PD", vias["PD"][0], pd_y)
+    shield_x = clamp.x1 + 1.0
+    wire(cell, "met2", left, shield_y, shield_x + 0.16, shield_y, 0.32)
+    strap(cell, shield_x, shield_y, tracks_mid["VSS"])
+    via1(cell, shield_x, shield_y)
+    via1(cell, shield_x, tracks_mid["VSS"])
     return cell
 
 

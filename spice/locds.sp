@@ -21,9 +21,7 @@ Cwpdb PDB VSS 20f
 * bias lines
 Cwvbn VBN VSS 20f
 Cwvbp VBP VSS 20f
-* hold nodes and follower outputs, n-well to substrate included on the outputs
-Cwvr VR VSS 5f
-Cwvs VS VSS 5f
-Cwoutr OUTR VSS 60f
-Cwouts OUTS VSS 60f
+* outputs between the drawn buffer pair, the trim DAC and the pins; the wells and block wiring are extracted
+Cwoutr OUTR VSS 10f
+Cwouts OUTS VSS 10f
 .ends locds
