@@ -116,3 +116,34 @@ FD diffusion halved to 0.5 um2                           1.69    1.19    0.75
 The last attempt lowers the leakage but lets the column bootstrap FD further, so the full-scale row
 and the first row after wake at ff get worse (1.35 mV off at ff, wake bench). The design keeps the
 1 um2 diffusion, and the row stays open at 1.64 mV.
+
+Hold coupling in the first drawn core
+-------------------------------------
+
+With the first drawn core in place of the schematic, the readout bench at tt
+(``signoff sim signoff/locds.toml readout --corner tt``) gave a CDS gain of 0.788 and a dark output of
+6.5 mV, against 0.833 and -1.3 mV with the split schematics (the same command with ``--schematic``).
+Exchanging one extracted block at a time for its schematic pointed at the buffer pair. Its VR and VS
+gate tracks ran side by side for 48 um, and the PD track next to VS, so the extraction gave 4.9 fF
+from VR to VS and 3.9 fF from PD to VS, and PD falls onto the VS hold at wake. In the hold array the
+met4 lanes crossed units of the other hold, for another 2.6 fF from VR to VS.
+
+A VSS track now runs between the VR and VS tracks, PD is a short track at the clamps, and each hold
+unit reaches the nearest gap between units, where the VR lanes run up and the VS lanes down. The
+couplings are 1.2 fF (VR to VS) and 0.16 fF (PD to VS) in the buffer pair and 0.25 fF in the holds,
+and the same readout run gives a CDS gain of 0.824 and a dark output of 0.26 mV.
+
+Column level in the core settling bench
+---------------------------------------
+
+The core settling bench first fed a column that reset to VDD - 0.75 V (1.05 V at tt) and started from
+the operating point, where the holds float near 0.1 V. It read 12 mV at tt: the reset hold had been
+pulled above the column by the follower's gate capacitance in the first row, and the NMOS switch,
+with about 0.75 V of gate drive at that level, takes many rows to pull it back. With the holds
+started at their levels (``.ic``) and rows full, dark, full, it read 0.44 mV at tt and 12.0 mV at ss,
+where the dark row after a full one leaves the signal hold short of the column.
+
+The readout bench at tt and ss puts the column's reset level at 0.62 V and 0.42 V (``col_reset``),
+near VDD - 1.2 V, where the switch has 0.3 V more drive. The bench now uses that level and reads
+below 0.01 mV at tt, ss and ff. A pixel that resets the column near 1 V would need wider or
+complementary hold switches.

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import math
 import os
 import sys
 
@@ -35,7 +34,6 @@ def label(cell, layer, text, x, y):
 
 
 def cuts(cell, layer, x0, y0, x1, y1, size, space):
-    """Centred array of square cuts filling a box."""
     columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
     rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
     left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
@@ -78,7 +76,6 @@ def via3(cell, x, y):
 
 
 def stack(cell, x, y, top):
-    """Vias from met1 up to met2, met3 or met4 at one point."""
     via1(cell, x, y)
     if top >= 3:
         via2(cell, x, y)
@@ -87,7 +84,6 @@ def stack(cell, x, y, top):
 
 
 def track(cell, net, y, xs, layer="met2", width=0.32):
-    """Horizontal met2 track with a via from met1 at each x."""
     wire(cell, layer, min(xs) - 0.16, y, max(xs) + 0.16, y, width)
     for x in xs:
         via1(cell, x, y)
@@ -100,7 +96,6 @@ def strap(cell, x, y0, y1, width=0.23):
 # devices
 
 def contact_strip(cell, x, y0, y1, met1=True):
-    """Licons, li and (optionally) mcons with met1 along a vertical strip of diffusion or tap."""
     cuts(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.17)
     rect(cell, "li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
     if met1:
@@ -109,7 +104,6 @@ def contact_strip(cell, x, y0, y1, met1=True):
 
 
 class Mos:
-    """A row of gates across one horizontal diffusion; sd[] and gate[] hold the strip centres."""
 
     def __init__(self, cell, x, y, w, l, fingers, kind, lvt=False, sd=SD):
         self.y0, self.y1 = y, y + w
@@ -128,8 +122,7 @@ class Mos:
             rect(cell, "lvtn", self.x0 - 0.18, y - 0.18, self.x1 + 0.18, y + w + 0.18)
 
     def gates(self, cell, which, side, met1_to=None):
-        """Joins the chosen gates with a contacted poly bar below (side -1) or above (+1) the diffusion.
-        Returns the bar's centre line; met1_to draws each gate's met1 on to that y."""
+        # side -1 puts the contacted bar below the diffusion, +1 above
         xs = [self.gate[i] for i in which]
         edge = self.y0 if side < 0 else self.y1
         centre = snap(edge + side * 0.47)
@@ -150,7 +143,6 @@ class Mos:
 
 
 def tap_bar(cell, x0, x1, y, kind, mcon_xs):
-    """Horizontal substrate or well tap of 0.41 um, contacted where met1 straps cross it."""
     rect(cell, "tap", x0, y, x1, y + 0.41)
     implant = "psdm" if kind == "p" else "nsdm"
     rect(cell, implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
@@ -296,7 +288,7 @@ def buffer_pair():
     tap_bar(cell, clamp.x0, clamp.x1, 1.0, "p", [clamp.sd[1]])
 
     # current sources, AABBBBAA in one n-well on VDD, and the VBP pull-up beside them
-    base = tapped = tracks_mid["PDB"] + 0.9
+    base = tracks_mid["PDB"] + 0.9
     high = 10.0
     x = 4 * pitch - 0.3 - (8 * 2.4 + 0.4) / 2
     source_row = Mos(cell, x, base, high, 2.0, 8, "p")
@@ -347,7 +339,7 @@ def buffer_pair():
 # trim dac
 
 def unit_order():
-    """Unit rows from the bottom: bit 0 at the centre, the other groups in mirrored pairs spread outwards."""
+    # bit 0 at the centre, the other groups in mirrored pairs, each taking the slot it lags most on
     groups = {"VBT": 11, "D4": 8, "D3": 4, "D2": 2, "D1": 1}
     slots = sum(groups.values())
     used = dict.fromkeys(groups, 0)
