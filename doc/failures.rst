@@ -147,3 +147,21 @@ The readout bench at tt and ss puts the column's reset level at 0.62 V and 0.42 
 near VDD - 1.2 V, where the switch has 0.3 V more drive. The bench now uses that level and reads
 below 0.01 mV at tt, ss and ff. A pixel that resets the column near 1 V would need wider or
 complementary hold switches.
+
+Hold coupling at wake
+---------------------
+
+With the drawn core the wake bench at tt (``signoff sim signoff/locds.toml wake --corner tt``) read a
+first-row error of 1.28 mV and a wake time of 5.75 us, against 0.17 mV and 1.75 us with the split
+schematics (``--schematic``). In power-down the holds drift far from their levels, so VS moves by
+several hundred millivolts in the first SHS after wake, and any capacitance from VR to VS carries a
+share of that step onto the held reset level. Dropping the VR-VS capacitors from the extracted
+netlists of the same run brought the error back to the schematic's. The sensitivity is about 1 mV
+a femtofarad.
+
+Each follower island now joins the VR or VS track with one strap instead of four, and VSS tracks run
+above and below the VR track, which leaves 0.37 fF between VR and VS in the buffer pair and 0.25 fF in
+the hold array. The wake bench then reads 0.51 mV (1.75 us) at tt and 0.84 mV (1.75 us) at ss, but
+1.19 mV at ff (5.75 us), against 0.56 mV on the schematic at ff. A met3 hop of the VR track over each
+VS strap, with a VSS patch under it, raised the buffer's VR-VS capacitance to 0.45 fF and was taken
+out. The wake row at ff stays open.

@@ -252,8 +252,8 @@ def sample_hold():
 
 def buffer_pair():
     cell = gdstk.Cell("buffer_pair")
-    tracks_low = {"VR": -2.4, "VS": -3.8}
-    shield_y, pd_y = -3.1, -4.5
+    tracks_low = {"VR": -3.1, "VS": -4.5}
+    shields, pd_y = (-2.4, -3.8), -5.2
     width = 18.75
     tap_y = width + 0.5
     tracks_mid = {"VSS": tap_y + 1.35, "OUTR": tap_y + 2.05, "OUTS": tap_y + 2.75, "PDB": tap_y + 3.45}
@@ -266,8 +266,10 @@ def buffer_pair():
         device = Mos(cell, x, 0.0, width, 0.5, 4, "p", lvt=True)
         source = "OUT" + side
         gate_track = tracks_low["V" + side]
-        device.gates(cell, range(4), -1, met1_to=gate_track)
-        vias["V" + side] += device.gate
+        # one strap for the island, so each VS strap crosses the VR track once
+        bar = device.gates(cell, range(4), -1)
+        strap(cell, device.gate[1], bar, gate_track)
+        vias["V" + side].append(device.gate[1])
         for number, strip in enumerate(device.sd):
             net = source if number % 2 == 0 else "VSS"
             strap(cell, strip, width, tracks_mid[net])
@@ -325,13 +327,14 @@ def buffer_pair():
         wire(cell, "met2", left, y, right, y, 0.32)
         label(cell, "met2", net, left + 0.2, y)
 
-    # PD stays at the clamps, and a VSS track between VR and VS keeps the holds from coupling
+    # PD stays at the clamps, and VSS tracks above and below VR keep the holds from the wells and each other
     track(cell, "PD", pd_y, vias["PD"])
     label(cell, "met2", "PD", vias["PD"][0], pd_y)
     shield_x = clamp.x1 + 1.0
-    wire(cell, "met2", left, shield_y, shield_x + 0.16, shield_y, 0.32)
-    strap(cell, shield_x, shield_y, tracks_mid["VSS"])
-    via1(cell, shield_x, shield_y)
+    for y in shields:
+        wire(cell, "met2", left, y, shield_x + 0.16, y, 0.32)
+        via1(cell, shield_x, y)
+    strap(cell, shield_x, min(shields), tracks_mid["VSS"])
     via1(cell, shield_x, tracks_mid["VSS"])
     return cell
 
