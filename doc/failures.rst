@@ -131,7 +131,8 @@ met4 lanes crossed units of the other hold, for another 2.6 fF from VR to VS.
 A VSS track now runs between the VR and VS tracks, PD is a short track at the clamps, and each hold
 unit reaches the nearest gap between units, where the VR lanes run up and the VS lanes down. The
 couplings are 1.2 fF (VR to VS) and 0.16 fF (PD to VS) in the buffer pair and 0.25 fF in the holds,
-and the same readout run gives a CDS gain of 0.824 and a dark output of 0.26 mV.
+and the same readout run gives a CDS gain of 0.824 and a dark output of 0.26 mV (0.830 and -0.83 mV
+after the changes in the next section).
 
 Column level in the core settling bench
 ---------------------------------------
@@ -161,7 +162,7 @@ a femtofarad.
 
 Each follower island now joins the VR or VS track with one strap instead of four, and VSS tracks run
 above and below the VR track, which leaves 0.37 fF between VR and VS in the buffer pair and 0.25 fF in
-the hold array. The wake bench then reads 0.51 mV (1.75 us) at tt and 0.84 mV (1.75 us) at ss, but
+the hold array. The wake bench then reads 0.51 mV (1.75 us) at tt and 0.67 mV (1.75 us) at ss, but
 1.19 mV at ff (5.75 us), against 0.56 mV on the schematic at ff. A met3 hop of the VR track over each
 VS strap, with a VSS patch under it, raised the buffer's VR-VS capacitance to 0.45 fF and was taken
 out. The wake row at ff stays open.
