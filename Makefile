@@ -1,12 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp
 
-.PHONY: all rtl frame test check sweep gmid plots plotting clean
+.PHONY: all rtl layout layout-plot frame test check sweep gmid plots plotting clean
 
-all: rtl frame
+all: rtl layout frame
 
 rtl: $(vvp)
 
@@ -18,15 +19,21 @@ build/sequencer_rows11.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -P sequencer.ROWS=11 -o $@ $<
 
-frame: rtl
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py --gds build/gds --output doc/layout.png
+
+frame: rtl layout
 	$(SIGNOFF) sim signoff/locds.toml readout --corner $(CORNER)
 
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: rtl
+test: rtl layout
 	$(PYTHON) tests/trim_header.py
 
-check: rtl
+check: rtl layout
 	status=0; $(PYTHON) tests/trim_header.py || status=1; \
 	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 

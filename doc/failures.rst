@@ -225,3 +225,53 @@ After RST falls the column comes down to the reset level at the 5 uA of its sink
 row the empty hold capacitor pulls it below that level. RST now ends after cycle 1 and SHR starts at
 cycle 2, which gives the column two more cycles with the hold connected. The first row is then
 0.24 mV off at ff, and wake_time is 1.74 us at tt, ss and ff.
+
+Hold coupling in the first drawn core
+-------------------------------------
+
+With the first drawn core in place of the schematic, the readout bench at tt
+(``signoff sim signoff/locds.toml readout --corner tt``) gave a CDS gain of 0.788 and a dark output of
+6.5 mV, against 0.833 and -1.3 mV with the split schematics (the same command with ``--schematic``).
+Exchanging one extracted block at a time for its schematic pointed at the buffer pair. Its VR and VS
+gate tracks ran side by side for 48 um, and the PD track next to VS, so the extraction gave 4.9 fF
+from VR to VS and 3.9 fF from PD to VS, and PD falls onto the VS hold at wake. In the hold array the
+met4 lanes crossed units of the other hold, for another 2.6 fF from VR to VS.
+
+A VSS track now runs between the VR and VS tracks, PD is a short track at the clamps, and each hold
+unit reaches the nearest gap between units, where the VR lanes run up and the VS lanes down. The
+couplings are 1.2 fF (VR to VS) and 0.16 fF (PD to VS) in the buffer pair and 0.25 fF in the holds,
+and the same readout run gives a CDS gain of 0.824 and a dark output of 0.26 mV (0.830 and -0.83 mV
+after the changes in the next section).
+
+Column level in the core settling bench
+---------------------------------------
+
+The core settling bench first fed a column that reset to VDD - 0.75 V (1.05 V at tt) and started from
+the operating point, where the holds float near 0.1 V. It read 12 mV at tt: the reset hold had been
+pulled above the column by the follower's gate capacitance in the first row, and the NMOS switch,
+with about 0.75 V of gate drive at that level, takes many rows to pull it back. With the holds
+started at their levels (``.ic``) and rows full, dark, full, it read 0.44 mV at tt and 12.0 mV at ss,
+where the dark row after a full one leaves the signal hold short of the column.
+
+The readout bench at tt and ss puts the column's reset level at 0.62 V and 0.42 V (``col_reset``),
+near VDD - 1.2 V, where the switch has 0.3 V more drive. The bench now uses that level and reads
+below 0.01 mV at tt, ss and ff. A pixel that resets the column near 1 V would need wider or
+complementary hold switches.
+
+Hold coupling at wake
+---------------------
+
+With the drawn core the wake bench at tt (``signoff sim signoff/locds.toml wake --corner tt``) read a
+first-row error of 1.28 mV and a wake time of 5.75 us, against 0.17 mV and 1.75 us with the split
+schematics (``--schematic``). In power-down the holds drift far from their levels, so VS moves by
+several hundred millivolts in the first SHS after wake, and any capacitance from VR to VS carries a
+share of that step onto the held reset level. Dropping the VR-VS capacitors from the extracted
+netlists of the same run brought the error back to the schematic's. The sensitivity is about 1 mV
+a femtofarad.
+
+Each follower island now joins the VR or VS track with one strap instead of four, and VSS tracks run
+above and below the VR track, which leaves 0.37 fF between VR and VS in the buffer pair and 0.25 fF in
+the hold array. The wake bench then reads 0.51 mV (1.75 us) at tt and 0.67 mV (1.75 us) at ss, but
+1.19 mV at ff (5.75 us), against 0.56 mV on the schematic at ff. A met3 hop of the VR track over each
+VS strap, with a VSS patch under it, raised the buffer's VR-VS capacitance to 0.45 fF and was taken
+out. The wake row at ff stays open.

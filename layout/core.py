@@ -1,0 +1,469 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import gdstk
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# contact columns on source and drain strips, and the gap that keeps their met1 apart from a gate's
+SD = 0.4
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def label(cell, layer, text, x, y):
+    number, datatype = LABEL[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
+    rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
+    left = snap((x0 + x1) / 2 - (columns * size + (columns - 1) * space) / 2)
+    bottom = snap((y0 + y1) / 2 - (rows * size + (rows - 1) * space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(left + column * (size + space))
+            y = snap(bottom + row * (size + space))
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+# straight wires and vias
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    if abs(y1 - y0) < 1e-9:
+        rect(cell, layer, min(x0, x1), y0 - width / 2, max(x0, x1), y0 + width / 2)
+    else:
+        rect(cell, layer, x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
+
+
+def via1(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, "met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    rect(cell, "met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+
+def via3(cell, x, y):
+    x, y = snap(x), snap(y)
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, "met4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def stack(cell, x, y, top):
+    via1(cell, x, y)
+    if top >= 3:
+        via2(cell, x, y)
+    if top >= 4:
+        via3(cell, x, y)
+
+
+def track(cell, net, y, xs, layer="met2", width=0.32):
+    wire(cell, layer, min(xs) - 0.16, y, max(xs) + 0.16, y, width)
+    for x in xs:
+        via1(cell, x, y)
+
+
+def strap(cell, x, y0, y1, width=0.23):
+    wire(cell, "met1", x, y0, x, y1, width)
+
+
+# devices
+
+def contact_strip(cell, x, y0, y1, met1=True):
+    cuts(cell, "licon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.17)
+    rect(cell, "li", x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    if met1:
+        cuts(cell, "mcon", x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06, 0.17, 0.19)
+        rect(cell, "met1", x - 0.115, y0 - 0.02, x + 0.115, y1 + 0.02)
+
+
+class Mos:
+
+    def __init__(self, cell, x, y, w, l, fingers, kind, lvt=False, sd=SD):
+        self.y0, self.y1 = y, y + w
+        self.l = l
+        self.sd = [snap(x + sd / 2 + i * (l + sd)) for i in range(fingers + 1)]
+        self.gate = [snap(x + sd + i * (l + sd) + l / 2) for i in range(fingers)]
+        self.x0, self.x1 = x, snap(x + fingers * (l + sd) + sd)
+        rect(cell, "diff", self.x0, y, self.x1, y + w)
+        implant = "nsdm" if kind == "n" else "psdm"
+        rect(cell, implant, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, y + w + 0.125)
+        for g in self.gate:
+            rect(cell, "poly", g - l / 2, y - 0.13, g + l / 2, y + w + 0.13)
+        for s in self.sd:
+            contact_strip(cell, s, y, y + w)
+        if lvt:
+            rect(cell, "lvtn", self.x0 - 0.18, y - 0.18, self.x1 + 0.18, y + w + 0.18)
+
+    def gates(self, cell, which, side, met1_to=None):
+        # side -1 puts the contacted bar below the diffusion, +1 above
+        xs = [self.gate[i] for i in which]
+        edge = self.y0 if side < 0 else self.y1
+        centre = snap(edge + side * 0.47)
+        half = max(self.l / 2, 0.135)
+        for x in xs:
+            rect(cell, "poly", x - self.l / 2, edge, x + self.l / 2, centre)
+        rect(cell, "poly", xs[0] - half, centre - 0.165, xs[-1] + half, centre + 0.165)
+        rect(cell, "npc", xs[0] - half - 0.1, centre - 0.265, xs[-1] + half + 0.1, centre + 0.265)
+        rect(cell, "li", xs[0] - 0.085, centre - 0.085, xs[-1] + 0.085, centre + 0.085)
+        for x in xs:
+            rect(cell, "licon", x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+            rect(cell, "li", x - 0.085, centre - 0.165, x + 0.085, centre + 0.165)
+            rect(cell, "mcon", x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+            rect(cell, "met1", x - 0.115, centre - 0.195, x + 0.115, centre + 0.195)
+            if met1_to is not None:
+                strap(cell, x, centre, met1_to)
+        return centre
+
+
+def tap_bar(cell, x0, x1, y, kind, mcon_xs):
+    rect(cell, "tap", x0, y, x1, y + 0.41)
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(cell, implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.535)
+    cuts(cell, "licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + 0.29, 0.17, 0.17)
+    rect(cell, "li", x0 + 0.04, y + 0.04, x1 - 0.04, y + 0.37)
+    for x in mcon_xs:
+        rect(cell, "mcon", x - 0.085, y + 0.12, x + 0.085, y + 0.29)
+        rect(cell, "met1", x - 0.115, y + 0.06, x + 0.115, y + 0.35)
+
+
+# sample and hold
+
+UNIT = 7.825
+CAP_GAP = 2.0
+
+
+def sample_hold():
+    cell = gdstk.Cell("sample_hold")
+    pitch = UNIT + CAP_GAP
+    # 2x4 common-centroid core in a ring of dummies: r holds VR, s holds VS, d is a dummy
+    pattern = ["dddddd", "drssrd", "dsrrsd", "dddddd"]
+    rows, columns = len(pattern), len(pattern[0])
+    width, height = columns * pitch - CAP_GAP, rows * pitch - CAP_GAP
+    margin = 1.5
+    rect(cell, "met3", -margin, -margin, width + margin, height + margin)
+
+    # each unit's plate reaches the nearest gap, where VR lanes run up and VS lanes down,
+    # so no lane passes over a unit of the other hold
+    top_y, bottom_y = height + margin + 1.0, -margin - 1.0
+    lanes = {"r": {}, "s": {}}
+    for row, line in enumerate(pattern):
+        for column, kind in enumerate(line):
+            x0, y0 = column * pitch, row * pitch
+            xc, yc = snap(x0 + UNIT / 2), snap(y0 + UNIT / 2)
+            rect(cell, "capm", x0, y0, x0 + UNIT, y0 + UNIT)
+            if kind == "d":
+                cuts(cell, "via3", xc - 0.4, yc - 0.4, xc + 0.4, yc + 0.4, 0.2, 0.2)
+                if row in (0, rows - 1):
+                    edge = -margin / 2 if row == 0 else height + margin / 2
+                    wire(cell, "met4", xc, min(yc, edge) - 0.5, xc, max(yc, edge) + 0.5, 1.0)
+                    via3(cell, xc, edge)
+                else:
+                    edge = -margin / 2 if column == 0 else width + margin / 2
+                    wire(cell, "met4", min(xc, edge) - 0.5, yc, max(xc, edge) + 0.5, yc, 1.0)
+                    via3(cell, edge, yc)
+                continue
+            neighbours = line[column - 1], line[column + 1]
+            if neighbours[0] == kind:
+                side = -1
+            elif neighbours[1] == kind:
+                side = 1
+            elif kind == "r":
+                side = -1 if column == 1 else 1
+            else:
+                side = 1 if column == 1 else -1
+            gap = snap(x0 - CAP_GAP / 2) if side < 0 else snap(x0 + UNIT + CAP_GAP / 2)
+            cuts(cell, "via3", xc - 2.5, yc - 0.3, xc + 2.5, yc + 0.3, 0.2, 0.2)
+            wire(cell, "met4", min(xc - 2.7, gap - 0.5), yc, max(xc + 2.7, gap + 0.5), yc, 1.0)
+            lanes[kind].setdefault(gap, []).append(yc)
+    for gap, ys in lanes["r"].items():
+        wire(cell, "met4", gap, min(ys) - 0.5, gap, top_y + 0.5, 1.0)
+    for gap, ys in lanes["s"].items():
+        wire(cell, "met4", gap, bottom_y - 0.5, gap, max(ys) + 0.5, 1.0)
+
+    # collectors: VR along the top and down the left side, VS along the bottom to the right side
+    left, right = -3.0, width + 3.0
+    wire(cell, "met4", left - 0.5, top_y, max(lanes["r"]) + 0.5, top_y, 1.0)
+    wire(cell, "met4", min(lanes["s"]) - 0.5, bottom_y, right + 0.5, bottom_y, 1.0)
+    wire(cell, "met4", left, -4.5, left, top_y + 0.5, 1.0)
+    wire(cell, "met4", right, -4.5, right, bottom_y + 0.5, 1.0)
+    label(cell, "met4", "VR", left, top_y)
+    label(cell, "met4", "VS", right, bottom_y)
+    label(cell, "met3", "VSS", width / 2, -0.5)
+
+    # hold switches below the array, their VR and VS drains climbing to met4
+    switch_y = -6.0
+    col_y = switch_y - 2.2
+    col_xs = []
+    for net, gate_net, x, top_x in (("VR", "SHR", left - 1.2, left), ("VS", "SHS", right - 0.4, right)):
+        device = Mos(cell, x, switch_y, 1.0, 0.15, 1, "n", sd=0.9)
+        source, drain = device.sd if net == "VR" else device.sd[::-1]
+        strap(cell, source, switch_y, col_y)
+        col_xs.append(source)
+        gate_y = device.gates(cell, [0], -1)
+        label(cell, "met1", gate_net, device.gate[0], gate_y)
+        strap(cell, drain, switch_y + 1.0, switch_y + 2.0)
+        wire(cell, "met2", drain, switch_y + 2.0, top_x, switch_y + 2.0, 0.32)
+        via1(cell, drain, switch_y + 2.0)
+        via2(cell, top_x, switch_y + 2.0)
+        via3(cell, top_x, switch_y + 2.0)
+        rect(cell, "met3", top_x - 0.3, switch_y + 1.7, top_x + 0.3, switch_y + 2.3)
+    track(cell, "COL", col_y, col_xs)
+    label(cell, "met2", "COL", col_xs[0], col_y)
+
+    # substrate tie under the array, to the VSS plate
+    tie_y = switch_y + 0.2
+    tap_x0, tap_x1 = 1.0, width - 1.0
+    xs = [snap(tap_x0 + 0.5 + i * 2.0) for i in range(int((tap_x1 - tap_x0 - 1.0) / 2.0) + 1)]
+    tap_bar(cell, tap_x0, tap_x1, tie_y, "p", xs)
+    for x in xs:
+        strap(cell, x, tie_y + 0.2, -0.5)
+        stack(cell, x, -0.5, 3)
+    return cell
+
+
+# buffer pair
+
+def buffer_pair():
+    cell = gdstk.Cell("buffer_pair")
+    tracks_low = {"VR": -3.1, "VS": -4.5}
+    shields, pd_y = (-2.4, -3.8), -5.2
+    width = 18.75
+    tap_y = width + 0.5
+    tracks_mid = {"VSS": tap_y + 1.35, "OUTR": tap_y + 2.05, "OUTS": tap_y + 2.75, "PDB": tap_y + 3.45}
+    vias = {net: [] for net in list(tracks_low) + list(tracks_mid) + ["VDD", "VBP", "PD"]}
+
+    # followers: four-finger islands in ABBAABBA order, each in its own n-well tied to its source
+    pitch = 6.0
+    for index, side in enumerate("RSSRRSSR"):
+        x = index * pitch
+        device = Mos(cell, x, 0.0, width, 0.5, 4, "p", lvt=True)
+        source = "OUT" + side
+        gate_track = tracks_low["V" + side]
+        # one strap for the island, so each VS strap crosses the VR track once
+        bar = device.gates(cell, range(4), -1)
+        strap(cell, device.gate[1], bar, gate_track)
+        vias["V" + side].append(device.gate[1])
+        for number, strip in enumerate(device.sd):
+            net = source if number % 2 == 0 else "VSS"
+            strap(cell, strip, width, tracks_mid[net])
+            vias[net].append(strip)
+        tap_bar(cell, device.x0, device.x1, tap_y, "n", device.sd[::2])
+        # a second tap under the gate bar keeps every p-diffusion within 15 um of one
+        tap_bar(cell, device.x0, device.x1, -1.45, "n", [])
+        rect(cell, "nwell", device.x0 - 0.3, -1.75, device.x1 + 0.3, tap_y + 0.71)
+
+    # output clamps, sharing a source on VSS, with their substrate tie
+    x = 8 * pitch
+    clamp = Mos(cell, x, 0.0, 0.42, 0.15, 2, "n")
+    clamp.gates(cell, [0, 1], -1, met1_to=pd_y)
+    vias["PD"] += clamp.gate
+    for strip, net in zip(clamp.sd, ("OUTR", "VSS", "OUTS")):
+        strap(cell, strip, 0.42, tracks_mid[net])
+        vias[net].append(strip)
+    tap_bar(cell, clamp.x0, clamp.x1, 1.0, "p", [clamp.sd[1]])
+
+    # current sources, AABBBBAA in one n-well on VDD, and the VBP pull-up beside them
+    base = tracks_mid["PDB"] + 0.9
+    high = 10.0
+    x = 4 * pitch - 0.3 - (8 * 2.4 + 0.4) / 2
+    source_row = Mos(cell, x, base, high, 2.0, 8, "p")
+    bar = source_row.gates(cell, range(8), 1)
+    tapped = base + high + 1.0
+    tracks_top = {"VDD": tapped + 1.1, "VBP": tapped + 1.8}
+    for x_gate in source_row.gate:
+        strap(cell, x_gate, bar, tracks_top["VBP"])
+    vias["VBP"] += source_row.gate
+    drains = "R S S R".split()
+    for number, strip in enumerate(source_row.sd):
+        if number % 2 == 0:
+            strap(cell, strip, base + high, tracks_top["VDD"])
+            vias["VDD"].append(strip)
+        else:
+            net = "OUT" + drains[number // 2]
+            strap(cell, strip, base, tracks_mid[net])
+            vias[net].append(strip)
+    tap_bar(cell, source_row.x0, source_row.x1, tapped, "n", source_row.sd[::2])
+    pullup = Mos(cell, source_row.x1 + 1.5, base, 0.84, 0.15, 1, "p", sd=0.9)
+    pullup.gates(cell, [0], -1, met1_to=tracks_mid["PDB"])
+    vias["PDB"] += pullup.gate
+    strap(cell, pullup.sd[0], base + 0.84, tracks_top["VDD"])
+    strap(cell, pullup.sd[1], base + 0.84, tracks_top["VBP"])
+    vias["VDD"].append(pullup.sd[0])
+    vias["VBP"].append(pullup.sd[1])
+    rect(cell, "nwell", source_row.x0 - 0.3, base - 0.3, pullup.x1 + 0.3, tapped + 0.71)
+
+    # tracks
+    every = dict(tracks_low, **tracks_mid, **tracks_top)
+    left, right = -0.5, 8 * pitch + 3.0
+    for net, y in every.items():
+        track(cell, net, y, vias[net])
+        wire(cell, "met2", left, y, right, y, 0.32)
+        label(cell, "met2", net, left + 0.2, y)
+
+    # PD stays at the clamps, and VSS tracks above and below VR keep the holds from the wells and each other
+    track(cell, "PD", pd_y, vias["PD"])
+    label(cell, "met2", "PD", vias["PD"][0], pd_y)
+    shield_x = clamp.x1 + 1.0
+    for y in shields:
+        wire(cell, "met2", left, y, shield_x + 0.16, y, 0.32)
+        via1(cell, shield_x, y)
+    strap(cell, shield_x, min(shields), tracks_mid["VSS"])
+    via1(cell, shield_x, tracks_mid["VSS"])
+    return cell
+
+
+# trim dac
+
+def unit_order():
+    # bit 0 at the centre, the other groups in mirrored pairs, each taking the slot it lags most on
+    groups = {"VBT": 11, "D4": 8, "D3": 4, "D2": 2, "D1": 1}
+    slots = sum(groups.values())
+    used = dict.fromkeys(groups, 0)
+    outward = []
+    for slot in range(slots):
+        name = max(groups, key=lambda g: (slot + 1) * groups[g] / slots - used[g])
+        used[name] += 1
+        outward.append(name)
+    return outward[::-1] + ["D0"] + outward
+
+
+def trim_dac():
+    cell = gdstk.Cell("trim_dac")
+    t = {"OUTR": 1.6, "OUTS": 2.3, "VSS": 3.0, "PD": 3.7, "T": 4.4, "TB": 5.1, "stack": 5.8, "VBP": 6.5}
+    vias = {net: [] for net in ("OUTR", "OUTS", "VSS", "PD", "VBP", "VDD")}
+    band_p = 7.7
+    tap_p = band_p + 4.5
+    vdd_y = tap_p + 1.1
+    columns = {}
+
+    # substrate tie under the n row
+    vss_straps = []
+
+    # gate line pull-down and reference leg, sharing the VBT column
+    off = Mos(cell, 10.0, 0.0, 0.42, 0.15, 1, "n", sd=0.9)
+    off.gates(cell, [0], 1, met1_to=t["PD"])
+    vias["PD"].append(off.gate[0])
+    reference = Mos(cell, off.sd[0] - 0.2, band_p, 4.0, 2.0, 1, "p")
+    reference.gates(cell, [0], -1, met1_to=t["VBP"])
+    vias["VBP"].append(reference.gate[0])
+    strap(cell, off.sd[0], 0.42, t["stack"])
+    strap(cell, reference.sd[0], band_p, t["stack"])
+    stack(cell, off.sd[0], t["stack"], 3)
+    columns["VBT"] = off.sd[0]
+    vss_straps.append(off.sd[1])
+    columns["VSS"] = off.sd[1]
+    via2(cell, off.sd[1], t["VSS"])
+    vdd_straps = [(reference.sd[1], band_p + 4.0)]
+    x_start, x_end = 9.5, 0
+
+    # bit slices: inverter above and below, steering pair beside it
+    for bit in range(5):
+        x = 14.0 + bit * 5.5
+        inverter_n = Mos(cell, x, 0.0, 0.42, 0.5, 1, "n")
+        inverter_p = Mos(cell, x, band_p, 0.84, 0.5, 1, "p")
+        steer = Mos(cell, x + 2.3, 0.0, 0.42, 0.5, 2, "n")
+        inverter_n.gates(cell, [0], 1, met1_to=t["T"])
+        inverter_p.gates(cell, [0], -1, met1_to=t["T"])
+        steer.gates(cell, [0], 1, met1_to=t["T"])
+        steer.gates(cell, [1], 1, met1_to=t["TB"])
+        rect(cell, "npc", steer.gate[0], 0.625, steer.gate[1], 1.155)
+        track(cell, "T%d" % bit, t["T"], [inverter_n.gate[0], steer.gate[0]])
+        label(cell, "met2", "T%d" % bit, steer.gate[0], t["T"])
+        strap(cell, inverter_n.sd[1], 0.42, t["TB"])
+        strap(cell, inverter_p.sd[1], band_p, t["TB"])
+        track(cell, "T%dB" % bit, t["TB"], [inverter_n.sd[1], steer.gate[1]])
+        vss_straps.append(inverter_n.sd[0])
+        vdd_straps.append((inverter_p.sd[0], band_p + 0.84))
+        for strip, net in zip(steer.sd, ("OUTR", None, "OUTS")):
+            if net:
+                strap(cell, strip, 0.42, t[net])
+                vias[net].append(strip)
+        strap(cell, steer.sd[1], 0.42, t["stack"])
+        stack(cell, steer.sd[1], t["stack"], 3)
+        columns["D%d" % bit] = steer.sd[1]
+        x_end = steer.x1
+
+    for x in vss_straps:
+        strap(cell, x, -0.7, t["VSS"])
+        vias["VSS"].append(x)
+    tap_bar(cell, x_start, x_end + 0.5, -0.9, "p", vss_straps)
+    for x, bottom in vdd_straps:
+        strap(cell, x, bottom, vdd_y)
+        vias["VDD"].append(x)
+    tap_bar(cell, x_start, x_end + 0.5, tap_p, "n", [x for x, _ in vdd_straps])
+    rect(cell, "nwell", x_start - 0.3, band_p - 0.3, x_end + 0.8, tap_p + 0.71)
+
+    # unit array above: one poly gate on VBT across every row, dummies shorted to VSS at both ends
+    order = ["VSS", "VSS"] + unit_order() + ["VSS", "VSS"]
+    pitch = 0.69
+    base = vdd_y + 1.2
+    top = base + (len(order) - 1) * pitch + 0.42
+    for row, net in enumerate(order):
+        y = base + row * pitch
+        unit = Mos(cell, 0.0, y, 0.42, 8.0, 1, "n")
+        end = columns[net]
+        start = unit.sd[0] if net == "VSS" else unit.sd[1]
+        wire(cell, "met1", start - 0.115, y + 0.21, end, y + 0.21, 0.23)
+        stack(cell, end, y + 0.21, 3)
+    rect(cell, "poly", unit.gate[0] - 4.0, base - 0.13, unit.gate[0] + 4.0, top + 0.13)
+    rect(cell, "nsdm", -0.125, base - 0.125, unit.x1 + 0.125, top + 0.125)
+    bar = unit.gates(cell, [0], 1)
+    wire(cell, "met1", unit.gate[0], bar, columns["VBT"], bar, 0.23)
+    stack(cell, columns["VBT"], bar, 3)
+    strap(cell, unit.sd[0], base, top)
+    rect(cell, "tap", -0.91, base, -0.5, top)
+    rect(cell, "psdm", -1.035, base - 0.125, -0.375, top + 0.125)
+    contact_strip(cell, -0.705, base, top)
+    rect(cell, "met1", -0.82, base, unit.sd[0], base + 0.42)
+    for net, x in columns.items():
+        low = t["VSS"] if net == "VSS" else t["stack"]
+        wire(cell, "met3", x, low - 0.19, x, bar + 0.19 if net == "VBT" else top, 0.38)
+
+    # tracks
+    every = dict(t, VDD=vdd_y)
+    for net in vias:
+        track(cell, net, every[net], vias[net])
+        wire(cell, "met2", x_start, every[net], x_end + 0.5, every[net], 0.32)
+        label(cell, "met2", net, x_start + 0.2, every[net])
+    return cell
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for build in (sample_hold, buffer_pair, trim_dac):
+        cell = build()
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(os.path.join(out, cell.name + ".gds"))
+
+
+if __name__ == "__main__":
+    main()
