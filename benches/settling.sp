@@ -13,11 +13,12 @@ Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {
 + {srow1+2*srow+4*tslowclk} 0 {srow1+2*srow+4*tslowclk+1n} {qslow} {srow1+2*srow+8*tslowclk} {qslow} {srow1+2*srow+8*tslowclk+1n} 0)
 
 * RST and TX keep their fast widths in the slow frame
-* Held eight times longer, they would reset FD to another level and change the transfer. Each line is pulled
-* low 4 (RST) or 3 (TX) fast cycles after it rose, on the timing and 1 ns ramp of a sequencer edge, and is
-* let go once the sequencer has dropped it.
+* Held eight times longer, they would reset FD to another level and change the transfer. RST is pulled low
+* 2 fast cycles after RD is released at the row start, TX 3 fast cycles after it rose, on the timing and 1 ns
+* ramp of a sequencer edge, and each is let go once the sequencer has dropped it. The flush before the row
+* is stretched with the rest, since FD sits at the drain level all through it.
 * lag: from the clock edge to the sequencer's output edge
-.param lag=0.6n rstcut={4*tclk+lag} rstrelease={4*tslowclk+20n} txcut={13*tslowclk+3*tclk+lag} txrelease={16*tslowclk+20n}
+.param lag=0.6n rstcut={2*tclk+lag} rstrelease={2*tslowclk+20n} txcut={13*tslowclk+3*tclk+lag} txrelease={16*tslowclk+20n}
 Vrstgate rstgate 0 PWL(0 0
 + {srow1+rstcut} 0 {srow1+rstcut+1n} 1 {srow1+rstrelease} 1 {srow1+rstrelease+1n} 0
 + {srow1+srow+rstcut} 0 {srow1+srow+rstcut+1n} 1 {srow1+srow+rstrelease} 1 {srow1+srow+rstrelease+1n} 0
@@ -46,9 +47,9 @@ Btxgate TXI 0 I = V(TXI)*V(txgate)/(1k*(1.001-V(txgate)))
 .meas tran fdr_full8 find v(xdut.xpix.fd) at={srow1+2*srow+shr_end*tslowclk}
 .meas tran fds_full8 find v(xdut.xpix.fd) at={srow1+2*srow+shs_end*tslowclk}
 
-* RST and TX widths in both frames, as a check on the gates
-.meas tran rst1 trig v(xdut.rst) val={vdd/2} rise=2 targ v(xdut.rst) val={vdd/2} fall=2
-.meas tran rst8 trig v(xdut.rst) val={vdd/2} rise=5 targ v(xdut.rst) val={vdd/2} fall=5
+* soft reset (RD released to RST low) and TX widths in both frames, as a check on the gates
+.meas tran rst1 trig v(xdut.rd) val={vdd/2} td={trow1+trow-tclk} rise=1 targ v(xdut.rst) val={vdd/2} td={trow1+trow-tclk} fall=1
+.meas tran rst8 trig v(xdut.rd) val={vdd/2} td={srow1+srow-tslowclk} rise=1 targ v(xdut.rst) val={vdd/2} td={srow1+srow-tslowclk} fall=1
 .meas tran tx1 trig v(xdut.tx) val={vdd/2} rise=2 targ v(xdut.tx) val={vdd/2} fall=2
 .meas tran tx8 trig v(xdut.tx) val={vdd/2} rise=5 targ v(xdut.tx) val={vdd/2} fall=5
 .meas tran rst_width_ns param='1e9*rst1'
