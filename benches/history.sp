@@ -5,7 +5,7 @@ locds reset history: a full row read after a full row and after a dark row
 .include column.inc
 
 * rows: full, full, dark, full
-.param qfull=0.34 qcur={qfull*1e-15/(4*tclk)}
+.param qcur={qfull*1e-15/(4*tclk)}
 Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
 + {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0
 + {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} {qcur} {trow1+3*trow+8*tclk} {qcur} {trow1+3*trow+8*tclk+1n} 0)

@@ -5,7 +5,7 @@ locds linearity: photocharge sweep in eighths of the 0.2 V sense-node swing, and
 .include column.inc
 
 * row 1 is dark and left out; rows 2 to 10 take 0 to 8 eighths of full scale, row 11 ten eighths
-.param qfull=0.34 qunit={qfull*1e-15/8/(4*tclk)}
+.param qunit={qfull*1e-15/8/(4*tclk)}
 Iq 0 Q PWL(0 0
 + {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {1*qunit} {trow1+2*trow+8*tclk} {1*qunit} {trow1+2*trow+8*tclk+1n} 0
 + {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} {2*qunit} {trow1+3*trow+8*tclk} {2*qunit} {trow1+3*trow+8*tclk+1n} 0

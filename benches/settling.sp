@@ -6,7 +6,7 @@ locds settling: dark-to-full and full-to-dark rows against the same rows with th
 .param tslow={trow1+3*trow+250n} tslowclk={8*tclk} srow1={tslow+tslowclk+lead*tslowclk} srow={80*tslowclk}
 
 * rows: full, dark, full in both frames, so rows 2 and 3 follow a reset from a full row
-.param qfull=0.34 qcur={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
+.param qcur={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
 Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
 + {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {qcur} {trow1+2*trow+8*tclk} {qcur} {trow1+2*trow+8*tclk+1n} 0
 + {srow1+4*tslowclk} 0 {srow1+4*tslowclk+1n} {qslow} {srow1+8*tslowclk} {qslow} {srow1+8*tslowclk+1n} 0

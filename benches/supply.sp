@@ -2,7 +2,6 @@ locds supply: mean supply current over steady rows, bias input included
 
 .include column.inc
 
-.param qfull=0.34
 Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*tclk)}
 + {trow1+trow+8*tclk} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+8*tclk+1n} 0)
 

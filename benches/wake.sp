@@ -2,7 +2,6 @@ locds wake: full-scale rows 1 to 3 after a wake from power-down
 
 .include column.inc
 
-.param qfull=0.34
 .param qcur={qfull*1e-15/(4*tclk)}
 Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
 + {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0
