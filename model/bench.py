@@ -43,18 +43,20 @@ CDS_FLICKER_LOW = 1.0
 READOUT_BAND_LOW = 1.0 / ROW_TIME
 
 # what each noise deck reads back
-MIM_CAPACITANCE = "@c.xsh.xcr.c1[capacitance]"
-PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("c_mim", MIM_CAPACITANCE)]
+# The core is drawn in parallel units and its extracted netlist renumbers them, so the reference hold and
+# its follower are found by their nets and their parameters summed: (cell, kit model, terminal, net).
+REFERENCE_HOLD = ("sample_hold", "sky130_fd_pr__cap_mim_m3_1", 0, "vr")
+REFERENCE_FOLLOWER = ("buffer_pair", "sky130_fd_pr__pfet_01v8_lvt", 1, "vr")
+PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)")]
 PIXEL_DEVICES = [
     ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
     ("rst", "pixel", "XMrst", "xpix", ["capbs", "cgs", "cgso"]),
     ("tx", "pixel", "XMtx", "xpix", ["capbd", "cgd", "cgdo"]),
 ]
 PIXEL_RESULTS = ["a1", "a1s", "leak_fd"]
-BUFFER_PROBES = [("vr", "v(vr)"), ("outr", "v(outr)"), ("outs", "v(outs)"), ("vbp", "v(vbp)"),
-                 ("c_mim", MIM_CAPACITANCE)]
+BUFFER_PROBES = [("vr", "v(vr)"), ("outr", "v(outr)"), ("outs", "v(outs)"), ("vbp", "v(vbp)")]
 BUFFER_DEVICES = [
-    ("fr", "buffer_pair", "XMfr", "xbuf", ["cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
+    ("fr", "buffer_pair", REFERENCE_FOLLOWER, "xbuf", ["cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
 ]
 BUFFER_RESULTS = ["a2", "leak_vr"]
 
@@ -75,7 +77,7 @@ class SimulationError(RuntimeError):
 # netlist lookups
 
 def device_models(netlist):
-    """{(cell, instance): kit model} for every kit device in the cells' netlist"""
+    """{(cell, instance): (kit model, [nets])} for every kit device in the cells' netlist"""
     models = {}
     cell = None
     for line in netlist.splitlines():
@@ -88,16 +90,31 @@ def device_models(netlist):
         elif keyword == ".ends":
             cell = None
         elif cell and keyword.startswith("x"):
-            kit = [field for field in fields[1:] if field.lower().startswith("sky130_fd_pr__")]
+            kit = [n for n, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")]
             if len(kit) == 1:
-                models[(cell, keyword)] = kit[0].lower()
+                models[(cell, keyword)] = (fields[kit[0]].lower(), [net.lower() for net in fields[1:kit[0]]])
     return models
+
+
+def units(models, cell, model, terminal, net):
+    """instances of one kit model in a cell with the given net on one terminal"""
+    found = sorted(instance for (owner, instance), (kind, nets) in models.items()
+                   if owner == cell and kind == model and len(nets) > terminal and nets[terminal] == net)
+    if not found:
+        raise SimulationError(f"no {model} on net {net} in cell {cell} of the netlist")
+    return found
+
+
+def hold_capacitance(models):
+    """expression for the reference hold's capacitance, every MIM unit on VR"""
+    cell, model, terminal, net = REFERENCE_HOLD
+    return " + ".join(f"@c.xsh.{unit}.c1[capacitance]" for unit in units(models, cell, model, terminal, net))
 
 
 def transistor(models, cell, instance, path):
     """ngspice name of a kit transistor, m.<path>.<instance>.m<model>"""
     try:
-        model = models[(cell, instance.lower())]
+        model = models[(cell, instance.lower())][0]
     except KeyError:
         raise SimulationError(f"no device {instance} in cell {cell} of the netlist") from None
     return f"m.{path}.{instance.lower()}.m{model}"
@@ -245,7 +262,8 @@ def pixel_deck(header, netlist, loads, models, fd_level, hold_level):
         'set a1s = "$&a1s"',
         *release_nodes(nodes),
         "op",
-        *echo_values("pixel.values", probe_expressions(models, PIXEL_PROBES, PIXEL_DEVICES)),
+        *echo_values("pixel.values", probe_expressions(models, PIXEL_PROBES + [("c_mim", hold_capacitance(models))],
+                                                       PIXEL_DEVICES)),
         *echo_variables("pixel.values", PIXEL_RESULTS),
         *noise_lines("v(vr)", "vhold_fd", "pixel.raw"),
     ])
@@ -281,7 +299,8 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
         'set a2 = "$&a2"',
         *release_nodes(nodes),
         "op",
-        *echo_values("buffer.values", probe_expressions(models, BUFFER_PROBES, BUFFER_DEVICES)),
+        *echo_values("buffer.values", probe_expressions(models, BUFFER_PROBES + [("c_mim", hold_capacitance(models))],
+                                                        BUFFER_DEVICES)),
         *echo_variables("buffer.values", BUFFER_RESULTS),
         *noise_lines("v(outr,outs)", "vhold_vr", "buffer.raw"),
     ])
@@ -292,8 +311,12 @@ def probe_expressions(models, probes, devices):
     """[(name, expression)] for the node voltages and device parameters read after the operating point"""
     expressions = list(probes)
     for prefix, cell, instance, path, parameters in devices:
-        device = transistor(models, cell, instance, path)
-        expressions += [(f"{prefix}_{parameter}", f"@{device}[{parameter}]") for parameter in parameters]
+        if isinstance(instance, tuple):
+            devices_in_parallel = [transistor(models, cell, unit, path) for unit in units(models, *instance)]
+        else:
+            devices_in_parallel = [transistor(models, cell, instance, path)]
+        expressions += [(f"{prefix}_{parameter}", " + ".join(f"@{device}[{parameter}]" for device in devices_in_parallel))
+                        for parameter in parameters]
     return expressions
 
 
@@ -433,14 +456,17 @@ def run_corner(header, netlist_path, directory, temp_c):
     reset = read_values(directory / "reset.values", ["fd", "col", "vr"])
 
     run_ngspice(directory, "pixel", pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"]))
-    pixel = read_values(directory / "pixel.values", probe_names(PIXEL_PROBES, PIXEL_DEVICES, PIXEL_RESULTS))
+    pixel = read_values(directory / "pixel.values",
+                        probe_names(PIXEL_PROBES + [("c_mim", "")], PIXEL_DEVICES, PIXEL_RESULTS))
     check_level(pixel, "fd", reset["fd"])
 
     run_ngspice(directory, "buffer", buffer_deck(header, netlist_path, loads, models, reset["col"], reset["vr"]))
-    buffer = read_values(directory / "buffer.values", probe_names(BUFFER_PROBES, BUFFER_DEVICES, BUFFER_RESULTS))
+    buffer = read_values(directory / "buffer.values",
+                         probe_names(BUFFER_PROBES + [("c_mim", "")], BUFFER_DEVICES, BUFFER_RESULTS))
     check_level(buffer, "vr", reset["vr"])
 
-    result, rows = figures(temp_c, reset, pixel, buffer, capacitance(loads["vr"]),
+    # VR is drawn, so its wiring is in the extracted cells and no estimated load is left at the top level
+    result, rows = figures(temp_c, reset, pixel, buffer, capacitance(loads.get("vr", "0")),
                            read_spectra(directory / "pixel.raw"), read_spectra(directory / "buffer.raw"))
     write_contributions(directory / "contributions.csv", rows)
     return result

@@ -195,8 +195,9 @@ def document(entry, length_results, width_results, chosen, drawn):
         "gain faster. Both figures are given for every size.",
         "",
         f"The tables give the noise model at the typical corner ({entry['vdd']:g} V, {entry['temp']:g} C) "
-        f"with the models and simulator options that signoff uses, so the drawn size reads the same as "
-        f"``signoff sim {CONFIGURATION} model --corner {CORNER}``. The follower's drain and source diffusions "
+        f"with the models and simulator options that signoff uses, on the schematics of every block, so the drawn "
+        f"size reads the same as ``signoff sim {CONFIGURATION} model --corner {CORNER} --schematic``. The sign-off "
+        "run simulates the extracted core instead, and its figure is in the datasheet. The follower's drain and source diffusions "
         "scale with its width, and every other device is as drawn in the schematics. The output noise is the "
         "estimate at the differential output OUTR - OUTS, and the shares are its main parts in uV rms. "
         "ngspice has no periodic noise analysis, so every figure is an estimate from .noise at the readout "
@@ -228,6 +229,14 @@ def document(entry, length_results, width_results, chosen, drawn):
     return "\n".join(lines)
 
 
+# linearity runs at ss of the whole column on the shortest follower and the drawn one
+HEADROOM = ("The lowest point is not drawn. The shorter follower drops more gate-source voltage, and at ss "
+            "(1.62 V, 0 C) with the flushed reset the column then sits 76 mV above ground at full scale, where "
+            "the column sink leaves saturation. The linearity bench at ss reads 1.66 % at L = 0.15 um against "
+            "the limit of 1.5 %, and 0.87 % at L = 0.25 um (``signoff sim signoff/locds.toml linearity "
+            "--corner ss``). The follower is drawn at the shortest length with margin on that row.")
+
+
 def conclusion(length_results, width_results, best_length, best_width, drawn):
     if best_length is None or best_width is None:
         return ["The sweep gives no lowest point, because the model did not run."]
@@ -250,6 +259,8 @@ def conclusion(length_results, width_results, best_length, best_width, drawn):
     else:
         lines.append(f"Over width it lies inside the sweep, at W = {best_width[0]:g} um.")
     figures = {size: result for size, result, _ in width_results + length_results if result}
+    if drawn != (best_width[0], best_length[1]):
+        lines += ["", HEADROOM]
     if drawn in figures:
         lines += ["", f"The schematic draws W = {drawn[0]:g} um and L = {drawn[1]:g} um, where the model gives "
                   f"{figures[drawn]['input_noise_e']:.2f} e- rms and {figures[drawn]['readout_noise_uv']:.1f} uV rms "
