@@ -274,4 +274,17 @@ above and below the VR track, which leaves 0.37 fF between VR and VS in the buff
 the hold array. The wake bench then reads 0.51 mV (1.75 us) at tt and 0.67 mV (1.75 us) at ss, but
 1.19 mV at ff (5.75 us), against 0.56 mV on the schematic at ff. A met3 hop of the VR track over each
 VS strap, with a VSS patch under it, raised the buffer's VR-VS capacitance to 0.45 fF and was taken
-out. The wake row at ff stays open.
+out. With the flushed reset of "Reset level remembered the previous read" in the same column, and the
+pixel follower 0.25 um long, the wake bench at ff reads a first-row error of 0.80 mV and a wake time
+of 1.74 us, so the row is met with 0.2 mV to spare.
+
+Follower too short for the column at ss
+---------------------------------------
+
+The noise sweep puts the lowest noise referred to FD at L = 0.15 um, and the follower was drawn there.
+With the flushed reset the same follower left the column at 0.22 V at the reset level and 0.08 V at
+full swing at ss, where the sink leaves saturation, and the linearity bench at ss read 1.66 % against
+1.5 % (``signoff sim signoff/locds.toml linearity --corner ss``). The same bench read 0.87 % at
+L = 0.25 um, 0.64 % at L = 0.5 um, and 1.07 % at L = 0.15 um with RST held two cycles longer. The
+follower is now 0.25 um long, where the model reads 248.6 uV at tt on the schematics
+(``signoff sim signoff/locds.toml model --corner tt --schematic``), against 227.9 uV at 0.15 um (``make sweep``).
