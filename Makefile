@@ -5,7 +5,7 @@ CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp
 
-.PHONY: all rtl layout layout-plot frame test check sweep gmid plots plotting clean
+.PHONY: all rtl layout layout-plot frame test check crossings sweep gmid plots plotting clean
 
 all: rtl layout frame
 
@@ -36,6 +36,16 @@ test: rtl layout
 check: rtl layout
 	status=0; $(PYTHON) tests/trim_header.py || status=1; \
 	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossing_corners = ff_low_supply ff_cap_high ss_cap_low
+crossing_benches = readout wake wake_trim powerdown settling history linearity model
+
+crossings: rtl layout
+	for corner in $(crossing_corners); do \
+		for bench in $(crossing_benches); do $(SIGNOFF) sim crossings/locds.toml $$bench --corner $$corner || exit 1; done; \
+		$(SIGNOFF) sim crossings/core.toml core_settling --corner $$corner || exit 1; \
+	done
 
 sweep: rtl
 	$(PYTHON) -m model.sweep

@@ -53,9 +53,9 @@ First review
      - binding
      - The settling bench compares the same rows with every phase stretched eight times, for a
        full-to-dark and a dark-to-full pair.
-     - Settling bench at every corner. The row is unmet and pending. The planted fault aimed at it (a
-       sink current too small) waits until the row is met, because a fault must turn a passing item
-       into a failing one.
+     - Settling bench at every corner, with the stretched reference of case C2 below. The planted
+       fault tests/faults/column_sink_width.patch (a column sink drawn 2 um wide instead of 16 um)
+       fails the row.
    * - R6
      - The wake figure could be read before any output was valid.
      - binding
@@ -118,3 +118,71 @@ Second review
        settles in about 0.15 us.
      - Project row ``wake_time_trim_ends``: the wake bench at codes 0 and 31 at every corner, 1.75 us
        at worst.
+
+Review of the first circuit
+---------------------------
+
+The first whole column was read as netlists and waveforms, and single benches were run at one corner
+each. Each case was reproduced with the bench named before its fix. Figures after the fix are from
+the runs named in the last column, and from the sign-off run given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Control lines swing beyond the rails. In the readout bench at tt TX reached 2.39 V and -0.72 V
+       and RST 2.24 V and -0.47 V, and SHR and SHS 0.11 V beyond the rails.
+     - binding
+     - Each slow edge comes from a long device with its gate at a rail, behind a 0.5 um switch on the
+       line side. First stages are 4 um long, so the output gates slew in about a nanosecond.
+     - Project row ``line_overshoot``: the readout bench prints ``line_overshoot_mv``, the worst
+       excursion of RST, RD, TX, SEL, SHR, SHS, PD and PDB beyond either rail, at most 100 mV at every
+       corner. 67.8 mV at tt, 69.4 mV at ss and 65.6 mV at ff (``signoff sim signoff/locds.toml readout
+       --corner X``).
+   * - C2
+     - The settling figure also stretched RST and TX, so the reference reset FD to another level and
+       the figure could read 0.7 mV with no settling error at all, or hide a real one.
+     - binding
+     - The slow frame keeps the soft reset and TX at their fast widths and stretches only the settling
+       gaps. The error is referred to the FD difference sampled in the same row (``settling_error_mv``),
+       and the direct comparison is printed beside it (``settling_raw_mv``).
+     - Locked row ``settling``: 0.0036 mV at tt, 0.066 mV at ss and 0.040 mV at ff (``signoff sim
+       signoff/locds.toml settling --corner X``), on the extracted core. The planted fault
+       tests/faults/column_sink_width.patch (the sink drawn 2 um wide) reads 45.2 mV at tt and fails
+       the row.
+   * - C3
+     - The soft reset remembers the previous read. A full row read 2.21 mV more after a dark row than
+       after a full row at tt.
+     - binding
+     - Flushed reset: the reset drain is a row line RD, held low with RST high from cycle 60 of each
+       row, and released at the start of the next row, so every soft reset starts from an empty FD.
+     - Project row ``reset_history``: the history bench (rows full, full, dark, full) prints
+       ``reset_history_mv``, at most 1 mV at every corner. 0.016 mV at tt and 0.14 mV at ss
+       (``signoff sim signoff/locds.toml history --corner X``).
+   * - C4
+     - The follower width had no stated criterion, its optimum sat at the end of one width sweep, and
+       the sweep's typical header lacked the simulator options of the sign-off.
+     - design
+     - The criterion is the CDS output noise referred to FD, in electrons, with the output noise
+       beside it. The sweep covers length at the narrowest width and width at the best length, on
+       signoff's own tt header. The lowest point (0.42/0.15) misses the linearity row at ss, so the
+       follower is drawn at 0.42/0.25.
+     - ``make sweep`` writes doc/noise_sweep.rst. Its point at the drawn size, 248.6 uV, equals
+       ``signoff sim signoff/locds.toml model --corner tt --schematic`` (248.59 uV).
+   * - C5
+     - CI never printed the pending list, so a reader of CI could not see what is not built.
+     - process
+     - ``.ci/run`` prints signoff/pending under a heading after the sign-off runs, whatever their
+       result.
+     - The CI log of the clean run given in the README.
+   * - C6
+     - ``make gmid`` and ``make plots`` stopped on a clean machine for lack of matplotlib.
+     - process
+     - Both targets depend on ``make plotting``, which installs matplotlib where it is missing.
+     - ``make plotting`` run on this machine, where matplotlib was missing, installed it.
