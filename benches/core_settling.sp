@@ -2,7 +2,8 @@ locds core settling: the extracted hold, buffers and trim fed from a column-line
 
 .param tclk=50n trow={80*tclk} tslowclk={8*tclk} tsrow={80*tslowclk} tedge=20n
 * reset and full-row column levels, and source resistance about 1/gm of the pixel follower
-* the column resets to 0.62 V at tt and 0.42 V at ss in the readout bench, close to VDD - 1.2 V
+* VDD - 1.2 V lies above the readout bench's reset level at every corner (0.48 V at tt, 0.25 V at ss,
+* 0.75 V at ff), so the hold switches have no more drive here than in the column
 .param vreset={vdd-1.2} vfull={vreset-0.2} rsource=3k
 * full, dark and full rows at 20 MHz, then the same three rows on a clock eight times slower
 .param row1=100n row2={row1+trow} row3={row2+trow} slow1={row3+trow} slow2={slow1+tsrow} slow3={slow2+tsrow}
@@ -36,14 +37,14 @@ Vcol cols 0 PWL(0 {vfull} {row1} {vfull} {row1+tedge} {vreset} {row1+13*tclk} {v
 Rcol cols COL {rsource}
 Ccol COL 0 2p
 
-* SHR over cycles 4 to 11 and SHS over 17 to 29 of each row
+* SHR over cycles 2 to 11 and SHS over 17 to 29 of each row
 Vshr shrs 0 PWL(0 0
-+ {row1+4*tclk} 0 {row1+4*tclk+1n} {vdd} {row1+12*tclk} {vdd} {row1+12*tclk+1n} 0
-+ {row2+4*tclk} 0 {row2+4*tclk+1n} {vdd} {row2+12*tclk} {vdd} {row2+12*tclk+1n} 0
-+ {row3+4*tclk} 0 {row3+4*tclk+1n} {vdd} {row3+12*tclk} {vdd} {row3+12*tclk+1n} 0
-+ {slow1+4*tslowclk} 0 {slow1+4*tslowclk+1n} {vdd} {slow1+12*tslowclk} {vdd} {slow1+12*tslowclk+1n} 0
-+ {slow2+4*tslowclk} 0 {slow2+4*tslowclk+1n} {vdd} {slow2+12*tslowclk} {vdd} {slow2+12*tslowclk+1n} 0
-+ {slow3+4*tslowclk} 0 {slow3+4*tslowclk+1n} {vdd} {slow3+12*tslowclk} {vdd} {slow3+12*tslowclk+1n} 0)
++ {row1+2*tclk} 0 {row1+2*tclk+1n} {vdd} {row1+12*tclk} {vdd} {row1+12*tclk+1n} 0
++ {row2+2*tclk} 0 {row2+2*tclk+1n} {vdd} {row2+12*tclk} {vdd} {row2+12*tclk+1n} 0
++ {row3+2*tclk} 0 {row3+2*tclk+1n} {vdd} {row3+12*tclk} {vdd} {row3+12*tclk+1n} 0
++ {slow1+2*tslowclk} 0 {slow1+2*tslowclk+1n} {vdd} {slow1+12*tslowclk} {vdd} {slow1+12*tslowclk+1n} 0
++ {slow2+2*tslowclk} 0 {slow2+2*tslowclk+1n} {vdd} {slow2+12*tslowclk} {vdd} {slow2+12*tslowclk+1n} 0
++ {slow3+2*tslowclk} 0 {slow3+2*tslowclk+1n} {vdd} {slow3+12*tslowclk} {vdd} {slow3+12*tslowclk+1n} 0)
 Vshs shss 0 PWL(0 0
 + {row1+17*tclk} 0 {row1+17*tclk+1n} {vdd} {row1+30*tclk} {vdd} {row1+30*tclk+1n} 0
 + {row2+17*tclk} 0 {row2+17*tclk+1n} {vdd} {row2+30*tclk} {vdd} {row2+30*tclk+1n} 0
@@ -55,12 +56,12 @@ Rshr shrs SHRI 1k
 Rshs shss SHSI 1k
 
 * two inverters for each hold control, sized as the column's drivers
-XMshr1n SHRB SHRI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMshr1p SHRB SHRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMshr1n SHRB SHRI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMshr1p SHRB SHRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMshr2n SHR SHRB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMshr2p SHR SHRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMshs1n SHSB SHSI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMshs1p SHSB SHSI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMshs1n SHSB SHSI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMshs1p SHSB SHSI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMshs2n SHS SHSB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMshs2p SHS SHSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwshr SHR 0 10f

@@ -61,12 +61,12 @@ Blocks
 =============  ========================================================================================
 block          contents
 =============  ========================================================================================
-pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, FD as a drawn 1 um2 diffusion
+pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, 1 um2 FD diffusion, RST drain on RD
 column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate
 bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, power-down pull-down and pull-up
-drivers        two CMOS inverters a line, RST ramped up by a 12 um pull-up, TX falling over about 15 ns
-sample_hold    two nfet_01v8 switches, two 0.5 pF cap_mim_m3_1 with the hold node on the top plate
-buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5, 20 uA pfet_01v8 sources W/L = 40/2
+drivers        two CMOS inverters a line, RD ramped up and TX pulled down through long devices with rail gates
+sample_hold    two nfet_01v8 switches, two 0.5 pF holds of four cap_mim_m3_1 units each, common-centroid
+buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5 in 16 fingers, 20 uA pfet_01v8 sources W/L = 40/2
 trim_dac       2 uA reference into a 22-unit diode, 31 units of 91 nA, steered by bit pairs
 =============  ========================================================================================
 
@@ -81,6 +81,11 @@ transfer curve below comes from the linearity bench of the same sign-off run, at
 (``make plots`` redraws it from that run's logs).
 
 .. image:: linearity.png
+
+The drawn core (``make layout-plot`` redraws it from the GDS of ``make layout``), from left to right
+sample_hold, buffer_pair and trim_dac:
+
+.. image:: layout.png
 
 The device tables behind the sizes:
 

@@ -6,7 +6,7 @@ two PMOS follower buffers read differentially, and a 5-bit offset trim DAC. A Sy
 runs the readout and wakes the column from power-down.
 
 ```
-            VDD                                   VDD          VDD
+            RD (flush)                            VDD          VDD
              |                                     |            |
    RST ---| RST (lvt)            SHR              VBP-| src     VBP-| src
              |                    |                |            |
@@ -16,26 +16,39 @@ runs the readout and wakes the column from power-down.
                                  |      +--[sw]-- VS ---| PMOS SF -- OUTS (1 pF)
                           2 pF ===  sink-| VBN     =CS     (own well)
                                  |                  SHS
-   IBIAS -> bias -> VBN, VBP        sequencer -> drivers -> RST TX SEL SHR SHS PD PDB
+   IBIAS -> bias -> VBN, VBP        sequencer -> drivers -> RST RD TX SEL SHR SHS PD PDB
 ```
 
 The pixel source follower is sized by the CDS output variance: each transistor's noise is taken from
 ngspice .op and .noise at the readout operating point, thermal noise is integrated through the first-order
-buffer response and flicker noise through the CDS weighting function (`model/`). The follower width is
-the one with the lowest noise per electron (doc/noise_sweep.rst).
+buffer response and flicker noise through the CDS weighting function (`model/`). The follower is sized
+on that noise referred to FD, in electrons, over its width and length (doc/noise_sweep.rst). The lowest
+point, the kit's smallest device, leaves the column too low at ss, so the follower is drawn at the
+shortest length that keeps the transfer linear there.
+
+The reset is flushed: the reset drain RD is held low at the end of each row and released at the start
+of the next, so every soft reset starts from an empty FD and no row remembers the previous one.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
-| `make check` | the tests: `signoff run` on every configuration in `signoff/` |
-| `make sweep` | the pixel follower width sweep of the noise model, written to doc/noise_sweep.rst |
-| `make gmid` | the gm/ID tables of the four devices, written to sizing/gmid_tt.csv |
+| `make` | builds the sequencer and the drawn core, and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
+| `make check` | the tests: the trim header test, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the trim header test alone |
+| `make layout` | draws the core (sample_hold, buffer_pair, trim_dac) into build/gds with gdstk |
+| `make sweep` | the pixel follower length and width sweep of the noise model, written to doc/noise_sweep.rst |
+| `make crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst (not run by CI) |
+| `make gmid` | the gm/ID tables of the four devices, written to sizing/gmid_tt.csv and doc/gmid.png |
+| `make plots`, `make layout-plot` | the datasheet's transfer curve (from the last sign-off run) and the layout picture |
+
+The two set-up commands are `make` (the main job at typical) and `make check` (the tests).
 
 The project needs `signoff`, the sign-off command installed on this machine. Only its last line,
-SIGNOFF PASS, is a sign-off. `.ci/run` installs what else is used (Icarus Verilog, ngspice, numpy and
-scipy) where it is missing and runs `make check`. It needs the SKY130 kit under `$PDK_ROOT`.
+SIGNOFF PASS, is a sign-off. `.ci/run` installs what else is used (Icarus Verilog, ngspice, numpy,
+scipy and gdstk) where it is missing, runs `make check`, and prints signoff/pending. `make gmid` and
+`make plots` also need matplotlib, which their targets install where it is missing. The layout picture
+needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under `$PDK_ROOT`.
 
 ## Results
 
