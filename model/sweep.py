@@ -229,12 +229,14 @@ def document(entry, length_results, width_results, chosen, drawn):
     return "\n".join(lines)
 
 
-# linearity runs at ss of the whole column on the shortest follower and the drawn one
-HEADROOM = ("The lowest point is not drawn. The shorter follower drops more gate-source voltage, and at ss "
-            "(1.62 V, 0 C) with the flushed reset the column then sits 76 mV above ground at full scale, where "
-            "the column sink leaves saturation. The linearity bench at ss reads 1.66 % at L = 0.15 um against "
-            "the limit of 1.5 %, and 0.87 % at L = 0.25 um (``signoff sim signoff/locds.toml linearity "
-            "--corner ss``). The follower is drawn at the shortest length with margin on that row.")
+# readout and linearity runs at ss of the whole column on the shortest follower and the longer ones
+HEADROOM = ("The lowest point is not drawn. A shorter follower drops more gate-source voltage, and at ss "
+            "(1.62 V, 0 C) with the flushed reset the column at full swing falls below 0.12 V, the level "
+            "from which the 5 uA sink is saturated. The readout bench at ss reads the column at full swing at "
+            "0.08 V for L = 0.15 um, 0.11 V for L = 0.25 um and 0.13 V for L = 0.35 um, and the linearity bench "
+            "at ss 1.66 %, 0.89 % and 0.70 % against 1.5 % (``signoff sim signoff/locds.toml readout --corner "
+            "ss`` and the same for linearity). The follower is drawn at the shortest length that keeps the "
+            "column above 0.12 V.")
 
 
 def conclusion(length_results, width_results, best_length, best_width, drawn):
