@@ -11,7 +11,7 @@
 .param twake={21*tclk} trow1={twake+lead*tclk}
 .param code=16 vpin=0.4 ibias=5u tibias=0
 * full-scale photocharge in fC, 0.2 V on FD at tt
-.param qfull=0.30
+.param qfull=0.315
 * the clock slows eight times at tslow, and a second frame is requested just after
 .param tslow=1
 

@@ -123,8 +123,8 @@ Review of the first circuit
 ---------------------------
 
 The first whole column was read as netlists and waveforms, and single benches were run at one corner
-each. Each case was reproduced with the bench named before its fix. Figures after the fix are from
-the runs named in the last column, and from the sign-off run given in the README.
+each. Each case was reproduced with the bench named before its fix. Unless a run is named, the figures
+after the fix are from the sign-off run given in the README, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -143,8 +143,7 @@ the runs named in the last column, and from the sign-off run given in the README
        line side. First stages are 4 um long, so the output gates slew in about a nanosecond.
      - Project row ``line_overshoot``: the readout bench prints ``line_overshoot_mv``, the worst
        excursion of RST, RD, TX, SEL, SHR, SHS, PD and PDB beyond either rail, at most 100 mV at every
-       corner. 67.8 mV at tt, 69.4 mV at ss and 65.6 mV at ff (``signoff sim signoff/locds.toml readout
-       --corner X``).
+       corner. 67.8 mV at tt, 69.4 mV at ss and 65.6 mV at ff in the sign-off run.
    * - C2
      - The settling figure also stretched RST and TX, so the reference reset FD to another level and
        the figure could read 0.7 mV with no settling error at all, or hide a real one.
@@ -152,10 +151,10 @@ the runs named in the last column, and from the sign-off run given in the README
      - The slow frame keeps the soft reset and TX at their fast widths and stretches only the settling
        gaps. The error is referred to the FD difference sampled in the same row (``settling_error_mv``),
        and the direct comparison is printed beside it (``settling_raw_mv``).
-     - Locked row ``settling``: 0.0036 mV at tt, 0.066 mV at ss and 0.040 mV at ff (``signoff sim
-       signoff/locds.toml settling --corner X``), on the extracted core. The planted fault
-       tests/faults/column_sink_width.patch (the sink drawn 2 um wide) reads 45.2 mV at tt and fails
-       the row.
+     - Locked row ``settling``: 0.0043 mV at tt, 0.015 mV at ss and 0.028 mV at ff in the sign-off run,
+       on the extracted core. The planted fault tests/faults/column_sink_width.patch (the sink drawn
+       2 um wide) fails the row in the same run. Applied to a copy of the tree, it read 45.2 mV at tt (``signoff sim
+       signoff/locds.toml settling --corner tt``).
    * - C3
      - The soft reset remembers the previous read. A full row read 2.21 mV more after a dark row than
        after a full row at tt.
@@ -163,24 +162,25 @@ the runs named in the last column, and from the sign-off run given in the README
      - Flushed reset: the reset drain is a row line RD, held low with RST high from cycle 60 of each
        row, and released at the start of the next row, so every soft reset starts from an empty FD.
      - Project row ``reset_history``: the history bench (rows full, full, dark, full) prints
-       ``reset_history_mv``, at most 1 mV at every corner. 0.016 mV at tt and 0.14 mV at ss
-       (``signoff sim signoff/locds.toml history --corner X``).
+       ``reset_history_mv``, at most 1 mV at every corner. 0.19 mV at tt, 0.14 mV at ss and 0.25 mV at
+       ff in the sign-off run.
    * - C4
      - The follower width had no stated criterion, its optimum sat at the end of one width sweep, and
        the sweep's typical header lacked the simulator options of the sign-off.
      - design
      - The criterion is the CDS output noise referred to FD, in electrons, with the output noise
        beside it. The sweep covers length at the narrowest width and width at the best length, on
-       signoff's own tt header. The lowest point (0.42/0.15) misses the linearity row at ss, so the
-       follower is drawn at 0.42/0.25.
-     - ``make sweep`` writes doc/noise_sweep.rst. Its point at the drawn size, 248.6 uV, equals
-       ``signoff sim signoff/locds.toml model --corner tt --schematic`` (248.59 uV).
+       signoff's own tt header. The lowest point (0.42/0.15) leaves the column too low at ss, so the
+       follower is drawn at 0.42/0.35, the shortest length that keeps the column at full swing above
+       0.12 V at ss.
+     - ``make sweep`` writes doc/noise_sweep.rst. Its point at the drawn size, 261.8 uV, equals
+       ``signoff sim signoff/locds.toml model --corner tt --schematic`` (261.78 uV).
    * - C5
      - CI never printed the pending list, so a reader of CI could not see what is not built.
      - process
      - ``.ci/run`` prints signoff/pending under a heading after the sign-off runs, whatever their
        result.
-     - The CI log of the clean run given in the README.
+     - The CI log of the clean run given in the README ends with the list.
    * - C6
      - ``make gmid`` and ``make plots`` stopped on a clean machine for lack of matplotlib.
      - process

@@ -284,7 +284,25 @@ Follower too short for the column at ss
 The noise sweep puts the lowest noise referred to FD at L = 0.15 um, and the follower was drawn there.
 With the flushed reset the same follower left the column at 0.22 V at the reset level and 0.08 V at
 full swing at ss, where the sink leaves saturation, and the linearity bench at ss read 1.66 % against
-1.5 % (``signoff sim signoff/locds.toml linearity --corner ss``). The same bench read 0.87 % at
-L = 0.25 um, 0.64 % at L = 0.5 um, and 1.07 % at L = 0.15 um with RST held two cycles longer. The
-follower is now 0.25 um long, where the model reads 248.6 uV at tt on the schematics
-(``signoff sim signoff/locds.toml model --corner tt --schematic``), against 227.9 uV at 0.15 um (``make sweep``).
+1.5 % (``signoff sim signoff/locds.toml linearity --corner ss``). The same bench read 1.07 % at
+L = 0.15 um with RST held two cycles longer, 0.87 % at L = 0.25 um and 0.64 % at L = 0.5 um.
+
+At L = 0.25 um the sign-off run met every row, with 0.89 % at ss, but the column at full swing was
+0.11 V at ss, below the 0.12 V from which the 5 uA sink is saturated. At L = 0.35 um the readout bench
+at ss reads 0.27 V at the reset level and 0.13 V at full swing, and the linearity bench 0.70 %. The
+follower is drawn at L = 0.35 um, the shortest length that keeps the column above 0.12 V. The model
+reads 261.8 uV (2.92 e-) at tt on the schematics there, against 224.6 uV (2.34 e-) at 0.15 um
+(``make sweep``).
+
+Sink gate held by its pass device
+---------------------------------
+
+The first sign-off run with the flushed reset and the drawn core (``.ci/run`` on a clean clone)
+gave a residual offset of 10.6 mV at ss for mismatch sample 7, against at most 0.80 mV in the other
+119 runs. Its dark row showed the column still rising by 12 mV between the ends of SHR and SHS. At the
+end of each flush the column rises from its floor, and the sink, which sits in triode during the
+flush, couples that step onto its own gate through its drain. In that sample the minimum-size pass
+device between VBN and the sink gate (0.42/0.15, gate at PDB) was close to off at ss and 0 C, so the
+gate sat 45 mV high and recovered over a microsecond, and the sink current with it. With the pass
+device 2 um wide the gate is back within 1 mV by the end of cycle 2 and the same sample reads 0.09 mV
+(its trimmed deck rerun with signoff's ngspice start-up file).

@@ -28,9 +28,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      - note
    * - 0.42
      - 0.15
-     - 2.38
-     - 227.9
-     - 122
+     - 2.34
+     - 224.6
+     - 116
      - 38
      - 93
      - 121
@@ -41,9 +41,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      - lowest
    * - 0.42
      - 0.18
-     - 2.53
-     - 234.9
-     - 126
+     - 2.49
+     - 231.1
+     - 119
      - 44
      - 101
      - 121
@@ -54,9 +54,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      -
    * - 0.42
      - 0.25
-     - 2.72
-     - 248.6
-     - 138
+     - 2.67
+     - 244.2
+     - 130
      - 54
      - 113
      - 121
@@ -64,12 +64,12 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      - 1.46
      - 91.5
      - 0.742
-     - drawn
+     -
    * - 0.42
      - 0.35
-     - 2.98
-     - 266.9
-     - 153
+     - 2.92
+     - 261.8
+     - 143
      - 66
      - 129
      - 121
@@ -77,12 +77,12 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      - 1.49
      - 89.5
      - 0.735
-     -
+     - drawn
    * - 0.42
      - 0.5
-     - 3.37
-     - 292.4
-     - 172
+     - 3.30
+     - 286.2
+     - 161
      - 82
      - 149
      - 121
@@ -93,9 +93,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      -
    * - 0.42
      - 0.75
-     - 4.02
-     - 331.1
-     - 200
+     - 3.92
+     - 323.5
+     - 187
      - 104
      - 179
      - 121
@@ -106,9 +106,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      -
    * - 0.42
      - 1
-     - 4.66
-     - 365.9
-     - 224
+     - 4.55
+     - 357.2
+     - 209
      - 122
      - 205
      - 121
@@ -119,9 +119,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      -
    * - 0.42
      - 1.5
-     - 6.16
-     - 419.4
-     - 259
+     - 6.01
+     - 408.8
+     - 241
      - 149
      - 245
      - 121
@@ -132,9 +132,9 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      -
    * - 0.42
      - 2
-     - 7.79
-     - 464.6
-     - 288
+     - 7.59
+     - 452.5
+     - 268
      - 169
      - 278
      - 120
@@ -167,9 +167,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      - note
    * - 0.42
      - 0.15
-     - 2.38
-     - 227.9
-     - 122
+     - 2.34
+     - 224.6
+     - 116
      - 38
      - 93
      - 121
@@ -180,9 +180,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      - lowest
    * - 0.5
      - 0.15
-     - 2.45
-     - 226.6
-     - 121
+     - 2.41
+     - 223.4
+     - 114
      - 36
      - 92
      - 121
@@ -193,9 +193,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 0.75
      - 0.15
-     - 2.69
-     - 225.0
-     - 119
+     - 2.65
+     - 221.8
+     - 113
      - 34
      - 91
      - 121
@@ -206,9 +206,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 1
      - 0.15
-     - 2.94
-     - 224.7
-     - 118
+     - 2.90
+     - 221.5
+     - 112
      - 34
      - 91
      - 121
@@ -219,9 +219,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 1.5
      - 0.15
-     - 3.54
-     - 224.1
-     - 118
+     - 3.49
+     - 220.9
+     - 112
      - 32
      - 89
      - 122
@@ -232,9 +232,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 2
      - 0.15
-     - 4.21
-     - 223.5
-     - 118
+     - 4.15
+     - 220.4
+     - 112
      - 33
      - 89
      - 122
@@ -245,9 +245,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 3
      - 0.15
-     - 5.79
-     - 221.4
-     - 114
+     - 5.71
+     - 218.4
+     - 108
      - 36
      - 87
      - 122
@@ -258,9 +258,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 4
      - 0.15
-     - 7.76
-     - 217.4
-     - 106
+     - 7.66
+     - 214.5
+     - 100
      - 42
      - 84
      - 122
@@ -271,9 +271,9 @@ The width is swept at the length of the lowest noise in the table above, L = 0.1
      -
    * - 6
      - 0.15
-     - 13.90
-     - 212.8
-     - 95
+     - 13.75
+     - 210.4
+     - 89
      - 57
      - 77
      - 122
@@ -289,8 +289,8 @@ Result
 Over length the lowest noise lies at L = 0.15 um, the shortest length the kit models, so the optimum cannot lie inside the range. The output noise and C_FD both fall as the channel shortens.
 Over width it lies at W = 0.42 um, the narrowest width the kit models, so the optimum cannot lie inside the range. The noise in electrons still falls as the width shrinks, because the conversion gain rises faster than the output noise.
 
-The lowest point is not drawn. The shorter follower drops more gate-source voltage, and at ss (1.62 V, 0 C) with the flushed reset the column then sits 76 mV above ground at full scale, where the column sink leaves saturation. The linearity bench at ss reads 1.66 % at L = 0.15 um against the limit of 1.5 %, and 0.87 % at L = 0.25 um (``signoff sim signoff/locds.toml linearity --corner ss``). The follower is drawn at the shortest length with margin on that row.
+The lowest point is not drawn. A shorter follower drops more gate-source voltage, and at ss (1.62 V, 0 C) with the flushed reset the column at full swing falls below 0.12 V, the level from which the 5 uA sink is saturated. The readout bench at ss reads the column at full swing at 0.08 V for L = 0.15 um, 0.11 V for L = 0.25 um and 0.13 V for L = 0.35 um, and the linearity bench at ss 1.66 %, 0.89 % and 0.70 % against 1.5 % (``signoff sim signoff/locds.toml readout --corner ss`` and the same for linearity). The follower is drawn at the shortest length that keeps the column above 0.12 V.
 
-The schematic draws W = 0.42 um and L = 0.25 um, where the model gives 2.72 e- rms and 248.6 uV rms at the output.
+The schematic draws W = 0.42 um and L = 0.35 um, where the model gives 2.92 e- rms and 261.8 uV rms at the output.
 
 This page is written by ``model/sweep.py``. ``make sweep`` reruns it from the project root.
