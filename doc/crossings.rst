@@ -22,27 +22,28 @@ not run them. The trim search with its 40 mismatch samples was not run at the cr
 Results
 -------
 
-Every row is met at every crossing.
+Every row is met at every crossing. The figures are from the tree whose sign-off run is given in the
+README (pixel follower 0.42/0.35, full-scale charge 0.315 fC).
 
 =============================================== ============= ============= ============= =========
 figure (bench)                                  ff_low_supply ff_cap_high   ss_cap_low    limit
 =============================================== ============= ============= ============= =========
-CDS gain (readout)                              0.811         0.835         0.788         >= 0.65
+CDS gain (readout)                              0.810         0.835         0.791         >= 0.65
 line_overshoot_mv (readout)                     60.1          65.6          69.4          <= 100
-COL at reset, V (readout)                       0.476         0.772         0.253
-COL at full swing, V (readout)                  0.292         0.575         0.112
-follower headroom, V (readout)                  0.99          1.07          0.89
-nonlinearity_pct (linearity)                    0.42          0.33          0.87          <= 1.5
-settling_error_mv (settling)                    0.041         0.031         0.014         <= 1
-reset_history_mv (history)                      0.22          0.20          0.17          <= 1
+COL at reset, V (readout)                       0.493         0.816         0.272
+COL at full swing, V (readout)                  0.305         0.613         0.126
+follower headroom, V (readout)                  0.98          1.02          0.87
+nonlinearity_pct (linearity)                    0.44          0.33          0.78          <= 1.5
+settling_error_mv (settling)                    0.044         0.039         0.0091        <= 1
+reset_history_mv (history)                      0.23          0.21          0.18          <= 1
 wake_time_us (wake)                             1.742         1.745         1.741         <= 2
-first-row error after wake, mV (wake)           0.42          0.62          0.24
+first-row error after wake, mV (wake)           0.41          0.59          0.25
 wake_time_us at codes 0 and 31 (wake_trim)      1.742         1.745         1.741         <= 2
 powerdown_current_na (powerdown)                0.14          0.19          0.023         <= 100
-readout_noise_uv (model, estimate)              262.1         248.5         266.1         <= 600
-core settling_error_mv (core_settling)          0.0039        0.0029        0.00017       <= 1
+readout_noise_uv (model, estimate)              275.8         265.0         253.0         <= 600
+core settling_error_mv (core_settling)          0.0048        0.0030        0.00031       <= 1
 =============================================== ============= ============= ============= =========
 
-The tightest figure is the column at full swing at ss_cap_low, 0.112 V, where the sink is near the
-edge of saturation. It is the same as at the ss corner, because the column level depends on the
-transistors and not on the resistors or capacitors.
+The tightest figure is the column at full swing at ss_cap_low, 0.126 V, just above the 0.12 V from
+which the sink is saturated. It is the same as at the ss corner, because the column level depends on
+the transistors and not on the resistors or capacitors.

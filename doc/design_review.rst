@@ -22,7 +22,7 @@ First review
      - Followers on pfet_01v8 leave 0.12 to 0.17 V of source headroom at ss, 1.62 V and 0 C.
      - binding
      - Followers on pfet_01v8_lvt, each in its own n-well tied to its source.
-     - The readout bench prints ``headroom_v`` (VDD - OUTR at the reset level) at every corner: 0.73 V
+     - The readout bench prints ``headroom_v`` (VDD - OUTR at the reset level) at every corner: 0.87 V
        at ss against 0.35 V.
    * - R2
      - The headroom chain at ss does not close with a 10 uA strong-inversion sink.
@@ -30,9 +30,11 @@ First review
      - 5 uA sink at gm/ID about 19, saturated from about 0.1 V, and a 0.25 V over-range point in the
        linearity sweep.
      - The readout bench prints FD at reset (``fdr1``) and the column at reset and at full swing
-       (``col_reset``, ``col_full``): 1.26 V, 0.42 V and 0.23 V at ss against 0.80 V, 0.28 V and 0.12 V.
-       The linearity bench runs at ss in every sign-off run, with the over-range point 1.0% below the
-       line there (``overrange_pct``), and its row is met at 0.66%.
+       (``col_reset``, ``col_full``): 1.06 V, 0.27 V and 0.126 V at ss against 0.80 V, 0.28 V and 0.12 V.
+       The column at reset is 10 mV short of the plan's figure, and at full swing it stays above the
+       0.12 V from which the sink is saturated. The linearity bench runs at ss in every sign-off run,
+       with the over-range point 3.7 % below the line there (``overrange_pct``), and its row is met at
+       0.78 %.
    * - R3
      - Power-down polarity and ports did not fit, so VBP could not reach VDD.
      - binding
@@ -45,7 +47,7 @@ First review
      - LEAD = 4 cycles, VBN gate area about 0.6 pF, the trim DAC on its own gate line. VBP was still
        slewing for about 0.9 us at 5 uA by hand arithmetic, so its leg now runs at 10 uA and its gate
        load is about 1 pF (doc/failures.rst).
-     - Wake bench at ss: 1.75 us, as at tt and ff. A wake with IBIAS arriving 300 ns after PD falls
+     - Wake bench at ss: 1.74 us, as at tt and ff. A wake with IBIAS arriving 300 ns after PD falls
        (``signoff sim signoff/locds.toml wake --at tibias=1.35e-6``, run by hand at tt and ss) moves
        the first valid row to row 2, 5.75 us.
    * - R5
@@ -84,8 +86,8 @@ First review
      - The trim step drifts with temperature while the offset does not.
      - binding
      - Followers with W*L = 150 um2.
-     - ``untrimmed_offset_sigma`` is 1.17 mV over 40 samples at tt. The worst residual over 120 runs
-       is 1.08 mV (ff, sample 38).
+     - ``untrimmed_offset_sigma`` is 1.27 mV over 40 samples at tt. The worst residual over 120 runs
+       is 0.82 mV (ff, sample 36).
    * - R11
      - The follower noise line left no room for its flicker noise.
      - budget
@@ -116,7 +118,7 @@ Second review
      - binding
      - The DAC reference leg runs at 2 uA into a 22-unit diode, so VBT carries about 0.9 pF, and VBP
        settles in about 0.15 us.
-     - Project row ``wake_time_trim_ends``: the wake bench at codes 0 and 31 at every corner, 1.75 us
+     - Project row ``wake_time_trim_ends``: the wake bench at codes 0 and 31 at every corner, 1.74 us
        at worst.
 
 Review of the first circuit
@@ -151,7 +153,7 @@ after the fix are from the sign-off run given in the README, with the core extra
      - The slow frame keeps the soft reset and TX at their fast widths and stretches only the settling
        gaps. The error is referred to the FD difference sampled in the same row (``settling_error_mv``),
        and the direct comparison is printed beside it (``settling_raw_mv``).
-     - Locked row ``settling``: 0.0043 mV at tt, 0.015 mV at ss and 0.028 mV at ff in the sign-off run,
+     - Locked row ``settling``: 0.0094 mV at tt, 0.010 mV at ss and 0.034 mV at ff in the sign-off run,
        on the extracted core. The planted fault tests/faults/column_sink_width.patch (the sink drawn
        2 um wide) fails the row in the same run. Applied to a copy of the tree, it read 45.2 mV at tt (``signoff sim
        signoff/locds.toml settling --corner tt``).
@@ -162,7 +164,7 @@ after the fix are from the sign-off run given in the README, with the core extra
      - Flushed reset: the reset drain is a row line RD, held low with RST high from cycle 60 of each
        row, and released at the start of the next row, so every soft reset starts from an empty FD.
      - Project row ``reset_history``: the history bench (rows full, full, dark, full) prints
-       ``reset_history_mv``, at most 1 mV at every corner. 0.19 mV at tt, 0.14 mV at ss and 0.25 mV at
+       ``reset_history_mv``, at most 1 mV at every corner. 0.19 mV at tt, 0.14 mV at ss and 0.26 mV at
        ff in the sign-off run.
    * - C4
      - The follower width had no stated criterion, its optimum sat at the end of one width sweep, and

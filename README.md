@@ -24,7 +24,7 @@ ngspice .op and .noise at the readout operating point, thermal noise is integrat
 buffer response and flicker noise through the CDS weighting function (`model/`). The follower is sized
 on that noise referred to FD, in electrons, over its width and length (doc/noise_sweep.rst). The lowest
 point, the kit's smallest device, leaves the column too low at ss, so the follower is drawn at the
-shortest length that keeps the transfer linear there.
+shortest length that keeps the column sink saturated there.
 
 The reset is flushed: the reset drain RD is held low at the end of each row and released at the start
 of the next, so every soft reset starts from an empty FD and no row remembers the previous one.
@@ -52,43 +52,61 @@ needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under
 
 ## Results
 
-Figures are from the sign-off run `signoff run signoff/locds.toml` of 2026-12-22 on this tree, on the
-schematics with junction areas and estimated wire loads. No layout is drawn yet, so none is extracted.
+Figures are from the sign-off run of `.ci/run` on a clean clone of this tree (2026-12-22),
+`signoff run signoff/locds.toml` at tt, ss and ff. The drawn core (sample_hold, buffer_pair and
+trim_dac) is simulated as extracted from its layout, and the other blocks (pixel, column_load, bias,
+drivers) as schematics with junction areas and estimated wire loads, which signoff labels "schematic".
 The noise figures come from the model and are estimates from .noise.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| transfer_nonlinearity | at most 1.5 % | 0.52 | 0.66 | 0.48 | schematic | met |
-| settling | at most 1 mV | 0.70 | 0.50 | 1.64 | schematic | unmet at ff, pending |
-| supply_current | at most 120 uA at tt | 62.0 | | | schematic | met |
-| readout_noise | at most 600 uV rms | 292 | 316 | 313 | model | met |
-| readout_noise_stretch | at most 400 uV rms | 292 | 316 | 313 | model | met |
-| residual_offset, worst of 40 samples | at most 1.5 mV | 0.37 | 0.44 | 1.08 | schematic | met |
-| untrimmed_offset_sigma, 40 samples | reported | 1.17 | | | schematic | reported |
-| powerdown_current | at most 100 nA at ff | | | 0.20 | schematic | met |
-| wake_time | at most 2 us | 1.75 | 1.75 | 1.75 | schematic | met |
-| wake_time_stretch | at most 1 us | 1.75 | 1.75 | 1.75 | schematic | unmet, gates nothing |
-| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 1.75 | 1.75 | 1.75 | schematic | met |
-| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.833 | | | schematic | met |
-| readout (CDS gain) | at least 0.65 | 0.833 | 0.820 | 0.841 | schematic | met |
+| transfer_nonlinearity | at most 1.5 % | 0.37 | 0.78 | 0.33 | schematic, extracted core | met |
+| settling | at most 1 mV | 0.0094 | 0.010 | 0.034 | schematic, extracted core | met |
+| supply_current | at most 120 uA at tt | 63.4 | | | schematic, extracted core | met |
+| readout_noise | at most 600 uV rms | 258 | 240 | 280 | model, extracted core | met |
+| readout_noise_stretch | at most 400 uV rms | 258 | 240 | 280 | model, extracted core | met |
+| residual_offset, worst of 40 samples | at most 1.5 mV | 0.44 | 0.48 | 0.82 | schematic, extracted core | met |
+| untrimmed_offset_sigma, 40 samples | reported | 1.27 | | | schematic, extracted core | reported |
+| powerdown_current | at most 100 nA at ff | | | 0.19 | schematic, extracted core | met |
+| wake_time | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
+| wake_time_stretch | at most 1 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | unmet, gates nothing |
+| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
+| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.820 | | | schematic, extracted core | met |
+| readout (CDS gain) | at least 0.65 | 0.820 | 0.791 | 0.834 | schematic, extracted core | met |
+| line_overshoot | at most 100 mV | 67.8 | 69.4 | 65.6 | schematic, extracted core | met |
+| reset_history | at most 1 mV | 0.19 | 0.14 | 0.26 | schematic, extracted core | met |
 | model_agreement | at most 2 % | | | | model | not built, pending |
 | logic_bench, logic_reset | 0 | | | | | not built, pending |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built, pending |
-| core_settling (signoff/core.toml) | at most 1 mV | | | | extracted | not built, pending |
 
-The planted fault in `tests/faults/` widens the follower current sources four times and is caught by
-the supply row. signoff/pending lists every open row and every part not built yet.
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 6 to 7 minutes of wall time, 43 to 50 CPU minutes, on 8 cores, over three runs.
+The full-scale photocharge, 0.315 fC, puts 0.2 V on FD at tt, and the same charge gives 0.175 V at ss
+and 0.233 V at ff, where the conversion gain differs. Every sweep and row uses that charge.
+
+`signoff run signoff/core.toml` ends SIGNOFF PASS: the three core cells are DRC-clean in KLayout's
+and Magic's decks and match their schematics, and core_settling, the extracted core fed from a
+column-line source, reads at most 0.0039 mV against 1 mV (ff). The core's cells cover 3209 um2
+(sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac), 7710 um2 in all (bounding boxes).
+
+Three planted faults under `tests/faults/` are caught: the follower current sources drawn four times
+too wide (supply_current), the column sink drawn an eighth of its width (settling), and the follower
+well taps contacted to VSS in the layout (LVS of buffer_pair). The crossings of the corners are in
+doc/crossings.rst. signoff/pending lists every open row and every part not built yet, and `.ci/run`
+prints it at the end.
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 642 s of wall time on 8 cores
+for this tree, and 650 s to 700 s for three earlier trees of the same day.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, and `locds.sp`, which wires them with estimated wire loads |
+| spice/ | one block a file, and `locds.sp`, which wires them with estimated wire loads of the nets not drawn |
 | benches/ | ngspice decks, the photodiode bench model, the sequencer co-simulation and the trim search |
 | rtl/ | the sequencer |
 | model/ | the noise model, its bench and the width sweep |
 | sizing/ | the gm/ID table maker and its table |
-| signoff/ | the configuration, the copied limits and the pending list |
-| tests/faults/ | planted faults |
-| doc/ | datasheet, design review, design failures, noise sweep |
+| signoff/ | the configurations (locds and its drawn core), the copied limits and the pending list |
+| layout/ | the gdstk script that draws the core |
+| crossings/ | configurations that add the crossing corners to the sign-off ones |
+| tests/ | the trim header test, its cases, and planted faults |
+| doc/ | datasheet, design review, design failures, noise sweep, crossings, plots |
