@@ -93,8 +93,8 @@ well taps contacted to VSS in the layout (LVS of buffer_pair). The crossings of 
 doc/crossings.rst. signoff/pending lists every open row and every part not built yet, and `.ci/run`
 prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 642 s of wall time on 8 cores
-for this tree, and 650 s to 700 s for three earlier trees of the same day.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 642 s and 681 s of wall time
+on 8 cores in two runs of this circuit, and 650 s to 700 s for three earlier trees of the same day.
 
 ## Files
 
