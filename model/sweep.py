@@ -7,6 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from benches.trim import BenchError, kit_section
 from model import bench
 
 # nfet_01v8_lvt has no model below W = 0.42 um; 0.15 um is its shortest length
@@ -68,27 +69,10 @@ def bench_cells(configuration):
 
 # header
 
-def library_section(path, name):
-    """the dot cards of a section of the kit's library, with whole paths and called sections written out"""
-    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.MULTILINE | re.DOTALL)
-    if not match:
-        raise bench.SimulationError(f"no section {name} in {path}")
-    lines = []
-    for line in match.group(1).split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            lines += library_section(path.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            lines.append(f".include {path.parent / words[1]}")
-        elif line.startswith("."):
-            lines.append(line)
-    return lines
-
-
 def corner_header(pdk_root, entry, options):
     """models, simulator options, temperature and supply, as signoff writes them for a corner"""
     combined = Path(pdk_root) / "sky130A/libs.tech/combined"
-    lines = library_section(combined / "sky130.lib.spice", entry["process"])
+    lines = list(kit_section(combined / "sky130.lib.spice", entry["process"]))
     lines += [f".option seed={SEED} {options}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     return "\n".join(lines) + "\n"
 
@@ -287,7 +271,7 @@ def main():
         os.environ["SPICE_USERINIT_DIR"] = str(init.resolve())
         netlist = cells_netlist(bench_cells(configuration))
         drawn = follower_size(netlist)
-    except (bench.SimulationError, OSError, KeyError) as error:
+    except (bench.SimulationError, BenchError, OSError, KeyError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
 
