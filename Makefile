@@ -30,11 +30,13 @@ frame: rtl layout
 
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+tests = $(PYTHON) tests/trim_header.py
+
 test: rtl layout
-	$(PYTHON) tests/trim_header.py
+	$(tests)
 
 check: rtl layout
-	status=0; $(PYTHON) tests/trim_header.py || status=1; \
+	status=0; $(tests) || status=1; \
 	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI

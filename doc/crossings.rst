@@ -13,8 +13,8 @@ ff_cap_high    ff      1.98 V   70 C   high
 ss_cap_low     ss      1.62 V   0 C    low
 ============== ======= ======== ====== ====================
 
-They are defined in crossings/locds.toml and crossings/core.toml, which include the sign-off
-configurations and add these corners. Each block's shortest bench was run once at each crossing on
+They are defined once in crossings/corners.toml, which crossings/locds.toml and crossings/core.toml
+include beside the sign-off configurations. Each block's shortest bench was run once at each crossing on
 2026-12-22, on the extracted core, with commands of the form
 ``signoff sim crossings/locds.toml BENCH --corner CORNER`` (``make crossings`` runs them all). CI does
 not run them. The trim search with its 40 mismatch samples was not run at the crossings.
