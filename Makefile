@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-vvp = build/sequencer.vvp build/sequencer_rows11.vvp
+vvp = build/sequencer.vvp build/sequencer_rows11.vvp build/row_timing.inc
 
 .PHONY: all rtl layout layout-plot frame test check crossings sweep gmid plots plotting clean
 
@@ -18,6 +18,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 build/sequencer_rows11.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -P sequencer.ROWS=11 -o $@ $<
+
+# the benches take the row timing from the sequencer
+build/row_timing.inc: rtl/sequencer.sv model/timing.py
+	$(PYTHON) -m model.timing $@
 
 layout:
 	$(PYTHON) layout/core.py build/gds

@@ -5,9 +5,8 @@
 .include sequencer.inc
 .model sequencer_logic d_cosim(simulation="ivlng" delay=100p sim_args=["$ROOT/build/sequencer.vvp"])
 
-.param tclk=50n lead=4 trow={80*tclk}
-* cycles that end SHR and SHS, and the first cycle of the valid output
-.param shr_end=12 shs_end=30 valid=31
+.include ../build/row_timing.inc
+.param trow={row_cycles*tclk}
 .param twake={21*tclk} trow1={twake+lead*tclk}
 .param code=16 vpin=0.4 ibias=5u tibias=0
 * full-scale photocharge in fC, 0.2 V on FD at tt
@@ -49,6 +48,9 @@ Rt4 t4s T4 1k
 
 xdut VDD 0 IBIAS PDI RSTI RDI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
 xpd PHOTO xdut.tx xdut.xpix.fd Q 0 photodiode vpin={vpin}
+
+* CDS output probe
+Bcds CDS 0 V = V(OUTR)-V(OUTS)
 
 * column line and buffer loads
 Ccol COL 0 2p

@@ -16,9 +16,9 @@ Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {
 .meas tran fdr2 find v(xdut.xpix.fd) at={trow1+trow+shr_end*tclk}
 .meas tran fdr3 find v(xdut.xpix.fd) at={trow1+2*trow+shr_end*tclk}
 .meas tran fdr4 find v(xdut.xpix.fd) at={trow1+3*trow+shr_end*tclk}
-.meas tran cds2 avg par('v(outr)-v(outs)') from={trow1+trow+70*tclk} to={trow1+trow+79*tclk}
-.meas tran cds3 avg par('v(outr)-v(outs)') from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
-.meas tran cds4 avg par('v(outr)-v(outs)') from={trow1+3*trow+70*tclk} to={trow1+3*trow+79*tclk}
+.meas tran cds2 avg v(cds) from={trow1+trow+70*tclk} to={trow1+trow+79*tclk}
+.meas tran cds3 avg v(cds) from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
+.meas tran cds4 avg v(cds) from={trow1+3*trow+70*tclk} to={trow1+3*trow+79*tclk}
 
 .meas tran full_after_full_mv param='1e3*cds2'
 .meas tran full_after_dark_mv param='1e3*cds4'

@@ -20,16 +20,16 @@ Iq 0 Q PWL(0 0
 .tran 0.5n {trow1+11*trow} 0 5n
 
 * CDS output late in each row
-.meas tran y0 avg par('v(outr)-v(outs)') from={trow1+1*trow+70*tclk} to={trow1+1*trow+79*tclk}
-.meas tran y1 avg par('v(outr)-v(outs)') from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
-.meas tran y2 avg par('v(outr)-v(outs)') from={trow1+3*trow+70*tclk} to={trow1+3*trow+79*tclk}
-.meas tran y3 avg par('v(outr)-v(outs)') from={trow1+4*trow+70*tclk} to={trow1+4*trow+79*tclk}
-.meas tran y4 avg par('v(outr)-v(outs)') from={trow1+5*trow+70*tclk} to={trow1+5*trow+79*tclk}
-.meas tran y5 avg par('v(outr)-v(outs)') from={trow1+6*trow+70*tclk} to={trow1+6*trow+79*tclk}
-.meas tran y6 avg par('v(outr)-v(outs)') from={trow1+7*trow+70*tclk} to={trow1+7*trow+79*tclk}
-.meas tran y7 avg par('v(outr)-v(outs)') from={trow1+8*trow+70*tclk} to={trow1+8*trow+79*tclk}
-.meas tran y8 avg par('v(outr)-v(outs)') from={trow1+9*trow+70*tclk} to={trow1+9*trow+79*tclk}
-.meas tran y10 avg par('v(outr)-v(outs)') from={trow1+10*trow+70*tclk} to={trow1+10*trow+79*tclk}
+.meas tran y0 avg v(cds) from={trow1+1*trow+70*tclk} to={trow1+1*trow+79*tclk}
+.meas tran y1 avg v(cds) from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
+.meas tran y2 avg v(cds) from={trow1+3*trow+70*tclk} to={trow1+3*trow+79*tclk}
+.meas tran y3 avg v(cds) from={trow1+4*trow+70*tclk} to={trow1+4*trow+79*tclk}
+.meas tran y4 avg v(cds) from={trow1+5*trow+70*tclk} to={trow1+5*trow+79*tclk}
+.meas tran y5 avg v(cds) from={trow1+6*trow+70*tclk} to={trow1+6*trow+79*tclk}
+.meas tran y6 avg v(cds) from={trow1+7*trow+70*tclk} to={trow1+7*trow+79*tclk}
+.meas tran y7 avg v(cds) from={trow1+8*trow+70*tclk} to={trow1+8*trow+79*tclk}
+.meas tran y8 avg v(cds) from={trow1+9*trow+70*tclk} to={trow1+9*trow+79*tclk}
+.meas tran y10 avg v(cds) from={trow1+10*trow+70*tclk} to={trow1+10*trow+79*tclk}
 
 * sense-node swing of the full-scale row, FD between the ends of SHR and SHS
 .meas tran fdr8 find v(xdut.xpix.fd) at={trow1+9*trow+shr_end*tclk}

@@ -15,16 +15,16 @@ Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*
 * each row: FD at the end of SHR and SHS, CDS output late in the valid window
 .meas tran fdr1 find v(xdut.xpix.fd) at={trow1+shr_end*tclk}
 .meas tran fds1 find v(xdut.xpix.fd) at={trow1+shs_end*tclk}
-.meas tran cds1 avg par('v(outr)-v(outs)') from={trow1+3.5u} to={trow1+3.95u}
+.meas tran cds1 avg v(cds) from={trow1+70*tclk} to={trow1+79*tclk}
 .meas tran fdr2 find v(xdut.xpix.fd) at={trow1+trow+shr_end*tclk}
 .meas tran fds2 find v(xdut.xpix.fd) at={trow1+trow+shs_end*tclk}
-.meas tran cds2 avg par('v(outr)-v(outs)') from={trow1+trow+3.5u} to={trow1+trow+3.95u}
+.meas tran cds2 avg v(cds) from={trow1+trow+70*tclk} to={trow1+trow+79*tclk}
 .meas tran fdr3 find v(xdut.xpix.fd) at={trow1+2*trow+shr_end*tclk}
 .meas tran fds3 find v(xdut.xpix.fd) at={trow1+2*trow+shs_end*tclk}
-.meas tran cds3 avg par('v(outr)-v(outs)') from={trow1+2*trow+3.5u} to={trow1+2*trow+3.95u}
+.meas tran cds3 avg v(cds) from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
 
 * headroom at ss: follower source to VDD at the reset level, and the column at reset and at full swing
-.meas tran outr_reset avg v(outr) from={trow1+3.5u} to={trow1+3.95u}
+.meas tran outr_reset avg v(outr) from={trow1+70*tclk} to={trow1+79*tclk}
 .meas tran headroom_v param='vdd-outr_reset'
 .meas tran col_reset find v(col) at={trow1+shr_end*tclk}
 .meas tran col_full find v(col) at={trow1+2*trow+shs_end*tclk}

@@ -3,7 +3,7 @@ locds settling: dark-to-full and full-to-dark rows against the same rows with th
 .include column.inc
 
 * a second frame follows on a clock eight times slower
-.param tslow={trow1+3*trow+250n} tslowclk={8*tclk} srow1={tslow+tslowclk+lead*tslowclk} srow={80*tslowclk}
+.param tslow={trow1+3*trow+250n} tslowclk={8*tclk} srow1={tslow+tslowclk+lead*tslowclk} srow={row_cycles*tslowclk}
 
 * rows: full, dark, full in both frames, so rows 2 and 3 follow a reset from a full row
 .param qcur={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
@@ -34,10 +34,10 @@ Btxgate TXI 0 I = V(TXI)*V(txgate)/(1k*(1.001-V(txgate)))
 .tran 0.5n {srow1+3*srow} 0 5n
 
 * CDS output late in rows 2 and 3, FD at the ends of SHR and SHS
-.meas tran dark1 avg par('v(outr)-v(outs)') from={trow1+trow+78*tclk} to={trow1+trow+79*tclk}
-.meas tran full1 avg par('v(outr)-v(outs)') from={trow1+2*trow+78*tclk} to={trow1+2*trow+79*tclk}
-.meas tran dark8 avg par('v(outr)-v(outs)') from={srow1+srow+78*tslowclk} to={srow1+srow+79*tslowclk}
-.meas tran full8 avg par('v(outr)-v(outs)') from={srow1+2*srow+78*tslowclk} to={srow1+2*srow+79*tslowclk}
+.meas tran dark1 avg v(cds) from={trow1+trow+78*tclk} to={trow1+trow+79*tclk}
+.meas tran full1 avg v(cds) from={trow1+2*trow+78*tclk} to={trow1+2*trow+79*tclk}
+.meas tran dark8 avg v(cds) from={srow1+srow+78*tslowclk} to={srow1+srow+79*tslowclk}
+.meas tran full8 avg v(cds) from={srow1+2*srow+78*tslowclk} to={srow1+2*srow+79*tslowclk}
 .meas tran fdr_dark1 find v(xdut.xpix.fd) at={trow1+trow+shr_end*tclk}
 .meas tran fds_dark1 find v(xdut.xpix.fd) at={trow1+trow+shs_end*tclk}
 .meas tran fdr_full1 find v(xdut.xpix.fd) at={trow1+2*trow+shr_end*tclk}

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,42 +13,13 @@ TYPICAL_TEMP = 27
 MEASURES = ("outr_late", "outs_late", "dark", "window_end", "fd_shr", "fd_shs")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FAULT = re.compile(r"(?im)^\s*(error|fatal)\b|error:|failed!|simulation\(s\) aborted|timestep too small|"
-                   r"mismatched|failed to load|no such vector|undefined parameter|unable to open|cannot open|"
-                   r"no such command|is not a valid")
+
+sys.path.insert(0, str(ROOT))
+from model import spice  # noqa: E402
 
 
 class BenchError(Exception):
     pass
-
-
-def expand(path):
-    lines = []
-    for line in path.read_text().split("\n"):
-        found = re.match(r"(?i)\s*\.include\s+[\"']?([^\"'\s]+)", line)
-        if found and not Path(found[1]).is_absolute():
-            lines.append(expand(path.parent / found[1]))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
-def link_cosim(text, folder):
-    # ngspice lowers the case of sim_args, after which Icarus finds no file, so
-    # the compiled sequencer is linked into the run folder under a lower-case name
-    def link(found):
-        target = ROOT / found[2]
-        if not target.is_file():
-            raise BenchError(f"{target} is missing (make build/sequencer.vvp)")
-        place = folder / target.name.lower()
-        place.unlink(missing_ok=True)
-        place.symlink_to(target)
-        return f'{found[1]}./{place.name}"'
-
-    text, count = re.subn(r'(?i)(sim_args\s*=\s*\[\s*")\$ROOT/([^"]+)"', link, text)
-    if count == 0:
-        raise BenchError(f"{DECK.name} names no co-simulation model under $ROOT")
-    return text
 
 
 def kit_section(library, name):
@@ -91,21 +61,15 @@ def typical_header(header, mismatch):
 def dark_row(name, header, netlist, code, folder):
     # one process for each transient, because the Icarus co-simulation can't be
     # started twice in one process: after a reset the sequencer stays idle
-    title, *body = link_cosim(expand(DECK), folder).split("\n")
-    body = [line for line in body if line.strip().lower() != ".end"]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([title, f".include {header}", f".include {netlist}", *body,
-                               ".control", f"alterparam code={code}", "reset", "run", "quit", ".endc", ".end", ""]))
-
+    try:
+        title, *body = spice.link_cosim(spice.expand(DECK), folder).split("\n")
+        body = [line for line in body if line.strip().lower() != ".end"]
+        text = spice.run(folder, name, "\n".join([title, f".include {header}", f".include {netlist}", *body,
+                                                 ".control", f"alterparam code={code}", "reset", "run", "quit",
+                                                 ".endc", ".end", ""]))
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                              stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    if fault := FAULT.search(text):
-        raise BenchError(f"ngspice printed '{fault[0].strip()}'; see {log}")
 
     values = {}
     for line in text.split("\n"):

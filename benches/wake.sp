@@ -9,9 +9,6 @@ Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {
 
 .tran 0.5n {trow1+3*trow} 0 5n
 
-* CDS output probe
-Bcds cds 0 V = V(OUTR)-V(OUTS)
-
 .meas tran idle_current_na avg par('1e9*(i(vib)-i(vdd))') from=500n to={twake-100n}
 .meas tran pd_fall when v(xdut.pd)='vdd/2' fall=1
 
