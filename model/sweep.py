@@ -118,7 +118,7 @@ def run_size(size, header, netlist, temp_c):
     cells = directory / "cells.spice"
     cells.write_text(resize_follower(netlist, width, length))
     try:
-        return size, bench.run_corner(header.resolve(), cells.resolve(), directory.resolve(), temp_c), None
+        return size, bench.run_corner(header.resolve(), cells.resolve(), directory.resolve(), temp_c, compare=False), None
     except (bench.SimulationError, ValueError, OSError) as error:
         return size, None, str(error)
 
