@@ -1,6 +1,7 @@
 locds core settling: the extracted hold, buffers and trim fed from a column-line source, against the same rows stretched eight times
 
-.param tclk=50n trow={80*tclk} tslowclk={8*tclk} tsrow={80*tslowclk} tedge=20n
+.include ../build/row_timing.inc
+.param trow={row_cycles*tclk} tslowclk={8*tclk} tsrow={row_cycles*tslowclk} tedge=20n
 * reset and full-row column levels, and source resistance about 1/gm of the pixel follower
 * VDD - 1.2 V lies above the readout bench's reset level at every corner (0.48 V at tt, 0.25 V at ss,
 * 0.75 V at ff), so the hold switches have no more drive here than in the column
@@ -27,31 +28,31 @@ Rt2 t0s T2 1k
 Rt3 t0s T3 1k
 Rt4 t4s T4 1k
 
-* column line: the reset level from cycle 0, the full-row level from the transfer (cycle 13) of a full row
-Vcol cols 0 PWL(0 {vfull} {row1} {vfull} {row1+tedge} {vreset} {row1+13*tclk} {vreset} {row1+13*tclk+tedge} {vfull}
+* column line: the reset level from cycle 0, the full-row level from the transfer of a full row
+Vcol cols 0 PWL(0 {vfull} {row1} {vfull} {row1+tedge} {vreset} {row1+tx_first*tclk} {vreset} {row1+tx_first*tclk+tedge} {vfull}
 + {row2} {vfull} {row2+tedge} {vreset}
-+ {row3+13*tclk} {vreset} {row3+13*tclk+tedge} {vfull}
-+ {slow1} {vfull} {slow1+tedge} {vreset} {slow1+13*tslowclk} {vreset} {slow1+13*tslowclk+tedge} {vfull}
++ {row3+tx_first*tclk} {vreset} {row3+tx_first*tclk+tedge} {vfull}
++ {slow1} {vfull} {slow1+tedge} {vreset} {slow1+tx_first*tslowclk} {vreset} {slow1+tx_first*tslowclk+tedge} {vfull}
 + {slow2} {vfull} {slow2+tedge} {vreset}
-+ {slow3+13*tslowclk} {vreset} {slow3+13*tslowclk+tedge} {vfull})
++ {slow3+tx_first*tslowclk} {vreset} {slow3+tx_first*tslowclk+tedge} {vfull})
 Rcol cols COL {rsource}
 Ccol COL 0 2p
 
-* SHR over cycles 2 to 11 and SHS over 17 to 29 of each row
+* SHR and SHS windows of each row
 Vshr shrs 0 PWL(0 0
-+ {row1+2*tclk} 0 {row1+2*tclk+1n} {vdd} {row1+12*tclk} {vdd} {row1+12*tclk+1n} 0
-+ {row2+2*tclk} 0 {row2+2*tclk+1n} {vdd} {row2+12*tclk} {vdd} {row2+12*tclk+1n} 0
-+ {row3+2*tclk} 0 {row3+2*tclk+1n} {vdd} {row3+12*tclk} {vdd} {row3+12*tclk+1n} 0
-+ {slow1+2*tslowclk} 0 {slow1+2*tslowclk+1n} {vdd} {slow1+12*tslowclk} {vdd} {slow1+12*tslowclk+1n} 0
-+ {slow2+2*tslowclk} 0 {slow2+2*tslowclk+1n} {vdd} {slow2+12*tslowclk} {vdd} {slow2+12*tslowclk+1n} 0
-+ {slow3+2*tslowclk} 0 {slow3+2*tslowclk+1n} {vdd} {slow3+12*tslowclk} {vdd} {slow3+12*tslowclk+1n} 0)
++ {row1+shr_first*tclk} 0 {row1+shr_first*tclk+1n} {vdd} {row1+shr_end*tclk} {vdd} {row1+shr_end*tclk+1n} 0
++ {row2+shr_first*tclk} 0 {row2+shr_first*tclk+1n} {vdd} {row2+shr_end*tclk} {vdd} {row2+shr_end*tclk+1n} 0
++ {row3+shr_first*tclk} 0 {row3+shr_first*tclk+1n} {vdd} {row3+shr_end*tclk} {vdd} {row3+shr_end*tclk+1n} 0
++ {slow1+shr_first*tslowclk} 0 {slow1+shr_first*tslowclk+1n} {vdd} {slow1+shr_end*tslowclk} {vdd} {slow1+shr_end*tslowclk+1n} 0
++ {slow2+shr_first*tslowclk} 0 {slow2+shr_first*tslowclk+1n} {vdd} {slow2+shr_end*tslowclk} {vdd} {slow2+shr_end*tslowclk+1n} 0
++ {slow3+shr_first*tslowclk} 0 {slow3+shr_first*tslowclk+1n} {vdd} {slow3+shr_end*tslowclk} {vdd} {slow3+shr_end*tslowclk+1n} 0)
 Vshs shss 0 PWL(0 0
-+ {row1+17*tclk} 0 {row1+17*tclk+1n} {vdd} {row1+30*tclk} {vdd} {row1+30*tclk+1n} 0
-+ {row2+17*tclk} 0 {row2+17*tclk+1n} {vdd} {row2+30*tclk} {vdd} {row2+30*tclk+1n} 0
-+ {row3+17*tclk} 0 {row3+17*tclk+1n} {vdd} {row3+30*tclk} {vdd} {row3+30*tclk+1n} 0
-+ {slow1+17*tslowclk} 0 {slow1+17*tslowclk+1n} {vdd} {slow1+30*tslowclk} {vdd} {slow1+30*tslowclk+1n} 0
-+ {slow2+17*tslowclk} 0 {slow2+17*tslowclk+1n} {vdd} {slow2+30*tslowclk} {vdd} {slow2+30*tslowclk+1n} 0
-+ {slow3+17*tslowclk} 0 {slow3+17*tslowclk+1n} {vdd} {slow3+30*tslowclk} {vdd} {slow3+30*tslowclk+1n} 0)
++ {row1+shs_first*tclk} 0 {row1+shs_first*tclk+1n} {vdd} {row1+shs_end*tclk} {vdd} {row1+shs_end*tclk+1n} 0
++ {row2+shs_first*tclk} 0 {row2+shs_first*tclk+1n} {vdd} {row2+shs_end*tclk} {vdd} {row2+shs_end*tclk+1n} 0
++ {row3+shs_first*tclk} 0 {row3+shs_first*tclk+1n} {vdd} {row3+shs_end*tclk} {vdd} {row3+shs_end*tclk+1n} 0
++ {slow1+shs_first*tslowclk} 0 {slow1+shs_first*tslowclk+1n} {vdd} {slow1+shs_end*tslowclk} {vdd} {slow1+shs_end*tslowclk+1n} 0
++ {slow2+shs_first*tslowclk} 0 {slow2+shs_first*tslowclk+1n} {vdd} {slow2+shs_end*tslowclk} {vdd} {slow2+shs_end*tslowclk+1n} 0
++ {slow3+shs_first*tslowclk} 0 {slow3+shs_first*tslowclk+1n} {vdd} {slow3+shs_end*tslowclk} {vdd} {slow3+shs_end*tslowclk+1n} 0)
 Rshr shrs SHRI 1k
 Rshs shss SHSI 1k
 
@@ -71,6 +72,9 @@ xsh COL SHR SHS VR VS 0 sample_hold
 xbuf VDD VR VS OUTR OUTS VBP PD PDB 0 buffer_pair
 xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 0 trim_dac
 
+* CDS output probe
+Bcds CDS 0 V = V(OUTR)-V(OUTS)
+
 * holds as a previous full row left them
 .ic v(VR)={vreset} v(VS)={vfull}
 
@@ -81,10 +85,10 @@ Couts OUTS 0 1p
 .tran 0.5n {slow3+tsrow} 0 5n
 
 * CDS output over the last cycle of the dark row after a full one, and of the full row after it
-.meas tran dark1 avg par('v(outr)-v(outs)') from={row2+78*tclk} to={row2+79*tclk}
-.meas tran full1 avg par('v(outr)-v(outs)') from={row3+78*tclk} to={row3+79*tclk}
-.meas tran dark8 avg par('v(outr)-v(outs)') from={slow2+78*tslowclk} to={slow2+79*tslowclk}
-.meas tran full8 avg par('v(outr)-v(outs)') from={slow3+78*tslowclk} to={slow3+79*tslowclk}
+.meas tran dark1 avg v(cds) from={row2+78*tclk} to={row2+79*tclk}
+.meas tran full1 avg v(cds) from={row3+78*tclk} to={row3+79*tclk}
+.meas tran dark8 avg v(cds) from={slow2+78*tslowclk} to={slow2+79*tslowclk}
+.meas tran full8 avg v(cds) from={slow3+78*tslowclk} to={slow3+79*tslowclk}
 .meas tran dark_error_mv param='1e3*abs(dark1-dark8)'
 .meas tran full_error_mv param='1e3*abs(full1-full8)'
 .meas tran settling_error_mv param='max(dark_error_mv, full_error_mv)'
