@@ -306,3 +306,26 @@ device between VBN and the sink gate (0.42/0.15, gate at PDB) was close to off a
 gate sat 45 mV high and recovered over a microsecond, and the sink current with it. With the pass
 device 2 um wide the gate is back within 1 mV by the end of cycle 2 and the same sample reads 0.09 mV
 (its trimmed deck rerun with signoff's ngspice start-up file).
+
+Model gain at the wrong reset level
+-----------------------------------
+
+The model first took its reset level from a pixel held in a steady soft reset, with RD tied to VDD.
+That put FD at 1.54 V at tt, where the flushed reset of the readout frame leaves 1.30 V, and the
+column and both holds 0.2 V higher than in the frame. The follower pair's gain read 0.965 there,
+against 0.958 at the signal hold's level in the frame, and the model's CDS gain came out 1.8 % above
+the readout frame's 0.820 (``signoff sim signoff/locds.toml model --corner tt``). The reset deck now
+runs one flushed reset through the drivers, from a steady flush to the end of SHR, and the gain is
+read at the middle of the 0.2 V swing below that level. The same run then reads FD at 1.299 V against
+the frame's 1.299 V, and the gain 0.37 % above the frame's.
+
+Extracted units with drain and source swapped
+---------------------------------------------
+
+The extractor writes half of the follower fingers and of the follower source fingers with drain and
+source exchanged. The model found the source fingers by the net on their drain, so it summed two of
+the four, and it added currents of opposite sign, which put the trim's share of the follower current
+at -46 %. Units are now found by the net on either diffusion, and their currents are summed as
+magnitudes, which gives 8.6 % at tt. ngspice reports gm, gds and the gate capacitances of a
+swapped unit as for its twin (both read by ``print`` in the model's sample deck), so those sums were
+already right.
