@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import noise  # noqa: E402
+from tally import Tally  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+ELECTRON = 1.602176634e-19
+TEMP_K = 300.0
+
+
+def first_order(tally):
+    s0, f_pole = 1.657e-17, 1e8
+    tau = noise.pole_time_constant(f_pole)
+    numeric, _ = integrate.quad(lambda x: 1 / (1 + x ** 2), 0, np.inf)
+    tally.near("white_sample_variance against the numeric integral", noise.white_sample_variance(s0, tau),
+               s0 * f_pole * numeric, 1e-6)
+
+    resistance, capacitance = 1e3, 1e-12
+    tally.near("white_sample_variance of 4kTR with tau = RC is kT/C",
+               noise.white_sample_variance(4 * BOLTZMANN * TEMP_K * resistance, resistance * capacitance),
+               BOLTZMANN * TEMP_K / capacitance, 1e-9)
+    tally.near("ktc_variance at 300 K and 1 pF", noise.ktc_variance(TEMP_K, 1e-12), 4.141947e-9, 1e-6)
+    tally.near("kelvin of 27 C", noise.kelvin(27), 300.15, 1e-12)
+
+
+def weights(tally):
+    t_cds = 1e-6
+    for fraction, expected in ((1 / 6, 1.0), (1 / 4, 2.0), (1 / 2, 4.0), (1, 0.0), (3 / 2, 4.0)):
+        tally.near(f"cds_weight at f = {fraction:.4g}/T", float(noise.cds_weight(fraction / t_cds, t_cds)),
+                   expected, 1e-9)
+    tally.near("smoothed_cds_weight above 1/T", float(noise.smoothed_cds_weight(1.25 / t_cds, t_cds)), 2.0, 1e-9)
+    tally.near("smoothed_cds_weight at 0.1/T", float(noise.smoothed_cds_weight(0.1 / t_cds, t_cds)),
+               4 * math.sin(0.1 * math.pi) ** 2, 1e-9)
+
+
+def direct_cds_flicker(b, ef, f_pole, t_cds, f_low):
+    """trapezoids, linear above 1/T at 40 points a ripple, and the tail beyond 1000 fp at the mean weight"""
+    def shaped(f):
+        return b / f ** ef / (1 + (f / f_pole) ** 2) * 4 * np.sin(np.pi * f * t_cds) ** 2
+
+    low = np.geomspace(f_low, 1 / t_cds, 20001)
+    high = np.arange(1 / t_cds, 1000 * f_pole, 1 / (40 * t_cds))
+    top = high[-1]
+    tail = 2 * b * f_pole ** 2 * top ** -(ef + 1) / (ef + 1)
+    return integrate.trapezoid(shaped(low), low) + integrate.trapezoid(shaped(high), high) + tail
+
+
+def flicker(tally):
+    b, f_pole, t_cds, f_low = 1e-12, 1e6, 1e-5, 1.0
+    for ef in (1.0, 1.3):
+        tally.near(f"cds_flicker_variance against a direct integral, ef = {ef:g}",
+                   noise.cds_flicker_variance(b, ef, f_pole, t_cds, f_low),
+                   direct_cds_flicker(b, ef, f_pole, t_cds, f_low), 5e-3)
+    tally.near("cds_flicker_variance of b = 0", noise.cds_flicker_variance(0.0, 1.0, f_pole, t_cds, f_low), 0.0, 0)
+
+    tally.near("band_flicker_variance against (b/2) ln(1 + (fp/f_low)^2) at ef = 1",
+               noise.band_flicker_variance(b, 1.0, f_pole, f_low), b / 2 * math.log(1 + (f_pole / f_low) ** 2), 1e-4)
+    freq = np.geomspace(f_low, 1e4 * f_pole, 200001)
+    direct = integrate.trapezoid(b / freq ** 1.3 / (1 + (freq / f_pole) ** 2), freq)
+    tally.near("band_flicker_variance against a direct integral, ef = 1.3",
+               noise.band_flicker_variance(b, 1.3, f_pole, f_low), direct, 1e-3)
+
+
+def spectra(tally):
+    b = 2e-13
+    freq = np.geomspace(1.0, 1e6, 61)
+    tally.near("spectrum_variance of b/f over six decades", noise.spectrum_variance(freq, b / freq, 1.0),
+               b * math.log(1e6), 1e-12)
+    tally.near("spectrum_variance with weight 2 everywhere",
+               noise.spectrum_variance(freq, b / freq, np.full(freq.shape, 2.0)), 2 * b * math.log(1e6), 1e-12)
+
+    s0, f_pole = 2e-17, 2.2e8
+    freq = np.geomspace(1e3, 1e12, 901)
+    psd = s0 / (1 + (freq / f_pole) ** 2)
+    tally.near("spectrum_variance of a first-order spectrum", noise.spectrum_variance(freq, psd, 1.0),
+               s0 * f_pole * (math.atan(1e12 / f_pole) - math.atan(1e3 / f_pole)), 1e-3)
+
+    # ten points a decade, the pole between two of them
+    freq = np.geomspace(1e3, 1e12, 91)
+    psd = s0 / (1 + (freq / f_pole) ** 2)
+    plateau = noise.plateau(freq, psd, 1e3, 1e6)
+    tally.near("plateau of a first-order spectrum", plateau, s0, 1e-3)
+    tally.near("half_power_frequency of a first-order spectrum",
+               noise.half_power_frequency(freq, psd, plateau, 1e3), f_pole, 1e-2)
+    bump = psd + 2 * s0 * np.exp(-np.log(freq / (30 * f_pole)) ** 2 / 0.1)
+    tally.near("half_power_frequency takes the first fall ahead of a later peak",
+               noise.half_power_frequency(freq, bump, plateau, 1e3), f_pole, 1e-2)
+    tally.refuses("half_power_frequency of a flat spectrum",
+                  lambda: noise.half_power_frequency(freq, np.full(freq.shape, s0), s0, 1e3), ("half",))
+    tally.refuses("plateau over a band of two points", lambda: noise.plateau(freq, psd, 1e3, 1.2e3), ("three",))
+
+
+def flicker_fit(tally):
+    b, ef = 3e-13, 0.85
+    freq = np.geomspace(1.0, 1e5, 51)
+    fitted_b, fitted_ef = noise.fit_flicker(freq, b / freq ** ef, 10.0, 1e4)
+    tally.near("fit_flicker recovers b", fitted_b, b, 1e-6)
+    tally.near("fit_flicker recovers ef", fitted_ef, ef, 1e-6)
+    tally.check("fit_flicker of a silent device", noise.fit_flicker(freq, np.zeros(freq.shape), 10.0, 1e4) == (0.0, 1.0),
+                f"{noise.fit_flicker(freq, np.zeros(freq.shape), 10.0, 1e4)}")
+    broken = b / freq ** ef
+    broken[20] = -broken[20]
+    tally.refuses("fit_flicker with a negative point", lambda: noise.fit_flicker(freq, broken, 10.0, 1e4),
+                  ("not positive",))
+
+
+def figures(tally):
+    tally.near("root_sum_square of 9e-8 and 16e-8", noise.root_sum_square([9e-8, 16e-8]), 5e-4, 1e-12)
+    for name, bad in (("a negative", -1e-8), ("a nan", math.nan), ("an infinite", math.inf)):
+        tally.refuses(f"root_sum_square with {name} variance", lambda: noise.root_sum_square([9e-8, bad]),
+                      ("finite",))
+
+    for capacitance in (0.0, -1e-12):
+        tally.refuses(f"ktc_variance of C = {capacitance:g}", lambda: noise.ktc_variance(TEMP_K, capacitance),
+                      ("capacitance",))
+        tally.refuses(f"conversion_gain of C = {capacitance:g}", lambda: noise.conversion_gain(capacitance, 0.8),
+                      ("capacitance",))
+    tally.refuses("pole_time_constant of a zero pole", lambda: noise.pole_time_constant(0.0), ("pole",))
+    tally.near("conversion_gain of 5 fF at a gain of 0.8", noise.conversion_gain(5e-15, 0.8),
+               0.8 * ELECTRON / 5e-15, 1e-12)
+
+    # a follower of gain A takes A C_follower off the node
+    for gain, expected in ((0.8, 10.8e-15), (1.0, 10e-15), (0.0, 14e-15)):
+        tally.near(f"bootstrapped_capacitance of 10 fF and 4 fF at A = {gain:g}",
+                   noise.bootstrapped_capacitance(10e-15, 4e-15, gain), expected, 1e-12)
+
+
+def main():
+    tally = Tally("noise_model")
+    first_order(tally)
+    weights(tally)
+    flicker(tally)
+    spectra(tally)
+    flicker_fit(tally)
+    figures(tally)
+    return tally.summary()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
