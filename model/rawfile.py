@@ -20,7 +20,10 @@ def read_values(text, names):
         name, token = match.groups()
         if name in found:
             raise ValueError(f"{name} given twice")
-        value = float(token)
+        try:
+            value = float(token)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {token}") from None
         if not math.isfinite(value):
             raise ValueError(f"{name} is not finite: {token}")
         found[name] = value
