@@ -329,3 +329,24 @@ at -46 %. Units are now found by the net on either diffusion, and their currents
 magnitudes, which gives 8.6 % at tt. ngspice reports gm, gds and the gate capacitances of a
 swapped unit as for its twin (both read by ``print`` in the model's sample deck), so those sums were
 already right.
+
+Switch noise below kT/C
+-----------------------
+
+The kT/C test (``tests/switch_ktc.py``) integrates the .noise spectrum of one kit switch onto a
+0.5 pF MIM capacitor and compares it with kT/C of the node's whole capacitance. A kit poly resistor
+in the switch's place gives kT/C within 0.02 %, but every kit transistor tried falls short, because
+its thermal noise at zero drain-source voltage is below the 4kT/R of its channel conductance
+(BSIM4 with tnoimod=1 in the kit's models). The attempts, each run once through the test's own deck:
+
+=================================  ================
+switch                             share of kT/C
+=================================  ================
+nfet_01v8 1/0.15 (the hold switch)  0.862
+nfet_01v8 1/1                      0.893
+nfet_01v8_lvt 1/0.15               0.835
+pfet_01v8 2/0.15                   0.849
+=================================  ================
+
+The case stays in the test as a listed miss, and the row stays in signoff/pending. The model's hold
+term uses kT/C itself, so it sits about 16 % above what the kit's .noise gives for the hold switch.
