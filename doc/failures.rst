@@ -161,16 +161,16 @@ W = 0.42 um and L = 0.15 um, the smallest device the kit models, where the model
 and 226.9 uV rms against 3.36 e- rms and 291.7 uV rms at L = 0.5 um. The follower is now 0.15 um long.
 Its larger transconductance makes the column settle faster, and the checks at the new size read:
 
-==============================================  =========================================
+============================================  =========================================
 run                                           result
-==============================================  =========================================
+============================================  =========================================
 model bench at tt                             readout_noise_uv 226.93 (sweep 226.93)
 readout at tt                                 cds_gain 0.847, swing_mv 231.1
 readout at ss                                 cds_gain 0.824, col_full 0.175 V
 settling at tt, ss, ff                        0.0050, 0.0006 and 0.098 mV (raw 0.025, 0.0087, 1.97)
 linearity at tt, ss                           nonlinearity_pct 0.47, 0.57
 wake at tt, ff                                wake_time_us 1.75, 1.75
-==============================================  =========================================
+============================================  =========================================
 
 The full-scale charge now gives 231 mV on FD at tt instead of about 200 mV, because C_FD fell from
 1.54 fF to 1.42 fF.
