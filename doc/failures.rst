@@ -306,3 +306,21 @@ device between VBN and the sink gate (0.42/0.15, gate at PDB) was close to off a
 gate sat 45 mV high and recovered over a microsecond, and the sink current with it. With the pass
 device 2 um wide the gate is back within 1 mV by the end of cycle 2 and the same sample reads 0.09 mV
 (its trimmed deck rerun with signoff's ngspice start-up file).
+
+Sequencer testbench on two Icarus versions
+------------------------------------------
+
+The first testbench wrote its expected lines as a packed struct with named assignment patterns
+(``'{pd: 1'b1, ...}``), which Icarus 13 rejects as a syntax error. The constants are now plain
+7-bit vectors. Debian's Icarus 12, which ``.ci/run`` installs on a machine without one, then
+stopped on a string array initialised inside a function ("sorry: Assignment to an entire array or
+to an array slice is not yet supported"). The line names now come from a case statement, and
+``python3 tb/run.py`` gives the same figures under both versions.
+
+Reset test waiting on a stopped clock
+-------------------------------------
+
+The first reset test stopped the clock and then waited for its rising edge, so the simulation never
+ended and had to be killed. The clock is now stopped just after a rising edge, which also leaves it
+high during the second reset as intended. In the testbench, each wait for a frame position gives up
+after two frames and counts a structural error.
