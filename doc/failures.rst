@@ -350,3 +350,21 @@ pfet_01v8 2/0.15                     0.849
 
 The case stays in the test as a listed miss, and the row stays in signoff/pending. The model's hold
 term uses kT/C itself, so it sits about 16 % above what the kit's .noise gives for the hold switch.
+
+Sequencer testbench on two Icarus versions
+------------------------------------------
+
+The first testbench wrote its expected lines as a packed struct with named assignment patterns
+(``'{pd: 1'b1, ...}``), which Icarus 13 rejects as a syntax error. The constants are now plain
+7-bit vectors. Debian's Icarus 12, which ``.ci/run`` installs on a machine without one, then
+stopped on a string array initialised inside a function ("sorry: Assignment to an entire array or
+to an array slice is not yet supported"). The line names now come from a case statement, and
+``python3 tb/run.py`` gives the same figures under both versions.
+
+Reset test waiting on a stopped clock
+-------------------------------------
+
+The first reset test stopped the clock and then waited for its rising edge, so the simulation never
+ended and had to be killed. The clock is now stopped just after a rising edge, which also leaves it
+high during the second reset as intended. In the testbench, each wait for a frame position gives up
+after two frames and counts a structural error.
