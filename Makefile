@@ -64,7 +64,7 @@ gmid: plotting
 	$(PYTHON) sizing/gmid.py --output sizing/gmid_tt.csv --plot doc/gmid.png
 
 plots: plotting
-	$(PYTHON) doc/plots.py
+	SIGNOFF=$(SIGNOFF) $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
