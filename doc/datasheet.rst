@@ -51,9 +51,37 @@ RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
 ==============  ================================  ======================
 
-After its asynchronous reset the sequencer is in power-down: PD high and every other line low. A
-frame request lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 4). PD
-rises again after the last row.
+The sequencer takes the row timing above from its own parameters, and the benches and the model read
+it from ``rtl/sequencer.sv`` (``make rtl`` writes ``build/row_timing.inc``). After its asynchronous
+reset the sequencer is in power-down, with PD and RD high and every other line low. A frame request
+lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 4). PD rises again after
+the last row. Its testbench, reset test and flow are described in ``doc/sequencer.rst``.
+
+Operating conditions
+--------------------
+
+=========================  ===============================================================
+condition                  value
+=========================  ===============================================================
+supply VDD                 1.62 V to 1.98 V
+temperature                0 C to 70 C
+bias current IBIAS         5 uA from a PMOS mirror with compliance to VDD
+clock                      20 MHz, 4 us rows of 80 cycles
+column line                2 pF
+loads on OUTR and OUTS     1 pF each
+full-scale photocharge     0.315 fC, 0.2 V on FD at tt (0.175 V at ss, 0.233 V at ff)
+trim code                  T4 to T0, 0 to 31, chosen at tt, 1.8 V and 27 C
+=========================  ===============================================================
+
+Every row is judged at three corners:
+
+======  =======  ======  ======  ========================
+corner  process  VDD     temp    resistors and capacitors
+======  =======  ======  ======  ========================
+tt      tt       1.8 V   27 C    typical
+ss      ss       1.62 V  0 C     high
+ff      ff       1.98 V  70 C    low
+======  =======  ======  ======  ========================
 
 Blocks
 ------
@@ -73,20 +101,118 @@ trim_dac       2 uA reference into a 22-unit diode, 31 units of 91 nA, steered b
 The reason for each size is given beside the device in ``spice/``. The device tables that the sizes
 come from are made by ``make gmid`` (``sizing/gmid.py``).
 
-Performance
------------
+Specification
+-------------
 
-The figures, their runs and whether each limit is met are in the results table of the README. The
-transfer curve below comes from the linearity bench of the same sign-off run, at tt, ss and ff
-(``make plots`` redraws it from that run's logs).
+The figures are from the sign-off run of ``.ci/run`` on a clean clone (``signoff run
+signoff/locds.toml``). The transistor rows simulate the pixel, column_load, bias and drivers as
+schematics with junction areas and estimated wire loads, and the drawn core (sample_hold,
+buffer_pair, trim_dac) as extracted from its layout, although signoff's table labels these figures
+"schematic". The model rows come from the model bench, on the same netlists. Where a
+row names one corner, the specification states it there.
+
+==========================  ===================  ======  ======  ======  ==========================
+row                         limit                tt      ss      ff      from
+==========================  ===================  ======  ======  ======  ==========================
+transfer_nonlinearity       at most 1.5 %        0.37    0.78    0.33    transistors
+settling                    at most 1 mV         0.0094  0.010   0.034   transistors
+supply_current              at most 120 uA       63.4                    transistors
+readout_noise               at most 600 uV rms   253     237     278     model, an estimate
+readout_noise_stretch       at most 400 uV rms   253     237     278     model, an estimate
+residual_offset             at most 1.5 mV       0.44    0.48    0.82    transistors, 40 samples
+untrimmed_offset_sigma      reported             1.27                    transistors, 40 samples
+powerdown_current           at most 100 nA                       0.19    transistors
+wake_time                   at most 2 us         1.74    1.74    1.74    transistors
+wake_time_stretch           at most 1 us         1.74    1.74    1.74    transistors, missed
+wake_time_trim_ends         at most 2 us         1.74    1.74    1.74    transistors, codes 0, 31
+readout_typical             0.70 to 0.95         0.820                   transistors
+readout                     at least 0.65        0.820   0.791   0.834   transistors
+model_agreement             at most 2 %          0.37    0.31    0.63    model against transistors
+line_overshoot              at most 100 mV       67.8    69.4    65.6    transistors
+reset_history               at most 1 mV         0.19    0.14    0.26    transistors
+logic_bench                 0 failures           0                       Icarus
+logic_reset                 0 unknown outputs    0                       Icarus
+flow_setup_slack            at least 0 ns        37.6                    OpenROAD, worst corner
+flow_hold_slack             at least 0 ns        0.108                   OpenROAD, worst corner
+flow_violations             0                    0                       OpenROAD
+==========================  ===================  ======  ======  ======  ==========================
+
+Units: readout rows are CDS output per volt of FD swing, residual_offset is the worst sample at each
+corner, and the flow's slacks are the worse of its ss_100C_1v60 and ff_n40C_1v95 timing with a 5 %
+derate (setup 37.6 and 39.0 ns, hold 0.868 and 0.108 ns). wake_time_stretch is a stretch row and gates
+nothing. The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero
+DRC errors, LVS matches and core_settling at most 0.0039 mV.
+
+Model
+-----
+
+The model (``model/``) estimates the readout noise and the CDS gain at each corner from ngspice runs of
+the blocks at that corner, with the drawn core as extracted. A reset deck runs one flushed reset
+through the drivers and gives the reset levels of FD, the column and the reference hold. The noise
+decks hold FD and the holds at those levels, and the sample deck holds FD 0.1 V below its reset
+level, half the full-scale swing, with SHS closed and VR at its held level.
+
+The CDS gain is the product of three factors read from the sample deck's operating point:
+
+=========  ======================================================  ======  ======  ======
+factor     equation                                                tt      ss      ff
+=========  ======================================================  ======  ======  ======
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.860   0.831   0.875
+A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9994  0.9995  0.9993
+A2         gm / (gm + gds + g_source)                              0.958   0.955   0.960
+G model    A1 A_h A2                                               0.824   0.794   0.839
+G frame    readout frame on transistors                            0.820   0.791   0.834
+=========  ======================================================  ======  ======  ======
+
+In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
+source carries the signal, and g_load is the sink's output conductance. In A_h, C_h is the signal
+hold with the follower gate it drives, its gate-source and gate-bulk parts bootstrapped by A2, C_ch
+is the switch's channel capacitance, half of whose charge is left on the hold, and C_c is the
+extracted capacitance from the reference hold to the column and the signal hold. A2 holds no body
+term, because each follower's well is tied to its source. The trim DAC at code 16 sinks 8.6 % of the
+signal follower's current at every corner, and that share is in the operating point of A2. The
+small-signal gain from FD to OUTS by .tf (``gain_small_signal``) agrees with A1 A2 within 0.05 %.
+
+The readout noise is the sum of the kT/C of both holds, the pixel path's thermal noise sampled twice
+through the column's first-order response, its flicker noise through the CDS weighting
+4 sin^2(pi f T) with T = 0.9 us between the two samples, the column bias, and the follower pair and
+trim bias after the holds over the readout band. It is an estimate from .noise at the readout
+operating point, because ngspice has no periodic noise analysis. At tt it is 253 uV rms at the
+output, with a conversion gain of 85.9 uV per electron, or 2.95 electrons rms at FD. The per-device
+shares are written to ``contributions.csv`` in each run folder.
+
+``make test`` runs the model's own tests (``tests/``), among them kT/C from a switch's .noise, the
+doubling of thermal variance under CDS and the refusal of a garbled operating point. The kit's
+nfet_01v8 switch gives 0.862 of kT/C, outside the 1 % of the test, which stays a listed miss with its
+attempts in ``doc/failures.rst``.
+
+Curves
+------
+
+The transfer curve and its departure from a straight line, at tt, ss and ff (linearity bench):
 
 .. image:: linearity.png
 
-The drawn core (``make layout-plot`` redraws it from the GDS of ``make layout``), from left to right
-sample_hold, buffer_pair and trim_dac:
+One dark-to-full row at tt, with the SHR and SHS windows shaded (``signoff sim signoff/locds.toml
+settling --corner tt``, its deck rerun with the waveforms written):
+
+.. image:: settling.png
+
+The wake from power-down at tt, with the valid windows of rows 1 to 3 and the 1 mV band about the
+settled output (``signoff sim signoff/locds.toml wake --corner tt``, rerun the same way):
+
+.. image:: wake.png
+
+The readout noise against the pixel follower's width at L = 0.35 um, at tt on the schematics
+(``make sweep``). The bias current sweeps are in ``doc/bias_sweep.rst``:
+
+.. image:: noise_width.png
+
+``make plots`` redraws these four. The drawn core (``make layout-plot`` redraws it from the GDS of
+``make layout``), from left to right sample_hold, buffer_pair and trim_dac:
 
 .. image:: layout.png
 
-The device tables behind the sizes:
+The device tables behind the sizes (``make gmid``):
 
 .. image:: gmid.png

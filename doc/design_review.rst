@@ -175,8 +175,9 @@ after the fix are from the sign-off run given in the README, with the core extra
        signoff's own tt header. The lowest point (0.42/0.15) leaves the column too low at ss, so the
        follower is drawn at 0.42/0.35, the shortest length that keeps the column at full swing above
        0.12 V at ss.
-     - ``make sweep`` writes doc/noise_sweep.rst. Its point at the drawn size, 261.8 uV, equals
-       ``signoff sim signoff/locds.toml model --corner tt --schematic`` (261.78 uV).
+     - ``make sweep`` writes doc/noise_sweep.rst. Its point at the drawn size, 258.1 uV with the
+       model's flushed reset, equals ``signoff sim signoff/locds.toml model --corner tt --schematic``
+       (258.06 uV).
    * - C5
      - CI never printed the pending list, so a reader of CI could not see what is not built.
      - process
@@ -188,3 +189,60 @@ after the fix are from the sign-off run given in the README, with the core extra
      - process
      - Both targets depend on ``make plotting``, which installs matplotlib where it is missing.
      - ``make plotting`` run on this machine, where matplotlib was missing, installed it.
+
+Review of the model and the sequencer
+-------------------------------------
+
+The model was compared with the transistors at every corner, its measurements were given tests with
+known answers, and the sequencer was given a reference model of its own. These cases failed on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - The model took its reset level from a steady soft reset with RD at VDD, 1.54 V on FD at tt
+       against 1.30 V after the flushed reset of the frame, and read the follower gain 0.2 V too high.
+       Its CDS gain came out 1.8 % above the frame's.
+     - binding
+     - The reset deck runs one flushed reset through the drivers, and the gain is read at the middle of
+       the swing below that level.
+     - Locked row ``model_agreement``: 0.37 %, 0.31 % and 0.63 % at tt, ss and ff in the sign-off run.
+       The planted fault tests/faults/pixel_follower_drain.patch fails the row (72 % at ss).
+   * - M2
+     - The extracted core swaps drain and source in half of the follower and source fingers. Units found
+       by the drain's net alone missed half the sources, and signed currents cancelled (trim share
+       -46 %).
+     - design
+     - Units are found by the net on either diffusion and their currents summed as magnitudes.
+     - ``trim_share_pct`` reads 8.6 % at every corner in the sign-off run. gm, gds and the gate
+       capacitances of a swapped unit were printed beside its twin's and agree.
+   * - M3
+     - The kit's switches give less than kT/C through .noise (0.862 for the 1/0.15 hold switch), so the
+       kT/C test cannot meet 1 %. The model's hold term, which is kT/C itself, is conservative by 16 %.
+     - test
+     - None in the design. The case stays in as a listed miss, and the row stays in signoff/pending.
+     - ``tests/switch_ktc.py``, in ``make test``. A kit resistor in the switch's place gives kT/C
+       within 0.02 %. The attempts are in doc/failures.rst.
+   * - M4
+     - The operating-point reader refused a value with a unit suffix with a bare conversion message that
+       did not name the entry.
+     - process
+     - The reader names the entry and the text.
+     - ``tests/operating_point.py``, case not_a_number.
+   * - M5
+     - The row timing was written in the sequencer, in the model and in each bench, and the plan's own
+       timing table (RST 0 to 3, SHR 4 to 11) no longer matches the sequencer (RST 0 to 1, SHR 2 to 11).
+     - process
+     - The sequencer's parameters are the only copy. ``make rtl`` writes them for the benches
+       (``build/row_timing.inc``) and the model reads them from ``rtl/sequencer.sv``. The datasheet
+       gives the timing that the sequencer produces.
+     - The logic bench checks every output on every cycle against its own reference model (0
+       failures). The readout and trim benches at tt gave the same figures before and after, and
+       core_settling the same worst figure, 0.0039 mV at ff.
+

@@ -26,6 +26,10 @@ on that noise referred to FD, in electrons, over its width and length (doc/noise
 point, the kit's smallest device, leaves the column too low at ss, so the follower is drawn at the
 shortest length that keeps the column sink saturated there.
 
+The same model computes the CDS gain from the operating points of the blocks (the pixel follower into
+the column, the signal hold with the follower gate it drives, and the PMOS follower with its well on
+its source), and the model bench holds it within 2 % of a readout frame on transistors at each corner.
+
 The reset is flushed: the reset drain RD is held low at the end of each row and released at the start
 of the next, so every soft reset starts from an empty FD and no row remembers the previous one.
 
@@ -34,37 +38,39 @@ of the next, so every soft reset starts from an empty FD and no row remembers th
 | command | what it does |
 |---|---|
 | `make` | builds the sequencer and the drawn core, and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
-| `make check` | the tests: the trim header test, then `signoff run` on every configuration in `signoff/` |
-| `make test` | the trim header test alone |
+| `make check` | the tests of `make test`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the tests of the model's measurements (`tests/`), with the trim header test |
 | `make layout` | draws the core (sample_hold, buffer_pair, trim_dac) into build/gds with gdstk |
-| `make sweep` | the pixel follower length and width sweep of the noise model, written to doc/noise_sweep.rst |
+| `make sweep` | the pixel follower length and width sweeps and the sink and follower source current sweeps of the model at tt, written to doc/noise_sweep.rst, doc/bias_sweep.rst and doc/sweep.csv |
 | `make crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst (not run by CI) |
 | `make gmid` | the gm/ID tables of the four devices, written to sizing/gmid_tt.csv and doc/gmid.png |
-| `make plots`, `make layout-plot` | the datasheet's transfer curve (from the last sign-off run) and the layout picture |
+| `make plots`, `make layout-plot` | the datasheet's curves (transfer, settling, wake, noise against follower width) and the layout picture |
 
 The two set-up commands are `make` (the main job at typical) and `make check` (the tests).
 
 The project needs `signoff`, the sign-off command installed on this machine. Only its last line,
 SIGNOFF PASS, is a sign-off. `.ci/run` installs what else is used (Icarus Verilog, ngspice, numpy,
-scipy and gdstk) where it is missing, runs `make check`, and prints signoff/pending. `make gmid` and
+scipy and gdstk) where it is missing, checks that OpenROAD with its flow in `$FLOW_HOME`, Yosys and KLayout
+are on the machine for the sequencer's flow, runs `make check`, and prints signoff/pending. `make gmid` and
 `make plots` also need matplotlib, which their targets install where it is missing. The layout picture
 needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under `$PDK_ROOT`.
 
 ## Results
 
 Figures are from the sign-off run of `.ci/run` on a clean clone of this tree (2026-12-22),
-`signoff run signoff/locds.toml` at tt, ss and ff. The drawn core (sample_hold, buffer_pair and
-trim_dac) is simulated as extracted from its layout, and the other blocks (pixel, column_load, bias,
-drivers) as schematics with junction areas and estimated wire loads, which signoff labels "schematic".
-The noise figures come from the model and are estimates from .noise.
+`signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. The drawn core
+(sample_hold, buffer_pair and trim_dac) is simulated as extracted from its layout, and the other
+blocks (pixel, column_load, bias, drivers) as schematics with junction areas and estimated wire loads,
+which signoff labels "schematic". The noise figures come from the model and are estimates from
+.noise. doc/datasheet.rst gives the same table with the model's gain factors.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
 | transfer_nonlinearity | at most 1.5 % | 0.37 | 0.78 | 0.33 | schematic, extracted core | met |
 | settling | at most 1 mV | 0.0094 | 0.010 | 0.034 | schematic, extracted core | met |
 | supply_current | at most 120 uA at tt | 63.4 | | | schematic, extracted core | met |
-| readout_noise | at most 600 uV rms | 258 | 240 | 280 | model, extracted core | met |
-| readout_noise_stretch | at most 400 uV rms | 258 | 240 | 280 | model, extracted core | met |
+| readout_noise | at most 600 uV rms | 253 | 237 | 278 | model, extracted core | met |
+| readout_noise_stretch | at most 400 uV rms | 253 | 237 | 278 | model, extracted core | met |
 | residual_offset, worst of 40 samples | at most 1.5 mV | 0.44 | 0.48 | 0.82 | schematic, extracted core | met |
 | untrimmed_offset_sigma, 40 samples | reported | 1.27 | | | schematic, extracted core | reported |
 | powerdown_current | at most 100 nA at ff | | | 0.19 | schematic, extracted core | met |
@@ -73,11 +79,14 @@ The noise figures come from the model and are estimates from .noise.
 | wake_time_trim_ends, codes 0 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
 | readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.820 | | | schematic, extracted core | met |
 | readout (CDS gain) | at least 0.65 | 0.820 | 0.791 | 0.834 | schematic, extracted core | met |
+| model_agreement | at most 2 % | 0.37 | 0.31 | 0.63 | model against schematic, extracted core | met |
 | line_overshoot | at most 100 mV | 67.8 | 69.4 | 65.6 | schematic, extracted core | met |
 | reset_history | at most 1 mV | 0.19 | 0.14 | 0.26 | schematic, extracted core | met |
-| model_agreement | at most 2 % | | | | model | not built, pending |
-| logic_bench, logic_reset | 0 | | | | | not built, pending |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built, pending |
+| logic_bench (failures) | 0 | 0 | | | Icarus | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | Icarus | met |
+| flow_setup_slack, worse of ss and ff Liberty | at least 0 ns | 37.6 | | | OpenROAD, routed | met |
+| flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.108 | | | OpenROAD, routed | met |
+| flow_violations | 0 | 0 | | | OpenROAD, routed | met |
 
 The full-scale photocharge, 0.315 fC, puts 0.2 V on FD at tt, and the same charge gives 0.175 V at ss
 and 0.233 V at ff, where the conversion gain differs. Every sweep and row uses that charge.
@@ -87,14 +96,17 @@ and Magic's decks and match their schematics, and core_settling, the extracted c
 column-line source, reads at most 0.0039 mV against 1 mV (ff). The core's cells cover 3209 um2
 (sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac), 7710 um2 in all (bounding boxes).
 
-Three planted faults under `tests/faults/` are caught: the follower current sources drawn four times
-too wide (supply_current), the column sink drawn an eighth of its width (settling), and the follower
-well taps contacted to VSS in the layout (LVS of buffer_pair). The crossings of the corners are in
+Five planted faults under `tests/faults/` are caught in the same run: the follower current sources
+drawn four times too wide (supply_current, 180 uA), the column sink drawn an eighth of its width
+(settling, 43.5 mV), the pixel follower's drain on the reset drain line (model_agreement, 72 %), SHS
+decoded one cycle late (logic_bench, 82 failures), and the follower well taps contacted to VSS in the
+layout (LVS of buffer_pair, in `signoff/core.toml`).
+
+The tests of `make test` run 87 cases, of which two are listed misses: the kit's switch gives 0.862 of
+kT/C from .noise against the 1 % of the test, for the single sample and under CDS. That case stays in
+signoff/pending with its attempts in doc/failures.rst. The crossings of the corners are in
 doc/crossings.rst. signoff/pending lists every open row and every part not built yet, and `.ci/run`
 prints it at the end.
-
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 642 s and 681 s of wall time
-on 8 cores in two runs of this circuit, and 650 s to 700 s for three earlier trees of the same day.
 
 ## Files
 
@@ -102,11 +114,13 @@ on 8 cores in two runs of this circuit, and 650 s to 700 s for three earlier tre
 |---|---|
 | spice/ | one block a file, and `locds.sp`, which wires them with estimated wire loads of the nets not drawn |
 | benches/ | ngspice decks, the photodiode bench model, the sequencer co-simulation and the trim search |
-| rtl/ | the sequencer |
-| model/ | the noise model, its bench and the width sweep |
+| rtl/ | the sequencer, whose parameters also give the benches and the model their row timing |
+| tb/ | the sequencer's testbench with its reference model, and the reset test |
+| flow/ | the sequencer's OpenROAD flow configuration, constraints, timing script and runner |
+| model/ | the model's block decks, gain and noise figures, its bench, the ngspice runner and the sweeps |
 | sizing/ | the gm/ID table maker and its table |
 | signoff/ | the configurations (locds and its drawn core), the copied limits and the pending list |
 | layout/ | the gdstk script that draws the core |
 | crossings/ | configurations that add the crossing corners to the sign-off ones |
-| tests/ | the trim header test, its cases, and planted faults |
+| tests/ | the tests of the model's measurements and the trim header test, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures, noise sweep, crossings, plots |
