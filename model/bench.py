@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from model import decks, figures, rawfile, spice
+from model import decks, figures, gain, rawfile, spice
 from model.spice import SimulationError
 
 TOP_LEVEL = spice.ROOT / "spice" / "locds.sp"
@@ -96,7 +96,7 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     if compare:
         log = spice.run(directory, "column", decks.column_run(header, netlist_path, directory))
         result["gain_transistors"] = measured(log, "cds_gain")
-        result["gain_deviation_pct"] = figures.gain.deviation_pct(result["gain"], result["gain_transistors"])
+        result["gain_deviation_pct"] = gain.deviation_pct(result["gain"], result["gain_transistors"])
         result["gain_error_pct"] = abs(result["gain_deviation_pct"])
     return result
 

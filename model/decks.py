@@ -260,6 +260,12 @@ PIXEL_PATH = [
 ]
 
 
+def read_pixel(shr, shs):
+    """the pixel selected and out of reset, RD at VDD, with the two hold switches at the given levels"""
+    return ["Vsel sel 0 {vdd}", "Vrst rst 0 0", "Vtx tx 0 0", f"Vphoto photo 0 {PINNING_LEVEL}",
+            f"Vshr shr 0 {shr}", f"Vshs shs 0 {shs}", "xpix vdd vdd rst tx sel photo col 0 pixel"]
+
+
 def reset_deck(header, netlist, loads):
     """the flushed reset of one row through the drivers, and the reference sample, from a steady flush"""
     row = timing.row_timing()
@@ -303,13 +309,7 @@ def pixel_deck(header, netlist, loads, models, fd_level, hold_level):
     lines = deck_start("locds model: pixel path noise", header, netlist)
     lines += supplies()
     lines += [
-        "Vsel sel 0 {vdd}",
-        "Vrst rst 0 0",
-        "Vtx tx 0 0",
-        f"Vphoto photo 0 {PINNING_LEVEL}",
-        "Vshr shr 0 {vdd}",
-        "Vshs shs 0 0",
-        "xpix vdd vdd rst tx sel photo col 0 pixel",
+        *read_pixel("{vdd}", "0"),
         *PIXEL_PATH,
         *wires(loads, ["vr", "vs", "vbn", "vbp"]),
         *held_nodes(nodes),
@@ -375,14 +375,8 @@ def sample_deck(header, netlist, loads, models, fd_level, hold_level):
     lines = deck_start("locds model: operating point of the signal sample", header, netlist)
     lines += supplies()
     lines += [
-        "Vsel sel 0 {vdd}",
-        "Vrst rst 0 0",
-        "Vtx tx 0 0",
-        f"Vphoto photo 0 {PINNING_LEVEL}",
-        "Vshr shr 0 0",
-        "Vshs shs 0 {vdd}",
+        *read_pixel("0", "{vdd}"),
         *trim_pins(),
-        "xpix vdd vdd rst tx sel photo col 0 pixel",
         *PIXEL_PATH,
         "xbuf vdd vr vs outr outs vbp pd pdb 0 buffer_pair",
         "xtrim vdd vbp pd outr outs t0 t1 t2 t3 t4 0 trim_dac",
