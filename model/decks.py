@@ -258,6 +258,12 @@ PIXEL_PATH = [
     "xsh col shr shs vr vs 0 sample_hold",
     f"Ccol col 0 {C_COLUMN:g}",
 ]
+FOLLOWER_PAIR = [
+    "xbuf vdd vr vs outr outs vbp pd pdb 0 buffer_pair",
+    "xtrim vdd vbp pd outr outs t0 t1 t2 t3 t4 0 trim_dac",
+    f"Coutr outr 0 {C_LOAD:g}",
+    f"Couts outs 0 {C_LOAD:g}",
+]
 
 
 def read_pixel(shr, shs):
@@ -347,10 +353,7 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
         *trim_pins(),
         "xsh col shr shs vr vs 0 sample_hold",
         "xbias vdd ibias pd pdb vbn vbp 0 bias",
-        "xbuf vdd vr vs outr outs vbp pd pdb 0 buffer_pair",
-        "xtrim vdd vbp pd outr outs t0 t1 t2 t3 t4 0 trim_dac",
-        f"Coutr outr 0 {C_LOAD:g}",
-        f"Couts outs 0 {C_LOAD:g}",
+        *FOLLOWER_PAIR,
         *wires(loads, ["vr", "vs", "vbn", "vbp", "outr", "outs"]),
         *held_nodes(nodes),
     ]
@@ -378,10 +381,7 @@ def sample_deck(header, netlist, loads, models, fd_level, hold_level):
         *read_pixel("0", "{vdd}"),
         *trim_pins(),
         *PIXEL_PATH,
-        "xbuf vdd vr vs outr outs vbp pd pdb 0 buffer_pair",
-        "xtrim vdd vbp pd outr outs t0 t1 t2 t3 t4 0 trim_dac",
-        f"Coutr outr 0 {C_LOAD:g}",
-        f"Couts outs 0 {C_LOAD:g}",
+        *FOLLOWER_PAIR,
         *wires(loads, ["vr", "vs", "vbn", "vbp", "outr", "outs"]),
         *held_nodes(nodes),
     ]
