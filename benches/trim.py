@@ -62,11 +62,8 @@ def dark_row(name, header, netlist, code, folder):
     # one process for each transient, because the Icarus co-simulation can't be
     # started twice in one process: after a reset the sequencer stays idle
     try:
-        title, *body = spice.link_cosim(spice.expand(DECK), folder).split("\n")
-        body = [line for line in body if line.strip().lower() != ".end"]
-        text = spice.run(folder, name, "\n".join([title, f".include {header}", f".include {netlist}", *body,
-                                                 ".control", f"alterparam code={code}", "reset", "run", "quit",
-                                                 ".endc", ".end", ""]))
+        deck = spice.bench_deck(DECK, folder, header, netlist, [f"alterparam code={code}", "reset", "run", "quit"])
+        text = spice.run(folder, name, deck)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
     log = folder / f"{name}.log"

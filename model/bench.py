@@ -66,15 +66,11 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
 
     # noise at the reset level
     spice.run(directory, "pixel", decks.pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"]))
-    pixel = read_values(directory / "pixel.values",
-                        decks.probe_names(decks.PIXEL_PROBES + [("c_mim", "")], decks.PIXEL_DEVICES,
-                                          decks.PIXEL_RESULTS))
+    pixel = read_values(directory / "pixel.values", decks.read_back_names("pixel"))
     check_level(pixel, "fd", reset["fd"])
 
     spice.run(directory, "buffer", decks.buffer_deck(header, netlist_path, loads, models, reset["col"], reset["vr"]))
-    buffer = read_values(directory / "buffer.values",
-                         decks.probe_names(decks.BUFFER_PROBES + [("c_mim", "")], decks.BUFFER_DEVICES,
-                                           decks.BUFFER_RESULTS))
+    buffer = read_values(directory / "buffer.values", decks.read_back_names("buffer"))
     check_level(buffer, "vr", reset["vr"])
 
     # VR is drawn, so its wiring is in the extracted cells and no estimated load is left at the top level
@@ -85,9 +81,7 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     # gain at the middle of the swing
     fd_middle = reset["fd"] - decks.SWING_MIDDLE
     spice.run(directory, "sample", decks.sample_deck(header, netlist_path, loads, models, fd_middle, reset["vr"]))
-    sample = read_values(directory / "sample.values",
-                         decks.probe_names(decks.SAMPLE_PROBES + [("c_mim", "")], decks.SAMPLE_DEVICES,
-                                           decks.SAMPLE_RESULTS))
+    sample = read_values(directory / "sample.values", decks.read_back_names("sample"))
     check_level(sample, "fd", fd_middle)
     check_level(sample, "vr", reset["vr"])
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())

@@ -59,6 +59,13 @@ SAMPLE_DEVICES = [
 ]
 SAMPLE_RESULTS = ["gain_tf"]
 
+# what each deck writes to KIND.values after its operating point: (probes, devices, results, hold)
+READ_BACK = {
+    "pixel": (PIXEL_PROBES, PIXEL_DEVICES, PIXEL_RESULTS, REFERENCE_HOLD),
+    "buffer": (BUFFER_PROBES, BUFFER_DEVICES, BUFFER_RESULTS, REFERENCE_HOLD),
+    "sample": (SAMPLE_PROBES, SAMPLE_DEVICES, SAMPLE_RESULTS, SIGNAL_HOLD),
+}
+
 
 # netlist lookups
 
@@ -235,8 +242,18 @@ def probe_expressions(models, probes, devices):
     return expressions
 
 
-def probe_names(probes, devices, results):
-    names = [name for name, _ in probes] + list(results)
+def read_back(kind, models):
+    """control lines that write the deck's probes, device parameters, hold capacitance and results"""
+    probes, devices, results, hold = READ_BACK[kind]
+    path = f"{kind}.values"
+    return [*echo_values(path, probe_expressions(models, probes + [("c_mim", hold_capacitance(models, hold))], devices)),
+            *echo_variables(path, results)]
+
+
+def read_back_names(kind):
+    """names that read_back writes"""
+    probes, devices, results, _ = READ_BACK[kind]
+    names = [name for name, _ in probes] + ["c_mim"] + list(results)
     for prefix, _, _, _, parameters in devices:
         names += [f"{prefix}_{parameter}" for parameter in parameters]
     return names
@@ -327,9 +344,7 @@ def pixel_deck(header, netlist, loads, models, fd_level, hold_level):
         *transfer("a1s", "v(xpix.sfs)", "vhold_fd"),
         *release_nodes(nodes),
         "op",
-        *echo_values("pixel.values", probe_expressions(models, PIXEL_PROBES + [("c_mim", hold_capacitance(models))],
-                                                       PIXEL_DEVICES)),
-        *echo_variables("pixel.values", PIXEL_RESULTS),
+        *read_back("pixel", models),
         *noise_lines("v(vr)", "vhold_fd", "pixel.raw"),
     ])
     return "\n".join(lines) + "\n"
@@ -363,9 +378,7 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
         *transfer("a2", "v(outr)", "vhold_vr"),
         *release_nodes(nodes),
         "op",
-        *echo_values("buffer.values", probe_expressions(models, BUFFER_PROBES + [("c_mim", hold_capacitance(models))],
-                                                        BUFFER_DEVICES)),
-        *echo_variables("buffer.values", BUFFER_RESULTS),
+        *read_back("buffer", models),
         *noise_lines("v(outr,outs)", "vhold_vr", "buffer.raw"),
     ])
     return "\n".join(lines) + "\n"
@@ -389,29 +402,11 @@ def sample_deck(header, netlist, loads, models, fd_level, hold_level):
         *[f"alter rhold_{name} = 1" for name, _, _ in nodes],
         *transfer("gain_tf", "v(outs)", "vhold_fd"),
         "op",
-        *echo_values("sample.values", probe_expressions(models, SAMPLE_PROBES + [
-            ("c_mim", hold_capacitance(models, SIGNAL_HOLD))], SAMPLE_DEVICES)),
-        *echo_variables("sample.values", SAMPLE_RESULTS),
+        *read_back("sample", models),
     ])
     return "\n".join(lines) + "\n"
 
 
-def column_deck(folder):
-    """the readout frame on transistors, with the sequencer co-simulated, as the readout bench runs it"""
-    title, *body = spice.link_cosim(spice.expand(COLUMN_DECK), folder).split("\n")
-    kept, in_control = [], False
-    for line in body:
-        word = line.strip().lower()
-        if word.startswith(".control"):
-            in_control = True
-        elif word.startswith(".endc"):
-            in_control = False
-        elif not in_control and word != ".end":
-            kept.append(line)
-    return title, kept
-
-
 def column_run(header, netlist, folder):
-    title, body = column_deck(folder)
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body,
-                      ".control", "set num_threads=1", "run", "quit", ".endc", ".end", ""])
+    """the readout frame on transistors, with the sequencer co-simulated, as the readout bench runs it"""
+    return spice.bench_deck(COLUMN_DECK, folder, header, netlist, ["set num_threads=1", "run", "quit"])

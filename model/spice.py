@@ -64,3 +64,20 @@ def run(folder, name, text):
         line = output[output.rfind("\n", 0, fault.start()) + 1:output.find("\n", fault.end())].strip()
         raise SimulationError(f"{deck.name}: ngspice printed '{line}'; see {log}")
     return output
+
+
+def bench_deck(path, folder, header, netlist, commands):
+    """a whole-circuit bench deck as a command runs it: includes inlined, the co-simulated model linked,
+    the corner's header and cells included, and the deck's own control block replaced by the commands"""
+    title, *body = link_cosim(expand(path), folder).split("\n")
+    kept, in_control = [], False
+    for line in body:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            in_control = True
+        elif word.startswith(".endc"):
+            in_control = False
+        elif not in_control and word != ".end":
+            kept.append(line)
+    return "\n".join([title, f".include {header}", f".include {netlist}", *kept,
+                      ".control", *commands, ".endc", ".end", ""])

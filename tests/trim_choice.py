@@ -56,7 +56,7 @@ def stand_in(log):
         if isinstance(log, Exception):
             raise log
         return log
-    return types.SimpleNamespace(expand=lambda path: "title\n.end", link_cosim=lambda text, folder: text,
+    return types.SimpleNamespace(bench_deck=lambda path, folder, header, netlist, commands: "title\n.end",
                                  run=run, SimulationError=spice.SimulationError)
 
 
