@@ -108,9 +108,9 @@ signoff/pending with its attempts in doc/failures.rst. The crossings of the corn
 doc/crossings.rst. signoff/pending lists every open row and every part not built yet, and `.ci/run`
 prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 862 s of wall time on 8 cores
-on this tree, and 1244 s for the same circuit while other simulations shared the machine. Both runs
-gave the same figures.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 898 s of wall time on 8 cores
+on this tree, 862 s on the same circuit before its last clean-up of the model's decks, and 1244 s
+while other simulations shared the machine. All three runs gave the same figures.
 
 ## Files
 
