@@ -22,12 +22,14 @@ module sequencer #(
     localparam int ROW_WIDTH   = $clog2(ROWS + 1);
 
     // row timing in clock cycles
+    // SHS closes with SHR, so the signal hold makes its large step from the power-down level while the
+    // column still drives the reference hold, and after SHR opens it moves by the signal alone.
     localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(1);
     localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(2);
     localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(11);
     localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(13);
     localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(15);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(17);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(2);
     localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(29);
     localparam logic [CYCLE_WIDTH-1:0] FLUSH_FIRST = CYCLE_WIDTH'(60);
 
