@@ -36,7 +36,9 @@ Row timing
 ----------
 
 A row is 80 cycles (4 us). Each signal is high from the clock edge that starts its first cycle to
-the edge that ends its last.
+the edge that ends its last. SHS closes together with SHR, so the signal hold makes its large step
+from the power-down level while the column still drives the reference hold. After SHR opens, the
+signal hold moves only by the transferred signal.
 
 ==============  ================================  ======================
 signal          cycles                            time in row
@@ -45,7 +47,7 @@ SEL             0 to 79                           whole frame
 RST             0 to 1                            0 to 0.1 us
 SHR             2 to 11                           0.1 to 0.6 us
 TX              13 to 15                          0.65 to 0.8 us
-SHS             17 to 29                          0.85 to 1.5 us
+SHS             2 to 29                           0.1 to 1.5 us
 valid           31 to 79                          1.55 to 4 us
 RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
