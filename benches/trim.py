@@ -16,24 +16,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 sys.path.insert(0, str(ROOT))
 from model import spice  # noqa: E402
+from model.spice import kit_section  # noqa: E402
 
 
 class BenchError(Exception):
     pass
-
-
-def kit_section(library, name):
-    found = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text())
-    if not found:
-        raise BenchError(f"{library} has no section {name}")
-    for line in found[1].split("\n"):
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from kit_section(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {library.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
 
 
 def typical_header(header, mismatch):
@@ -44,7 +31,10 @@ def typical_header(header, mismatch):
     kits = {found[1] for found in re.finditer(r"(?m)^\.include (\S+)/continuous/", "\n".join(lines[:start]))}
     if len(kits) != 1:
         raise BenchError("the corner's header does not name exactly one model folder of the kit")
-    models = list(kit_section(Path(kits.pop()) / "sky130.lib.spice", "tt_mm" if mismatch else "tt"))
+    try:
+        models = list(kit_section(Path(kits.pop()) / "sky130.lib.spice", "tt_mm" if mismatch else "tt"))
+    except spice.SimulationError as error:
+        raise BenchError(str(error)) from None
 
     rest = []
     for line in lines[start:]:

@@ -15,6 +15,22 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit_section(library, name):
+    """the dot lines of one section of a kit's .lib file, its nested sections inlined and its includes made absolute"""
+    library = Path(library)
+    found = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text())
+    if not found:
+        raise SimulationError(f"{library} has no section {name}")
+    for line in found[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from kit_section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {library.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
 def expand(path):
     """deck text with every relative .include inlined, as signoff does for its own decks"""
     path = Path(path)

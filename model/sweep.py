@@ -9,8 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from benches.trim import BenchError, kit_section
 from model import bench, decks, spice
+from model.spice import kit_section
 
 # nfet_01v8_lvt has no model below W = 0.42 um; 0.15 um is its shortest length
 NARROWEST = 0.42
@@ -585,7 +585,7 @@ def main():
         length_points = follower_points(netlist, [(NARROWEST, length) for length in LENGTHS], "length")
         width_points = follower_points(netlist, [(width, drawn[1]) for width in WIDTHS], "width")
         bias_points_all = [bias_points(netlist, name, pattern, count) for name, _, pattern, count in BIAS_SWEEPS]
-    except (bench.SimulationError, BenchError, OSError, KeyError) as error:
+    except (bench.SimulationError, OSError, KeyError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
 
