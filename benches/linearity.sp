@@ -1,59 +1,86 @@
-locds linearity: photocharge sweep in eighths of the 0.2 V sense-node swing, and a 0.25 V over-range point
+locds linearity: photocharge sweep in eighths of a 0.2 V sense-node swing, and a 0.25 V over-range point
 
 * an eleven-row frame; ngspice keeps the first .model of a name, so this one stands over column.inc's
 .model sequencer_logic d_cosim(simulation="ivlng" delay=100p sim_args=["$ROOT/build/sequencer_rows11.vvp"])
 .include column.inc
 
-* row 1 is dark and left out; rows 2 to 10 take 0 to 8 eighths of full scale, row 11 ten eighths
+* photocharge in eighths of full scale
+* Row 1 is read at qfull to calibrate the charge. The control block stops the run after it, sets VSCALE so that
+* full scale gives 0.2 V on FD at this corner, and resumes. Rows 2 to 10 then take 0 to 8 eighths, row 11 ten.
 .param qunit={qfull*1e-15/8/(4*tclk)}
-Iq 0 Q PWL(0 0
-+ {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {1*qunit} {trow1+2*trow+8*tclk} {1*qunit} {trow1+2*trow+8*tclk+1n} 0
-+ {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} {2*qunit} {trow1+3*trow+8*tclk} {2*qunit} {trow1+3*trow+8*tclk+1n} 0
-+ {trow1+4*trow+4*tclk} 0 {trow1+4*trow+4*tclk+1n} {3*qunit} {trow1+4*trow+8*tclk} {3*qunit} {trow1+4*trow+8*tclk+1n} 0
-+ {trow1+5*trow+4*tclk} 0 {trow1+5*trow+4*tclk+1n} {4*qunit} {trow1+5*trow+8*tclk} {4*qunit} {trow1+5*trow+8*tclk+1n} 0
-+ {trow1+6*trow+4*tclk} 0 {trow1+6*trow+4*tclk+1n} {5*qunit} {trow1+6*trow+8*tclk} {5*qunit} {trow1+6*trow+8*tclk+1n} 0
-+ {trow1+7*trow+4*tclk} 0 {trow1+7*trow+4*tclk+1n} {6*qunit} {trow1+7*trow+8*tclk} {6*qunit} {trow1+7*trow+8*tclk+1n} 0
-+ {trow1+8*trow+4*tclk} 0 {trow1+8*trow+4*tclk+1n} {7*qunit} {trow1+8*trow+8*tclk} {7*qunit} {trow1+8*trow+8*tclk+1n} 0
-+ {trow1+9*trow+4*tclk} 0 {trow1+9*trow+4*tclk+1n} {8*qunit} {trow1+9*trow+8*tclk} {8*qunit} {trow1+9*trow+8*tclk+1n} 0
-+ {trow1+10*trow+4*tclk} 0 {trow1+10*trow+4*tclk+1n} {10*qunit} {trow1+10*trow+8*tclk} {10*qunit} {trow1+10*trow+8*tclk+1n} 0)
+Veighths eighths 0 PWL(0 0
++ {trow1+4*tclk} 0 {trow1+4*tclk+1n} 8 {trow1+8*tclk} 8 {trow1+8*tclk+1n} 0
++ {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} 1 {trow1+2*trow+8*tclk} 1 {trow1+2*trow+8*tclk+1n} 0
++ {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} 2 {trow1+3*trow+8*tclk} 2 {trow1+3*trow+8*tclk+1n} 0
++ {trow1+4*trow+4*tclk} 0 {trow1+4*trow+4*tclk+1n} 3 {trow1+4*trow+8*tclk} 3 {trow1+4*trow+8*tclk+1n} 0
++ {trow1+5*trow+4*tclk} 0 {trow1+5*trow+4*tclk+1n} 4 {trow1+5*trow+8*tclk} 4 {trow1+5*trow+8*tclk+1n} 0
++ {trow1+6*trow+4*tclk} 0 {trow1+6*trow+4*tclk+1n} 5 {trow1+6*trow+8*tclk} 5 {trow1+6*trow+8*tclk+1n} 0
++ {trow1+7*trow+4*tclk} 0 {trow1+7*trow+4*tclk+1n} 6 {trow1+7*trow+8*tclk} 6 {trow1+7*trow+8*tclk+1n} 0
++ {trow1+8*trow+4*tclk} 0 {trow1+8*trow+4*tclk+1n} 7 {trow1+8*trow+8*tclk} 7 {trow1+8*trow+8*tclk+1n} 0
++ {trow1+9*trow+4*tclk} 0 {trow1+9*trow+4*tclk+1n} 8 {trow1+9*trow+8*tclk} 8 {trow1+9*trow+8*tclk+1n} 0
++ {trow1+10*trow+4*tclk} 0 {trow1+10*trow+4*tclk+1n} 10 {trow1+10*trow+8*tclk} 10 {trow1+10*trow+8*tclk+1n} 0)
+Vscale scale 0 1
+Bq 0 Q I = {qunit}*V(eighths)*V(scale)
 
 .tran 0.5n {trow1+11*trow} 0 5n
 
-* CDS output late in each row
-.meas tran y0 avg v(cds) from={trow1+1*trow+70*tclk} to={trow1+1*trow+79*tclk}
-.meas tran y1 avg v(cds) from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
-.meas tran y2 avg v(cds) from={trow1+3*trow+70*tclk} to={trow1+3*trow+79*tclk}
-.meas tran y3 avg v(cds) from={trow1+4*trow+70*tclk} to={trow1+4*trow+79*tclk}
-.meas tran y4 avg v(cds) from={trow1+5*trow+70*tclk} to={trow1+5*trow+79*tclk}
-.meas tran y5 avg v(cds) from={trow1+6*trow+70*tclk} to={trow1+6*trow+79*tclk}
-.meas tran y6 avg v(cds) from={trow1+7*trow+70*tclk} to={trow1+7*trow+79*tclk}
-.meas tran y7 avg v(cds) from={trow1+8*trow+70*tclk} to={trow1+8*trow+79*tclk}
-.meas tran y8 avg v(cds) from={trow1+9*trow+70*tclk} to={trow1+9*trow+79*tclk}
-.meas tran y10 avg v(cds) from={trow1+10*trow+70*tclk} to={trow1+10*trow+79*tclk}
-
-* sense-node swing of the full-scale row, FD between the ends of SHR and SHS
-.meas tran fdr8 find v(xdut.xpix.fd) at={trow1+9*trow+shr_end*tclk}
-.meas tran fds8 find v(xdut.xpix.fd) at={trow1+9*trow+shs_end*tclk}
-.meas tran swing_mv param='1e3*(fdr8-fds8)'
-
-* least-squares line over x = 0 to 8 eighths: slope = sum((i-4)*yi)/60 per eighth
-.meas tran slope param='(-4*y0-3*y1-2*y2-y3+y5+2*y6+3*y7+4*y8)/60'
-.meas tran mean param='(y0+y1+y2+y3+y4+y5+y6+y7+y8)/9'
-.meas tran fullscale param='8*slope'
-.meas tran d0 param='abs(y0-mean+4*slope)'
-.meas tran d1 param='abs(y1-mean+3*slope)'
-.meas tran d2 param='abs(y2-mean+2*slope)'
-.meas tran d3 param='abs(y3-mean+slope)'
-.meas tran d4 param='abs(y4-mean)'
-.meas tran d5 param='abs(y5-mean-slope)'
-.meas tran d6 param='abs(y6-mean-2*slope)'
-.meas tran d7 param='abs(y7-mean-3*slope)'
-.meas tran d8 param='abs(y8-mean-4*slope)'
-.meas tran nonlinearity_pct param='100*max(max(max(d0,d1),max(d2,d3)),max(max(d4,d5),max(d6,max(d7,d8))))/fullscale'
-* over-range point against the same line, for the onset of compression
-.meas tran overrange_pct param='100*(y10-mean-6*slope)/fullscale'
+* row timing for the control block
+* The measures are made there, because ngspice would also evaluate .meas lines at the stop, before most of
+* their windows.
+.csparam trow1={trow1} trow={trow} tclk={tclk} shr_end={shr_end} shs_end={shs_end}
+.csparam tcalibrate={trow1+40*tclk}
 
 .control
 set num_threads=1
+
+* calibration row
+stop when time > $&tcalibrate
+run
+delete all
+let tshr = trow1+shr_end*tclk
+let tshs = trow1+shs_end*tclk
+meas tran fdr_calibration find v(xdut.xpix.fd) at=$&tshr
+meas tran fds_calibration find v(xdut.xpix.fd) at=$&tshs
+let charge_scale = 0.2/(fdr_calibration-fds_calibration)
+print charge_scale
+alter vscale dc = $&charge_scale
+resume
+
+* CDS output late in each row
+let y = vector(9)
+let eighth = 0
+while eighth le 8
+  let from = trow1+(eighth+1)*trow+70*tclk
+  let to = from+9*tclk
+  meas tran y$&eighth avg v(cds) from=$&from to=$&to
+  let y[eighth] = y$&eighth
+  let eighth = eighth+1
+end
+let from = trow1+10*trow+70*tclk
+let to = from+9*tclk
+meas tran y10 avg v(cds) from=$&from to=$&to
+
+* sense-node swing of the full-scale row, FD between the ends of SHR and SHS
+let tshr = trow1+9*trow+shr_end*tclk
+let tshs = trow1+9*trow+shs_end*tclk
+meas tran fdr8 find v(xdut.xpix.fd) at=$&tshr
+meas tran fds8 find v(xdut.xpix.fd) at=$&tshs
+let swing_mv = 1e3*(fdr8-fds8)
+print swing_mv
+* a swing more than 2 % from 0.2 V divides the figures below by zero, which fails the run
+let calibrated = abs(swing_mv-200) le 4
+print calibrated
+
+* least-squares line over 0 to 8 eighths, and the over-range point against it
+let eighths = vector(9)
+let slope = 9*mean((eighths-4)*y)/60
+let line = mean(y)+(eighths-4)*slope
+let fullscale = 8*slope/calibrated
+let nonlinearity_pct = 100*vecmax(abs(y-line))/fullscale
+let overrange_pct = 100*(y10-mean(y)-6*slope)/fullscale
+print fullscale
+print nonlinearity_pct
+print overrange_pct
+quit
 .endc
 .end
