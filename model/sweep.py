@@ -396,8 +396,9 @@ HEADROOM = ("The lowest point over length is not drawn. A shorter follower drops
             "ss (1.62 V, 0 C) with the flushed reset the column at full swing falls below 0.12 V, the level "
             "from which the 5 uA sink is saturated. With XMsf resized as in the sweep, the readout bench at ss reads "
             "the column at full swing at 0.070 V for L = 0.15 um, 0.104 V for L = 0.25 um and 0.126 V for "
-            "L = 0.35 um, and the linearity bench at ss reads 2.02 %, 1.02 % and 0.78 % against the specification's "
-            "1.5 % (``signoff sim signoff/locds.toml readout linearity --corner ss``). The follower is drawn at the "
+            "L = 0.35 um. The linearity bench, which scales its photocharge to a 0.2 V swing on FD at the corner, "
+            "reads 2.76 %, 1.49 % and 1.13 % at ss against the specification's 1.5 % "
+            "(``signoff sim signoff/locds.toml readout linearity --corner ss``). The follower is drawn at the "
             "shortest length that keeps the column above 0.12 V.")
 
 
