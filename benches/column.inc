@@ -13,6 +13,8 @@
 .param qfull=0.315
 * the clock slows eight times at tslow, and a second frame is requested just after
 .param tslow=1
+* a further frame request at tnext, on the 20 MHz clock
+.param tnext=1
 
 * supplies; the bias mirror has its own rail, so only the current into IBIAS counts
 Vdd VDD 0 {vdd}
@@ -30,8 +32,9 @@ Vclks clks 0 PULSE(0 {vdd} {tslow} 1n 1n {4*tclk-1n} {8*tclk})
 Bclk clkb 0 V = time < tslow ? V(clkf) : V(clks)
 Rclk clkb clk 100
 Vrstn rstn 0 PWL(0 0 120n 0 121n {vdd})
-Vstart start 0 PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd} {twake+tclk} {vdd} {twake+tclk+1n} 0
+Vstart start next PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd} {twake+tclk} {vdd} {twake+tclk+1n} 0
 + {tslow+2*tclk} 0 {tslow+2*tclk+1n} {vdd})
+Vnext next 0 PWL(0 0 {tnext-tclk+10n} 0 {tnext-tclk+11n} {vdd} {tnext+tclk} {vdd} {tnext+tclk+1n} 0)
 xseq clk rstn start RSTI RDI TXI SELI SHRI SHSI PDI sequencer vdd={vdd}
 
 * static trim pins through a source resistance

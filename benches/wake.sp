@@ -1,27 +1,39 @@
-locds wake: full-scale rows 1 to 3 after a wake from power-down
+locds wake: rows 1 to 3 of a frame after a power-down that follows a frame ending on a dark row
 
 .include column.inc
 
+* power-down between the frames, rounded to whole clocks, one at least
+.param tpd={tclk}
+.param tdown={trow1+3*trow} tnext={tdown+max(1,floor(tpd/tclk+0.5))*tclk} tfirst={tnext+lead*tclk}
+
+* photocharge qfull in every row but the last of the first frame
 .param qcur={qfull*1e-15/(4*tclk)}
 Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
 + {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0
-+ {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {qcur} {trow1+2*trow+8*tclk} {qcur} {trow1+2*trow+8*tclk+1n} 0)
++ {tfirst+4*tclk} 0 {tfirst+4*tclk+1n} {qcur} {tfirst+8*tclk} {qcur} {tfirst+8*tclk+1n} 0
++ {tfirst+trow+4*tclk} 0 {tfirst+trow+4*tclk+1n} {qcur} {tfirst+trow+8*tclk} {qcur} {tfirst+trow+8*tclk+1n} 0
++ {tfirst+2*trow+4*tclk} 0 {tfirst+2*trow+4*tclk+1n} {qcur} {tfirst+2*trow+8*tclk} {qcur} {tfirst+2*trow+8*tclk+1n} 0)
 
-.tran 0.5n {trow1+3*trow} 0 5n
+.tran 0.5n {tfirst+3*trow} 0 5n
 
 .meas tran idle_current_na avg par('1e9*(i(vib)-i(vdd))') from=500n to={twake-100n}
-.meas tran pd_fall when v(xdut.pd)='vdd/2' fall=1
+
+* the measured frame's wake; the run fails unless the column powered down between the frames
+.meas tran pd_rise when v(xdut.pd)='vdd/2' rise=1 td={tdown-tclk}
+.meas tran pd_fall when v(xdut.pd)='vdd/2' fall=1 td={tdown-tclk}
+.meas tran pd_length_us param='1e6*(pd_fall-pd_rise)'
+.meas tran col_wake find v(col) at={tnext}
 
 * row 3 at the end of its window is the settled output
-.meas tran settled avg v(cds) from={trow1+2*trow+78*tclk} to={trow1+2*trow+79*tclk}
+.meas tran settled avg v(cds) from={tfirst+2*trow+78*tclk} to={tfirst+2*trow+79*tclk}
 
 * largest excursion of each row over its valid window, cycles 31 to 79
-.meas tran high1 max v(cds) from={trow1+valid*tclk} to={trow1+79*tclk}
-.meas tran low1 min v(cds) from={trow1+valid*tclk} to={trow1+79*tclk}
-.meas tran high2 max v(cds) from={trow1+trow+valid*tclk} to={trow1+trow+79*tclk}
-.meas tran low2 min v(cds) from={trow1+trow+valid*tclk} to={trow1+trow+79*tclk}
-.meas tran high3 max v(cds) from={trow1+2*trow+valid*tclk} to={trow1+2*trow+79*tclk}
-.meas tran low3 min v(cds) from={trow1+2*trow+valid*tclk} to={trow1+2*trow+79*tclk}
+.meas tran high1 max v(cds) from={tfirst+valid*tclk} to={tfirst+79*tclk}
+.meas tran low1 min v(cds) from={tfirst+valid*tclk} to={tfirst+79*tclk}
+.meas tran high2 max v(cds) from={tfirst+trow+valid*tclk} to={tfirst+trow+79*tclk}
+.meas tran low2 min v(cds) from={tfirst+trow+valid*tclk} to={tfirst+trow+79*tclk}
+.meas tran high3 max v(cds) from={tfirst+2*trow+valid*tclk} to={tfirst+2*trow+79*tclk}
+.meas tran low3 min v(cds) from={tfirst+2*trow+valid*tclk} to={tfirst+2*trow+79*tclk}
 .meas tran row1_error_mv param='1e3*max(high1-settled, settled-low1)'
 .meas tran row2_error_mv param='1e3*max(high2-settled, settled-low2)'
 .meas tran row3_error_mv param='1e3*max(high3-settled, settled-low3)'
@@ -29,7 +41,7 @@ Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {
 * first row within 1 mV over its whole window; with none the division fails, and so does the run
 .meas tran first_row param='row1_error_mv < 1 ? 1 : (row2_error_mv < 1 ? 2 : (row3_error_mv < 1 ? 3 : 0))'
 .meas tran qualified param='first_row > 0 ? 1 : 0'
-.meas tran wake_time_us param='1e6*(trow1+(first_row-1)*trow+valid*tclk-pd_fall)/qualified'
+.meas tran wake_time_us param='1e6*(tfirst+(first_row-1)*trow+valid*tclk-pd_fall)/qualified'
 
 .control
 set num_threads=1

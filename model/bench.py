@@ -73,7 +73,7 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     buffer = read_values(directory / "buffer.values", decks.read_back_names("buffer"))
     check_level(buffer, "vr", reset["vr"])
 
-    # VR is drawn, so its wiring is in the extracted cells and no estimated load is left at the top level
+    # VR's wire between the drawn cells is in no extraction, so its estimated load comes from the top level (Cwvr)
     result, rows = figures.noise_figures(temp_c, reset, pixel, buffer, decks.capacitance(loads.get("vr", "0")),
                                          read_spectra(directory / "pixel.raw"), read_spectra(directory / "buffer.raw"))
     figures.write_contributions(directory / "contributions.csv", rows)

@@ -25,4 +25,11 @@ Cwvbp VBP VSS 20f
 * outputs between the drawn buffer pair, the trim DAC and the pins; the wells and block wiring are extracted
 Cwoutr OUTR VSS 10f
 Cwouts OUTS VSS 10f
+* hold wires from sample_hold (VR at its left edge, VS at its right) to buffer_pair, which no extraction holds
+* until the column is drawn whole. From the met2 figures of Magic's sky130A tech file, each load is 65 um of
+* minimum-width wire over substrate (78 aF/um) and the coupling is 35 um of the two wires side by side at the
+* minimum 0.14 um space (114 aF/um), more than either route needs.
+Cwvr VR VSS 5f
+Cwvs VS VSS 5f
+Cvrvs VR VS 4f
 .ends locds
