@@ -25,10 +25,10 @@ Cwvbp VBP VSS 20f
 * outputs between the drawn buffer pair, the trim DAC and the pins; the wells and block wiring are extracted
 Cwoutr OUTR VSS 10f
 Cwouts OUTS VSS 10f
-* hold wires from sample_hold (VR at its left edge, VS at its right) to buffer_pair, which no extraction holds
-* until the column is drawn whole. From the met2 figures of Magic's sky130A tech file, each load is 65 um of
-* minimum-width wire over substrate (78 aF/um) and the coupling is 35 um of the two wires side by side at the
-* minimum 0.14 um space (114 aF/um), more than either route needs.
+* hold wires from sample_hold (VR at its left edge, VS at its right) to buffer_pair, in no extraction until
+* the column is drawn whole. Each load stands for 65 um of minimum-width met2 over substrate (78 aF/um) and
+* the coupling for 35 um of the two side by side at the minimum 0.14 um space (114 aF/um), from the met2
+* figures of Magic's sky130A tech file. Both are longer than a direct route between the cells' edges.
 Cwvr VR VSS 5f
 Cwvs VS VSS 5f
 Cvrvs VR VS 4f
