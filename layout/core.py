@@ -167,7 +167,14 @@ def sample_hold():
     rows, columns = len(pattern), len(pattern[0])
     width, height = columns * pitch - CAP_GAP, rows * pitch - CAP_GAP
     margin = 1.5
-    rect(cell, "met3", -margin, -margin, width + margin, height + margin)
+    switch_y = -6.0
+    col_y = switch_y - 2.2
+    left, right = -3.0, width + 3.0
+
+    # VSS plate, carried down over the switches and the COL track. Only mirrored shapes are left
+    # unshielded, so COL couples equally to VR and VS when the flush pulls it down inside the valid window.
+    rect(cell, "met3", -margin, col_y - 0.6, width + margin, height + margin)
+    rect(cell, "met3", left - 1.4, col_y - 0.6, right + 1.4, switch_y + 1.25)
 
     # each unit's plate reaches the nearest gap, where VR lanes run up and VS lanes down,
     # so no lane passes over a unit of the other hold
@@ -208,7 +215,6 @@ def sample_hold():
         wire(cell, "met4", gap, bottom_y - 0.5, gap, max(ys) + 0.5, 1.0)
 
     # collectors: VR along the top and down the left side, VS along the bottom to the right side
-    left, right = -3.0, width + 3.0
     wire(cell, "met4", left - 0.5, top_y, max(lanes["r"]) + 0.5, top_y, 1.0)
     wire(cell, "met4", min(lanes["s"]) - 0.5, bottom_y, right + 0.5, bottom_y, 1.0)
     wire(cell, "met4", left, -4.5, left, top_y + 0.5, 1.0)
@@ -217,11 +223,9 @@ def sample_hold():
     label(cell, "met4", "VS", right, bottom_y)
     label(cell, "met3", "VSS", width / 2, -0.5)
 
-    # hold switches below the array, their VR and VS drains climbing to met4
-    switch_y = -6.0
-    col_y = switch_y - 2.2
+    # hold switches below the array, mirror images about the centre, drains climbing to met4
     col_xs = []
-    for net, gate_net, x, top_x in (("VR", "SHR", left - 1.2, left), ("VS", "SHS", right - 0.4, right)):
+    for net, gate_net, x, top_x in (("VR", "SHR", left - 1.2, left), ("VS", "SHS", right - 0.75, right)):
         device = Mos(cell, x, switch_y, 1.0, 0.15, 1, "n", sd=0.9)
         source, drain = device.sd if net == "VR" else device.sd[::-1]
         strap(cell, source, switch_y, col_y)
@@ -240,7 +244,8 @@ def sample_hold():
     # substrate tie under the array, to the VSS plate
     tie_y = switch_y + 0.2
     tap_x0, tap_x1 = 1.0, width - 1.0
-    xs = [snap(tap_x0 + 0.5 + i * 2.0) for i in range(int((tap_x1 - tap_x0 - 1.0) / 2.0) + 1)]
+    count = int((tap_x1 - tap_x0 - 1.0) / 2.0) + 1
+    xs = [snap(width / 2 + (i - (count - 1) / 2) * 2.0) for i in range(count)]
     tap_bar(cell, tap_x0, tap_x1, tie_y, "p", xs)
     for x in xs:
         strap(cell, x, tie_y + 0.2, -0.5)
