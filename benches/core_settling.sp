@@ -1,11 +1,7 @@
-locds core settling: the extracted hold, buffers and trim fed from a column-line source, against the same rows stretched eight times
+locds core settling: the extracted hold, buffers and trim fed from a copy of the pixel and column sink, against the same rows stretched eight times
 
 .include ../build/row_timing.inc
-.param trow={row_cycles*tclk} tslowclk={8*tclk} tsrow={row_cycles*tslowclk} tedge=20n
-* reset and full-row column levels, and source resistance about 1/gm of the pixel follower
-* VDD - 1.2 V lies above the readout bench's reset level at every corner (0.48 V at tt, 0.25 V at ss,
-* 0.75 V at ff), so the hold switches have no more drive here than in the column
-.param vreset={vdd-1.2} vfull={vreset-0.2} rsource=3k
+.param trow={row_cycles*tclk} tslowclk={8*tclk} tsrow={row_cycles*tslowclk}
 * full, dark and full rows at 20 MHz, then the same three rows on a clock eight times slower
 .param row1=100n row2={row1+trow} row3={row2+trow} slow1={row3+trow} slow2={slow1+tsrow} slow3={slow2+tsrow}
 
@@ -28,15 +24,81 @@ Rt2 t0s T2 1k
 Rt3 t0s T3 1k
 Rt4 t4s T4 1k
 
-* column line: the reset level from cycle 0, the full-row level from the transfer of a full row
-Vcol cols 0 PWL(0 {vfull} {row1} {vfull} {row1+tedge} {vreset} {row1+tx_first*tclk} {vreset} {row1+tx_first*tclk+tedge} {vfull}
-+ {row2} {vfull} {row2+tedge} {vreset}
-+ {row3+tx_first*tclk} {vreset} {row3+tx_first*tclk+tedge} {vfull}
-+ {slow1} {vfull} {slow1+tedge} {vreset} {slow1+tx_first*tslowclk} {vreset} {slow1+tx_first*tslowclk+tedge} {vfull}
-+ {slow2} {vfull} {slow2+tedge} {vreset}
-+ {slow3+tx_first*tslowclk} {vreset} {slow3+tx_first*tslowclk+tedge} {vfull})
-Rcol cols COL {rsource}
+* column line from a copy of the pixel and the column sink, so that its reset level and source impedance
+* follow process, supply and temperature; devices and sizes of spice/pixel.sp, and the column benches' photodiode
+.include photodiode.sp
+XMrst RD RST FD 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
+XMtx FD TX PHOTO 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0 pd=3 ps=0
+XMsf VDD FD SFS 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsel SFS SEL COL 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58
+xpd PHOTO TX FD Q 0 photodiode vpin=0.4
 Ccol COL 0 2p
+
+* sink, pass gate and NMOS diode of spice/column_load.sp and spice/bias.sp, at the bench's 5 uA
+Ibn VDD VBN 5u
+XMdn VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpass VBN VDD GATE 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsink COL GATE 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Cwvbn VBN 0 20f
+
+* row select held on, as it is through a frame
+Rsel VDD SEL 1k
+Cwsel SEL 0 15f
+
+* photocharge of a full row in fC, loaded before each transfer of rows 1 and 3
+.param qfull=0.315 qfast={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
+Iq 0 Q PWL(0 0 {row1+4*tclk} 0 {row1+4*tclk+1n} {qfast} {row1+8*tclk} {qfast} {row1+8*tclk+1n} 0
++ {row3+4*tclk} 0 {row3+4*tclk+1n} {qfast} {row3+8*tclk} {qfast} {row3+8*tclk+1n} 0
++ {slow1+4*tslowclk} 0 {slow1+4*tslowclk+1n} {qslow} {slow1+8*tslowclk} {qslow} {slow1+8*tslowclk+1n} 0
++ {slow3+4*tslowclk} 0 {slow3+4*tslowclk+1n} {qslow} {slow3+8*tslowclk} {qslow} {slow3+8*tslowclk+1n} 0)
+
+* FD flushed from cycle 60 (RST high, RD low) and before the first row, reset in cycles 0 and 1
+* RST and TX keep their fast widths in the slow rows, since a longer soft reset ends at another FD level.
+* The flush is stretched with the rest of the row.
+.param trst={2*tclk} ttx={3*tclk}
+Vrst rsts 0 PWL(0 {vdd} {row1+trst} {vdd} {row1+trst+1n} 0
++ {row1+flush_first*tclk} 0 {row1+flush_first*tclk+1n} {vdd} {row2+trst} {vdd} {row2+trst+1n} 0
++ {row2+flush_first*tclk} 0 {row2+flush_first*tclk+1n} {vdd} {row3+trst} {vdd} {row3+trst+1n} 0
++ {row3+flush_first*tclk} 0 {row3+flush_first*tclk+1n} {vdd} {slow1+trst} {vdd} {slow1+trst+1n} 0
++ {slow1+flush_first*tslowclk} 0 {slow1+flush_first*tslowclk+1n} {vdd} {slow2+trst} {vdd} {slow2+trst+1n} 0
++ {slow2+flush_first*tslowclk} 0 {slow2+flush_first*tslowclk+1n} {vdd} {slow3+trst} {vdd} {slow3+trst+1n} 0
++ {slow3+flush_first*tslowclk} 0 {slow3+flush_first*tslowclk+1n} {vdd})
+Vrd rds 0 PWL(0 0 {row1} 0 {row1+1n} {vdd}
++ {row1+flush_first*tclk} {vdd} {row1+flush_first*tclk+1n} 0 {row2} 0 {row2+1n} {vdd}
++ {row2+flush_first*tclk} {vdd} {row2+flush_first*tclk+1n} 0 {row3} 0 {row3+1n} {vdd}
++ {row3+flush_first*tclk} {vdd} {row3+flush_first*tclk+1n} 0 {slow1} 0 {slow1+1n} {vdd}
++ {slow1+flush_first*tslowclk} {vdd} {slow1+flush_first*tslowclk+1n} 0 {slow2} 0 {slow2+1n} {vdd}
++ {slow2+flush_first*tslowclk} {vdd} {slow2+flush_first*tslowclk+1n} 0 {slow3} 0 {slow3+1n} {vdd}
++ {slow3+flush_first*tslowclk} {vdd} {slow3+flush_first*tslowclk+1n} 0)
+Vtx txs 0 PWL(0 0
++ {row1+tx_first*tclk} 0 {row1+tx_first*tclk+1n} {vdd} {row1+tx_first*tclk+ttx} {vdd} {row1+tx_first*tclk+ttx+1n} 0
++ {row2+tx_first*tclk} 0 {row2+tx_first*tclk+1n} {vdd} {row2+tx_first*tclk+ttx} {vdd} {row2+tx_first*tclk+ttx+1n} 0
++ {row3+tx_first*tclk} 0 {row3+tx_first*tclk+1n} {vdd} {row3+tx_first*tclk+ttx} {vdd} {row3+tx_first*tclk+ttx+1n} 0
++ {slow1+tx_first*tslowclk} 0 {slow1+tx_first*tslowclk+1n} {vdd} {slow1+tx_first*tslowclk+ttx} {vdd} {slow1+tx_first*tslowclk+ttx+1n} 0
++ {slow2+tx_first*tslowclk} 0 {slow2+tx_first*tslowclk+1n} {vdd} {slow2+tx_first*tslowclk+ttx} {vdd} {slow2+tx_first*tslowclk+ttx+1n} 0
++ {slow3+tx_first*tslowclk} 0 {slow3+tx_first*tslowclk+1n} {vdd} {slow3+tx_first*tslowclk+ttx} {vdd} {slow3+tx_first*tslowclk+ttx+1n} 0)
+Rrst rsts RSTI 1k
+Rrd rds RDI 1k
+Rtx txs TXI 1k
+
+* pixel line drivers of spice/drivers.sp
+XMrst1n RSTB RSTI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrst1p RSTB RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrst2n RST RSTB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrst2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMrd1n RDB RDI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrd1p RDB RDI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMrd2n RD RDB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrd2s RD RDB RDU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrd2p RDU 0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtx1n TXB TXI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtx1p TXB TXI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtx2p TX TXB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtx2s TX TXB TXD 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtx2n TXD VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwrst RST 0 15f
+Cwrd RD 0 15f
+Cwtx TX 0 15f
 
 * SHR and SHS windows of each row
 Vshr shrs 0 PWL(0 0
@@ -75,9 +137,6 @@ xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 0 trim_dac
 * CDS output probe
 Bcds CDS 0 V = V(OUTR)-V(OUTS)
 
-* holds as a previous full row left them
-.ic v(VR)={vreset} v(VS)={vfull}
-
 * next-stage loads
 Coutr OUTR 0 1p
 Couts OUTS 0 1p
@@ -89,9 +148,33 @@ Couts OUTS 0 1p
 .meas tran full1 avg v(cds) from={row3+78*tclk} to={row3+79*tclk}
 .meas tran dark8 avg v(cds) from={slow2+78*tslowclk} to={slow2+79*tslowclk}
 .meas tran full8 avg v(cds) from={slow3+78*tslowclk} to={slow3+79*tslowclk}
-.meas tran dark_error_mv param='1e3*abs(dark1-dark8)'
-.meas tran full_error_mv param='1e3*abs(full1-full8)'
+
+* FD as each hold opens
+.meas tran fdr_dark1 find v(fd) at={row2+shr_end*tclk}
+.meas tran fds_dark1 find v(fd) at={row2+shs_end*tclk}
+.meas tran fdr_full1 find v(fd) at={row3+shr_end*tclk}
+.meas tran fds_full1 find v(fd) at={row3+shs_end*tclk}
+.meas tran fdr_dark8 find v(fd) at={slow2+shr_end*tslowclk}
+.meas tran fds_dark8 find v(fd) at={slow2+shs_end*tslowclk}
+.meas tran fdr_full8 find v(fd) at={slow3+shr_end*tslowclk}
+.meas tran fds_full8 find v(fd) at={slow3+shs_end*tslowclk}
+
+* column at the end of SHR in the dark row and at the end of SHS in the full row
+.meas tran col_reset find v(col) at={row2+shr_end*tclk}
+.meas tran col_full find v(col) at={row3+shs_end*tclk}
+.meas tran col_swing_mv param='1e3*(col_reset-col_full)'
+
+* error against the slow rows' straight line through FD's own change between the hold instants
+* FD leaks while the holds are open (0.33 mV/us in signoff sim signoff/core.toml core_settling --corner ff), and the
+* slow rows wait eight times longer between SHR and SHS, so a plain difference would count the leak as settling.
+.meas tran gain8 param='(full8-dark8)/((fdr_full8-fds_full8)-(fdr_dark8-fds_dark8))'
+.meas tran offset8 param='dark8-gain8*(fdr_dark8-fds_dark8)'
+.meas tran dark_error_mv param='1e3*abs(dark1-gain8*(fdr_dark1-fds_dark1)-offset8)'
+.meas tran full_error_mv param='1e3*abs(full1-gain8*(fdr_full1-fds_full1)-offset8)'
 .meas tran settling_error_mv param='max(dark_error_mv, full_error_mv)'
+
+* the plain difference, for reference
+.meas tran settling_raw_mv param='1e3*max(abs(full1-full8), abs(dark1-dark8))'
 
 .control
 set num_threads=1
