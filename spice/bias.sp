@@ -1,15 +1,25 @@
-* bias: VBN from the bench current, VBP from a PMOS diode leg
+* bias: VBP from the bench current through a PMOS diode leg, VBN for the column sink from its own diode
 
 .subckt bias VDD IBIAS PD PDB VBN VBP VSS
 * series switch opens IBIAS in power-down, so the bench mirror rises to its compliance and draws nothing
-XMsw IBIAS PDB VBN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* NMOS diode, the same device as the column sink
-XMdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMsw IBIAS PDB VBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input diode, the same device as the column sink
+XMdi VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * VBP leg, 10 uA, so VBP slews its 1 pF of source gates down in about 0.15 us at wake
-XMleg VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMleg VBP VBI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * PMOS diode, half a follower source
 XMdp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* power-down: VBN to VSS, VBP to VDD
+
+* The sink's gate line gets its own diode, fed from VBP. When the flush takes the column to its floor, the
+* sink leaves saturation and kicks its gate by about a millivolt. On a VBN shared with the VBP leg that kick
+* reached the follower sources and the trim DAC, and stepped the output by up to 0.14 mV at codes 0 and 31.
+* 5 uA, a quarter of a follower source
+XMsrc VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sink diode, the same device as the column sink
+XMdn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* power-down: both NMOS gate lines to VSS, VBP to VDD
+XMoffi VBI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends bias
