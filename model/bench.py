@@ -84,7 +84,9 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     sample = read_values(directory / "sample.values", decks.read_back_names("sample"))
     check_level(sample, "fd", fd_middle)
     check_level(sample, "vr", reset["vr"])
+    # VR's coupling inside the drawn cells and along its estimated wire in the top level
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())
+    c_coupled += sum(decks.coupling(TOP_LEVEL.read_text(), ("locds",), "vr", SIGNAL_NETS).values())
     result.update(figures.gain_figures(sample, c_coupled))
 
     if compare:
