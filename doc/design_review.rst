@@ -246,3 +246,84 @@ known answers, and the sequencer was given a reference model of its own. These c
        failures). The readout and trim benches at tt gave the same figures before and after, and
        core_settling the same worst figure, 0.0039 mV at ff.
 
+
+Review of the drawn core
+------------------------
+
+The column with its drawn core was read as netlists, extracted netlists, waveforms and layout, and
+single benches were run at one corner each. Every configuration ended SIGNOFF PASS, yet the cases
+below failed inside the specification's ranges, because the wake bench ran full-scale rows only and
+started from an operating point. Unless a run is named, the figures after the fix are from single
+runs of ``signoff sim signoff/locds.toml BENCH --corner C`` on the final tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - A dark first row after a wake read 1.09 mV off at ff (1.20 mV at code 31), so the first valid
+       row was row 2 and the wake time 5.74 us. In row 1 VS jumped from about -0.08 V, where the
+       output clamps had pulled it through the follower's gate, to the dark level, and the VR to VS
+       coupling carried 0.77 mV of that step onto the held VR.
+     - binding
+     - SHS closes together with SHR (cycles 2 to 29), so VS makes its large step while the column
+       still drives VR. After SHR opens, VS moves by the signal alone.
+     - Project row ``wake_time_dark``: dark rows in both frames at codes 0, 16 and 31, at most 2 us
+       at every corner. 1.74 us at tt, ss and ff, with a row 1 error of at most 0.005 mV at ff. The
+       logic bench follows the new timing (0 failures).
+   * - D2
+     - A frame that ends on a dark row left COL floating at its dark level through power-down (0.81 V
+       at ff), and the next frame's first reset started from it. Its first full row read 2.5 mV off at
+       ff.
+     - binding
+     - Power-down clamp on COL in column_load, one 1/0.15 nfet gated by PD, which empties the column
+       inside a one-clock power-down. The wake bench now runs a frame of full, full and dark rows,
+       a power-down, and then the measured frame.
+     - Locked row ``wake_time`` and project rows ``wake_time_dark``, ``wake_time_trim_ends`` and
+       ``wake_time_long`` (a 30 us power-down, dark and full rows) all follow the finished dark frame.
+       The planted fault tests/faults/column_clamp_missing.patch leaves the clamp out and fails
+       ``wake_time`` at ff (row 1 2.52 mV off, 5.74 us, applied to a copy of the tree).
+   * - D3
+     - The hold wires between sample_hold and buffer_pair were in no extraction, while 0.1 fF between
+       VR and VS was enough to break the wake row before D1's fix.
+     - binding
+     - spice/locds.sp carries a stated estimate until the column is drawn whole: 5 fF from VR and from
+       VS to VSS (65 um of met2 each) and 4 fF between them (35 um side by side at minimum space).
+       The model counts the top-level coupling in its hold gain factor.
+     - With D1's timing the wake row at ff, code 31, moved by less than 0.03 mV for up to 50 fF of
+       coupling (deck of ``signoff sim signoff/locds.toml wake --corner ff --at code=31`` rerun with
+       the capacitor added). Every wake row is met with the estimate in place.
+   * - D4
+     - The linearity bench swept a fixed 0.315 fC, which gives 0.2 V on FD at tt only. At ss the swing
+       was 0.175 V, and the 0.78 % shown became 1.14 % at a true 0.2 V.
+     - binding
+     - The bench's first row is a full row that calibrates the charge to a 0.2 V swing at the corner.
+       A run whose full-scale swing misses 0.2 V by more than 2 % fails.
+     - Locked row ``transfer_nonlinearity``, now judged at a 0.2 V swing: 1.14 % at ss, with
+       ``swing_mv`` printed beside it (199.1 mV at ss).
+   * - D5
+     - When the flush pulled COL down at cycle 60, COL coupled 0.11 fF onto VR and 0.18 fF onto VS in
+       the drawn sample_hold, and stepped the output by 0.10 mV inside the valid window (ff).
+     - design
+     - The hold switches are mirror images about the cell's centre, and COL runs under the VSS plate,
+       so COL couples 0.108 fF onto VR and 0.109 fF onto VS (extracted).
+     - Project row ``flush_step``: the flush bench prints the output's largest excursion over the
+       flushed part of the valid window of a dark and a full row, at most 50 uV at codes 0, 16 and 31
+       at every corner.
+   * - D6
+     - Found while D5 was repaired: as the flush takes the column to its floor, the sink leaves
+       saturation and kicks its gate by about 1.2 mV. The VBP leg shared that gate line, so the kick
+       reached the follower sources and the trim DAC, and the output swung by up to 0.14 mV at codes
+       0 and 31 (ss) before it recovered.
+     - design
+     - The sink's gate line has its own diode in the bias cell, fed with 5 uA from VBP, and the VBP
+       leg mirrors the input diode alone. The supply rises by 5 uA, and the readout noise estimate
+       rises because the sink now carries the VBP leg's noise (column bias share 116 to 211 uV at tt).
+     - ``flush_step``: at most 0.92 uV at tt, 0.51 uV at ss and 2.73 uV at ff. Two attempts that
+       filtered or held the VBP leg's gate instead delayed VBP at the wake and failed the wake row at
+       ss (doc/failures.rst).

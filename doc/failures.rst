@@ -368,3 +368,78 @@ The first reset test stopped the clock and then waited for its rising edge, so t
 ended and had to be killed. The clock is now stopped just after a rising edge, which also leaves it
 high during the second reset as intended. In the testbench, each wait for a frame position gives up
 after two frames and counts a structural error.
+
+Dark first row after a wake
+---------------------------
+
+With full-scale rows the wake row was met everywhere, but with dark rows at ff row 1 read 1.09 mV off
+(``signoff sim signoff/locds.toml wake --corner ff --at qfull=0``). SHS closed at cycle 17, after SHR
+had opened, so VS climbed from about -0.08 V to the dark level while VR was already floating, and the
+extracted VR to VS coupling carried part of that step onto VR. SHS now closes with SHR at cycle 2. The
+same run then read 0.29 mV, before the clamp of the next note.
+
+Column floating between frames
+------------------------------
+
+The last row of a frame has no flush and the sink is off in power-down, so COL kept its dark level
+(0.81 V at ff) into the next frame, and the first reset started from it. A wake bench that runs a
+frame ending on a dark row before the measured one read 2.52 mV in row 1 at ff and a wake time of
+5.74 us. A clamp from COL to VSS gated by PD empties the column in a one-clock power-down, and the
+same run reads 0.14 mV.
+
+Linearity charge fixed at the tt swing
+--------------------------------------
+
+The linearity sweep used 0.315 fC at every corner, which gives 0.175 V on FD at ss and 0.233 V at ff,
+so at ss it showed 0.78 % where a 0.2 V swing gives 1.14 %. The bench now calibrates its charge on a
+full first row. ngspice can't run an Icarus co-simulation twice in one process ("This VVP simulation
+has already run and can not be reused"), so ``alterparam`` with ``reset`` was ruled out. The run
+stops after the calibration row, scales the charge source and resumes.
+
+Flush coupling onto the holds
+-----------------------------
+
+The flush bench at ff read a lasting step of 0.10 mV from cycle 60 to the end of the row. COL passed
+under the VS collector outside the VSS plate, and the SHS switch sat 0.35 um off the mirror position
+of the SHR switch, so COL coupled 0.18 fF onto VS and 0.11 fF onto VR. With the switches mirrored
+and COL under the plate the lasting step is at most 2.8 uV.
+
+Bias kick at the trim ends
+--------------------------
+
+After the coupling was balanced, the flush bench still swung by 107 to 142 uV at codes 0 and 31 and
+11 to 19 uV at code 16, for about 250 ns from cycle 65. As the column reaches its floor, the sink
+leaves saturation and its gate takes about 1.2 mV through the gate-drain capacitance. VBN also fed
+the VBP leg, so VBP moved by about 2.5 mV, and the follower currents, which differ by the trim
+current, moved their outputs unequally. Three repairs were run at ss and code 31:
+
+=======================================================  ==============  ======================
+repair                                                   flush step      wake row 1 at ss
+=======================================================  ==============  ======================
+VBP leg gate through three 0.42/8 nfets in series        16 uV           45 mV
+VBP leg gate held through the flush by a switch on RD    71 uV           1.06 mV
+sink gate line from its own diode fed from VBP           0.51 uV         0.005 mV
+=======================================================  ==============  ======================
+
+The first two delay VBP at the wake, so the follower outputs are still rising when SHR opens, and
+the reference hold follows them through the follower's gate. The third is drawn. A single 0.42/60
+filter device has no model bin in the kit, and a single 0.42/20 device failed the operating point at
+ss, which is why the first repair used three devices in series.
+
+Core settling source at the tt level
+------------------------------------
+
+The core settling bench fed the core from VDD - 1.2 V, which is 0.78 V at ff, while the column
+resets to 0.817 V there. The bench now drives the column from a copy of the pixel, its drivers and
+the column sink written with kit devices, so the reset level and the source impedance follow the
+corner (0.5252 V, 0.2714 V and 0.8176 V at tt, ss and ff against 0.5254 V, 0.2729 V and 0.8165 V in
+the readout bench). FD leaks about 0.33 mV/us at ff and 70 C, and the slow rows wait eight times
+longer between the samples, so the error is taken against a line through FD, as in the settling
+bench.
+
+A parameter that signoff did not see
+------------------------------------
+
+signoff refused the wake bench's ``tpd`` at first, saying that the deck never uses it. Its scan of
+the deck stops at a space inside a brace expression, and ``max(1, floor(...))`` had one. The space
+was removed, and the deck is otherwise unchanged.

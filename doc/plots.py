@@ -151,19 +151,22 @@ def linearity(path):
     for corner in corners:
         log = folders[corner] / "run.log"
         values = figures(log)
-        missing = [name for name in ["mean", "slope", "fullscale", *[f"y{level}" for level in LEVELS]]
-                   if name not in values]
+        missing = [name for name in ["fullscale", *[f"y{level}" for level in LEVELS]] if name not in values]
         if missing:
             raise PlotError(f"{log} has no {', '.join(missing)}")
         charge = [level / 8 for level in LEVELS]
         output = [1e3 * values[f"y{level}"] for level in LEVELS]
-        line = [1e3 * (values["mean"] + (level - 4) * values["slope"]) for level in LEVELS]
+        # the bench's least-squares line over 0 to 8 eighths, whose slope is an eighth of full scale
+        fitted = [level for level in LEVELS if level <= 8]
+        mean = sum(values[f"y{level}"] for level in fitted) / len(fitted)
+        slope = values["fullscale"] / 8
+        line = [1e3 * (mean + (level - 4) * slope) for level in LEVELS]
         transfer.plot(charge, output, "o-", label=corner)
         error.plot(charge, [(out - fit) / (1e3 * values["fullscale"]) * 100 for out, fit in zip(output, line)],
                    "o-", label=corner)
     transfer.set_ylabel("CDS output (mV)")
     error.set_ylabel("from line (% of full scale)")
-    error.set_xlabel("photocharge, full scale = 1 (about 0.2 V on FD at tt)")
+    error.set_xlabel("photocharge, full scale = 1 (0.2 V on FD at each corner)")
     for axes in (transfer, error):
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=8)
@@ -192,10 +195,10 @@ def settling(path):
 
 def wake(path):
     vectors = ["v(cds)", "v(xdut.pd)"]
-    windows = {"plot_stop": "trow1+3*trow", "valid_start": "trow1+valid*tclk", "valid_stop": "trow1+79*tclk",
-               "row_length": "trow"}
+    windows = {"plot_start": "tdown-20*tclk", "plot_stop": "tfirst+3*trow", "valid_start": "tfirst+valid*tclk",
+               "valid_stop": "tfirst+79*tclk", "row_length": "trow"}
     waves, times, source, command = waveforms("wake", "tt", vectors, windows)
-    run = window(waves, 0, times["plot_stop"])
+    run = window(waves, times["plot_start"], times["plot_stop"])
     time = [1e6 * t for t in run["time"]]
     log = figures(source / "run.log")
     if "settled" not in log or "wake_time_us" not in log or "pd_fall" not in log:
@@ -221,7 +224,8 @@ def wake(path):
         axes.axvline(wake_end, color="tab:red", linewidth=0.8, linestyle="--")
         axes.grid(True, alpha=0.3)
     detail.legend(fontsize=8, loc="lower right")
-    finish(figure, path, f"full rows 1 to 3 after a frame request at tt, wake time {log['wake_time_us']:.2f} us "
+    finish(figure, path, f"full rows 1 to 3 after a one-clock power-down that follows a frame ending on a dark "
+           f"row, at tt, wake time {log['wake_time_us']:.2f} us "
            f"(dashed), {command}, its deck ({source / 'run.sp'}) rerun with wrdata")
 
 
