@@ -71,7 +71,7 @@ bias current IBIAS         5 uA from a PMOS mirror with compliance to VDD
 clock                      20 MHz, 4 us rows of 80 cycles
 column line                2 pF
 loads on OUTR and OUTS     1 pF each
-full-scale photocharge     0.315 fC, 0.2 V on FD at tt (0.175 V at ss, 0.233 V at ff)
+full-scale photocharge     0.315 fC, 0.2 V on FD at tt, scaled by the linearity bench to 0.2 V at each corner
 trim code                  T4 to T0, 0 to 31, chosen at tt, 1.8 V and 27 C
 =========================  ===============================================================
 
@@ -92,8 +92,8 @@ Blocks
 block          contents
 =============  ========================================================================================
 pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, 1 um2 FD diffusion, RST drain on RD
-column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate
-bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, power-down pull-down and pull-up
+column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate, COL clamp in power-down
+bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, 5 uA sink diode fed from VBP, power-down pulls
 drivers        two CMOS inverters a line, RD ramped up and TX pulled down through long devices with rail gates
 sample_hold    two nfet_01v8 switches, two 0.5 pF holds of four cap_mim_m3_1 units each, common-centroid
 buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5 in 16 fingers, 20 uA pfet_01v8 sources W/L = 40/2
