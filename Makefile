@@ -45,7 +45,7 @@ check: rtl layout
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossing_corners = ff_low_supply ff_cap_high ss_cap_low
-crossing_benches = readout wake wake_trim powerdown settling history linearity model
+crossing_benches = readout wake wake_trim wake_dark flush powerdown settling history linearity model
 
 crossings: rtl layout
 	for corner in $(crossing_corners); do \

@@ -106,7 +106,7 @@ come from are made by ``make gmid`` (``sizing/gmid.py``).
 Specification
 -------------
 
-The figures are from the sign-off run of ``.ci/run`` on a clean clone (``signoff run
+The figures are from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (``signoff run
 signoff/locds.toml``). The transistor rows simulate the pixel, column_load, bias and drivers as
 schematics with junction areas and estimated wire loads, and the drawn core (sample_hold,
 buffer_pair, trim_dac) as extracted from its layout, although signoff's table labels these figures
@@ -116,34 +116,39 @@ row names one corner, the specification states it there.
 ==========================  ===================  ======  ======  ======  ==========================
 row                         limit                tt      ss      ff      from
 ==========================  ===================  ======  ======  ======  ==========================
-transfer_nonlinearity       at most 1.5 %        0.37    0.78    0.33    transistors
-settling                    at most 1 mV         0.0094  0.010   0.034   transistors
-supply_current              at most 120 uA       63.4                    transistors
-readout_noise               at most 600 uV rms   253     237     278     model, an estimate
-readout_noise_stretch       at most 400 uV rms   253     237     278     model, an estimate
-residual_offset             at most 1.5 mV       0.44    0.48    0.82    transistors, 40 samples
-untrimmed_offset_sigma      reported             1.27                    transistors, 40 samples
-powerdown_current           at most 100 nA                       0.19    transistors
-wake_time                   at most 2 us         1.74    1.74    1.74    transistors
+transfer_nonlinearity       at most 1.5 %        0.39    1.14    0.29    transistors, 0.2 V swing
+settling                    at most 1 mV         0.030   0.028   0.065   transistors
+supply_current              at most 120 uA       68.7                    transistors
+readout_noise               at most 600 uV rms   305     284     335     model, an estimate
+readout_noise_stretch       at most 400 uV rms   305     284     335     model, an estimate
+residual_offset             at most 1.5 mV       0.39    0.47    0.60    transistors, 40 samples
+untrimmed_offset_sigma      reported             1.18                    transistors, 40 samples
+powerdown_current           at most 100 nA                       0.28    transistors
+wake_time                   at most 2 us         1.74    1.74    1.74    transistors, full rows
 wake_time_stretch           at most 1 us         1.74    1.74    1.74    transistors, missed
 wake_time_trim_ends         at most 2 us         1.74    1.74    1.74    transistors, codes 0, 31
-readout_typical             0.70 to 0.95         0.820                   transistors
-readout                     at least 0.65        0.820   0.791   0.834   transistors
-model_agreement             at most 2 %          0.37    0.31    0.63    model against transistors
+wake_time_dark              at most 2 us         1.74    1.74    1.74    transistors, codes 0, 16, 31
+wake_time_long              at most 2 us         1.74    1.74    1.74    transistors, 30 us down
+readout_typical             0.70 to 0.95         0.818                   transistors
+readout                     at least 0.65        0.818   0.788   0.832   transistors
+model_agreement             at most 2 %          0.12    0.0004  0.045   model against transistors
 line_overshoot              at most 100 mV       67.8    69.4    65.6    transistors
-reset_history               at most 1 mV         0.19    0.14    0.26    transistors
+reset_history               at most 1 mV         0.048   0.032   0.047   transistors
+flush_step                  at most 50 uV        0.92    0.51    2.73    transistors, codes 0, 16, 31
 logic_bench                 0 failures           0                       Icarus
 logic_reset                 0 unknown outputs    0                       Icarus
 flow_setup_slack            at least 0 ns        37.6                    OpenROAD, worst corner
-flow_hold_slack             at least 0 ns        0.108                   OpenROAD, worst corner
+flow_hold_slack             at least 0 ns        0.086                   OpenROAD, worst corner
 flow_violations             0                    0                       OpenROAD
 ==========================  ===================  ======  ======  ======  ==========================
 
 Units: readout rows are CDS output per volt of FD swing, residual_offset is the worst sample at each
 corner, and the flow's slacks are the worse of its ss_100C_1v60 and ff_n40C_1v95 timing with a 5 %
-derate (setup 37.6 and 39.0 ns, hold 0.868 and 0.108 ns). wake_time_stretch is a stretch row and gates
-nothing. The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero
-DRC errors, LVS matches and core_settling at most 0.0039 mV.
+derate (setup 37.6 and 39.0 ns, hold 0.816 and 0.086 ns). wake_time_stretch is a stretch row and gates
+nothing. Every wake row follows a finished frame that ends on a dark row and a power-down, and
+flush_step is the largest excursion of the output after the flush starts inside the valid window.
+The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
+errors, LVS matches and core_settling at most 0.093 mV.
 
 Model
 -----
@@ -159,18 +164,19 @@ The CDS gain is the product of three factors read from the sample deck's operati
 =========  ======================================================  ======  ======  ======
 factor     equation                                                tt      ss      ff
 =========  ======================================================  ======  ======  ======
-A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.860   0.831   0.875
-A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9994  0.9995  0.9993
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.860   0.831   0.874
+A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9918  0.9928  0.9906
 A2         gm / (gm + gds + g_source)                              0.958   0.955   0.960
-G model    A1 A_h A2                                               0.824   0.794   0.839
-G frame    readout frame on transistors                            0.820   0.791   0.834
+G model    A1 A_h A2                                               0.817   0.788   0.831
+G frame    readout frame on transistors                            0.818   0.788   0.832
 =========  ======================================================  ======  ======  ======
 
 In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
 source carries the signal, and g_load is the sink's output conductance. In A_h, C_h is the signal
 hold with the follower gate it drives, its gate-source and gate-bulk parts bootstrapped by A2, C_ch
 is the switch's channel capacitance, half of whose charge is left on the hold, and C_c is the
-extracted capacitance from the reference hold to the column and the signal hold. A2 holds no body
+capacitance from the reference hold to the column and the signal hold, extracted inside the cells
+and estimated along the wires between them (4 fF in ``spice/locds.sp``). A2 holds no body
 term, because each follower's well is tied to its source. The trim DAC at code 16 sinks 8.6 % of the
 signal follower's current at every corner, and that share is in the operating point of A2. The
 small-signal gain from FD to OUTS by .tf (``gain_small_signal``) agrees with A1 A2 within 0.05 %.
@@ -179,9 +185,28 @@ The readout noise is the sum of the kT/C of both holds, the pixel path's thermal
 through the column's first-order response, its flicker noise through the CDS weighting
 4 sin^2(pi f T) with T = 0.9 us between the two samples, the column bias, and the follower pair and
 trim bias after the holds over the readout band. It is an estimate from .noise at the readout
-operating point, because ngspice has no periodic noise analysis. At tt it is 253 uV rms at the
-output, with a conversion gain of 85.9 uV per electron, or 2.95 electrons rms at FD. The per-device
+operating point, because ngspice has no periodic noise analysis. At tt it is 305 uV rms at the
+output, with a conversion gain of 85.8 uV per electron, or 3.55 electrons rms at FD. The per-device
 shares are written to ``contributions.csv`` in each run folder.
+
+The shares, in uV rms at the output, from the same sign-off run:
+
+===================  ======  ======  ======
+share                tt      ss      ff
+===================  ======  ======  ======
+holds, kT/C          119.7   106.9   137.0
+pixel, thermal       140.6   133.4   153.7
+pixel, flicker       65.0    64.1    66.5
+column bias          210.6   195.5   229.0
+followers, thermal   96.0    88.7    108.3
+followers, flicker   7.6     7.3     8.1
+trim bias            33.2    30.1    37.8
+total                305.1   283.5   335.4
+===================  ======  ======  ======
+
+The column bias is the largest share. The sink's gate line has its own diode fed from VBP, which
+keeps the flush's kick on the sink gate off the follower sources and the trim DAC, so the sink
+carries the noise of the input diode, the VBP leg and both mirrors.
 
 ``make test`` runs the model's own tests (``tests/``), among them kT/C from a switch's .noise, the
 doubling of thermal variance under CDS and the refusal of a garbled operating point. The kit's

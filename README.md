@@ -57,60 +57,70 @@ needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under
 
 ## Results
 
-Figures are from the sign-off run of `.ci/run` on a clean clone of this tree (2026-12-22),
+Figures are from the sign-off run of `.ci/run` on a clean clone of this tree (2026-12-23),
 `signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. The drawn core
 (sample_hold, buffer_pair and trim_dac) is simulated as extracted from its layout, and the other
 blocks (pixel, column_load, bias, drivers) as schematics with junction areas and estimated wire loads,
-which signoff labels "schematic". The noise figures come from the model and are estimates from
-.noise. doc/datasheet.rst gives the same table with the model's gain factors.
+which signoff labels "schematic". The wires between the drawn cells are estimated too (5 fF on VR and
+on VS, 4 fF between them, in `spice/locds.sp`). The noise figures come from the model and are
+estimates from .noise. doc/datasheet.rst gives the same table with the model's gain factors.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| transfer_nonlinearity | at most 1.5 % | 0.37 | 0.78 | 0.33 | schematic, extracted core | met |
-| settling | at most 1 mV | 0.0094 | 0.010 | 0.034 | schematic, extracted core | met |
-| supply_current | at most 120 uA at tt | 63.4 | | | schematic, extracted core | met |
-| readout_noise | at most 600 uV rms | 253 | 237 | 278 | model, extracted core | met |
-| readout_noise_stretch | at most 400 uV rms | 253 | 237 | 278 | model, extracted core | met |
-| residual_offset, worst of 40 samples | at most 1.5 mV | 0.44 | 0.48 | 0.82 | schematic, extracted core | met |
-| untrimmed_offset_sigma, 40 samples | reported | 1.27 | | | schematic, extracted core | reported |
-| powerdown_current | at most 100 nA at ff | | | 0.19 | schematic, extracted core | met |
-| wake_time | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
+| transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.39 | 1.14 | 0.29 | schematic, extracted core | met |
+| settling | at most 1 mV | 0.030 | 0.028 | 0.065 | schematic, extracted core | met |
+| supply_current | at most 120 uA at tt | 68.7 | | | schematic, extracted core | met |
+| readout_noise | at most 600 uV rms | 305 | 284 | 335 | model, extracted core | met |
+| readout_noise_stretch | at most 400 uV rms | 305 | 284 | 335 | model, extracted core | met |
+| residual_offset, worst of 40 samples | at most 1.5 mV | 0.39 | 0.47 | 0.60 | schematic, extracted core | met |
+| untrimmed_offset_sigma, 40 samples | reported | 1.18 | | | schematic, extracted core | reported |
+| powerdown_current | at most 100 nA at ff | | | 0.28 | schematic, extracted core | met |
+| wake_time, full rows | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
 | wake_time_stretch | at most 1 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | unmet, gates nothing |
 | wake_time_trim_ends, codes 0 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
-| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.820 | | | schematic, extracted core | met |
-| readout (CDS gain) | at least 0.65 | 0.820 | 0.791 | 0.834 | schematic, extracted core | met |
-| model_agreement | at most 2 % | 0.37 | 0.31 | 0.63 | model against schematic, extracted core | met |
+| wake_time_dark, dark rows at codes 0, 16 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
+| wake_time_long, 30 us power-down, dark and full rows | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
+| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.818 | | | schematic, extracted core | met |
+| readout (CDS gain) | at least 0.65 | 0.818 | 0.788 | 0.832 | schematic, extracted core | met |
+| model_agreement | at most 2 % | 0.12 | 0.0004 | 0.045 | model against schematic, extracted core | met |
 | line_overshoot | at most 100 mV | 67.8 | 69.4 | 65.6 | schematic, extracted core | met |
-| reset_history | at most 1 mV | 0.19 | 0.14 | 0.26 | schematic, extracted core | met |
+| reset_history | at most 1 mV | 0.048 | 0.032 | 0.047 | schematic, extracted core | met |
+| flush_step, codes 0, 16 and 31 | at most 50 uV | 0.92 | 0.51 | 2.73 | schematic, extracted core | met |
 | logic_bench (failures) | 0 | 0 | | | Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus | met |
 | flow_setup_slack, worse of ss and ff Liberty | at least 0 ns | 37.6 | | | OpenROAD, routed | met |
-| flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.108 | | | OpenROAD, routed | met |
+| flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.086 | | | OpenROAD, routed | met |
 | flow_violations | 0 | 0 | | | OpenROAD, routed | met |
 
-The full-scale photocharge, 0.315 fC, puts 0.2 V on FD at tt, and the same charge gives 0.175 V at ss
-and 0.233 V at ff, where the conversion gain differs. Every sweep and row uses that charge.
+Every wake row follows a finished frame of full, full and dark rows and a power-down of one clock
+(30 us for wake_time_long), so the measured frame starts from the state a camera leaves between
+frames. flush_step is the largest excursion of the output over the part of the valid window after
+the flush starts, in a flushed dark row and a flushed full row. The linearity bench calibrates its
+photocharge on a full first row, so the sweep reaches a 0.2 V swing on FD at every corner (0.315 fC
+at tt, 0.360 fC at ss and 0.271 fC at ff), and a run that misses 0.2 V by more than 2 % fails. The
+other benches use 0.315 fC.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the three core cells are DRC-clean in KLayout's
-and Magic's decks and match their schematics, and core_settling, the extracted core fed from a
-column-line source, reads at most 0.0039 mV against 1 mV (ff). The core's cells cover 3209 um2
-(sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac), 7710 um2 in all (bounding boxes).
+and Magic's decks and match their schematics, and core_settling, the extracted core fed from a copy
+of the pixel and column sink written with kit devices, reads at most 0.093 mV against 1 mV (ff).
+The core's cells cover 3228 um2 (sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac),
+7729 um2 in all (bounding boxes).
 
-Five planted faults under `tests/faults/` are caught in the same run: the follower current sources
-drawn four times too wide (supply_current, 180 uA), the column sink drawn an eighth of its width
-(settling, 43.5 mV), the pixel follower's drain on the reset drain line (model_agreement, 72 %), SHS
-decoded one cycle late (logic_bench, 82 failures), and the follower well taps contacted to VSS in the
-layout (LVS of buffer_pair, in `signoff/core.toml`).
+Six planted faults under `tests/faults/` are caught in the same run: the follower current sources
+drawn four times too wide (supply_current, 185 uA), the column sink drawn an eighth of its width
+(settling, 36.1 mV), the pixel follower's drain on the reset drain line (model_agreement, 72 %), the
+column's power-down clamp left out (wake_time, 5.74 us at ff), SHS decoded one cycle late
+(logic_bench, 86 failures), and the follower well taps contacted to VSS in the layout (LVS of
+buffer_pair, in `signoff/core.toml`).
 
 The tests of `make test` run 87 cases, of which two are listed misses: the kit's switch gives 0.862 of
 kT/C from .noise against the 1 % of the test, for the single sample and under CDS. That case stays in
 signoff/pending with its attempts in doc/failures.rst. The crossings of the corners are in
-doc/crossings.rst. signoff/pending lists every open row and every part not built yet, and `.ci/run`
-prints it at the end.
+doc/crossings.rst, from a tree before the present row timing, column clamp and sink diode.
+signoff/pending lists every open row and every part not built yet, among them the parts of the
+whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 898 s of wall time on 8 cores
-on this tree, 862 s on the same circuit before its last clean-up of the model's decks, and 1244 s
-while other simulations shared the machine. All three runs gave the same figures.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 942 s of wall time on 8 cores.
 
 ## Files
 
