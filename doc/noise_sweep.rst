@@ -29,129 +29,129 @@ The length is swept at W = 0.42 um, the narrowest nfet_01v8_lvt in the kit, from
      - note
    * - 0.42
      - 0.15
-     - 2.43
-     - 221.9
+     - 2.78
+     - 254.0
      - 114
-     - 36
-     - 90
+     - 37
+     - 153
      - 120
      - 105
      - 36
      - 1.48
      - 91.4
-     - 0.480
+     - 0.478
      - lowest input, lowest output
    * - 0.42
      - 0.18
-     - 2.57
-     - 227.7
-     - 117
-     - 42
-     - 98
+     - 2.99
+     - 264.3
+     - 118
+     - 43
+     - 166
      - 120
      - 105
      - 36
      - 1.51
      - 88.5
-     - 0.484
+     - 0.481
      -
    * - 0.42
      - 0.25
-     - 2.76
-     - 240.5
+     - 3.25
+     - 283.7
      - 128
-     - 52
-     - 110
+     - 53
+     - 186
      - 120
      - 105
      - 36
      - 1.52
-     - 87.3
-     - 0.499
+     - 87.2
+     - 0.496
      -
    * - 0.42
      - 0.35
-     - 3.01
-     - 258.1
-     - 141
-     - 64
-     - 125
+     - 3.61
+     - 310.1
+     - 142
+     - 65
+     - 212
      - 120
      - 105
      - 36
      - 1.55
-     - 85.9
-     - 0.525
+     - 85.8
+     - 0.521
      - drawn
    * - 0.42
      - 0.5
-     - 3.37
-     - 282.9
-     - 159
-     - 80
-     - 146
+     - 4.13
+     - 346.8
+     - 160
+     - 82
+     - 247
      - 120
      - 105
      - 36
      - 1.59
      - 84.0
-     - 0.559
+     - 0.554
      -
    * - 0.42
      - 0.75
-     - 3.97
-     - 321.3
-     - 185
-     - 103
-     - 177
-     - 121
+     - 4.97
+     - 402.2
+     - 187
+     - 105
+     - 299
+     - 120
      - 105
      - 36
      - 1.65
-     - 81.0
-     - 0.602
+     - 80.9
+     - 0.595
      -
    * - 0.42
      - 1
-     - 4.56
-     - 356.1
-     - 208
-     - 122
-     - 204
-     - 121
+     - 5.80
+     - 451.9
+     - 210
+     - 124
+     - 344
+     - 120
      - 105
      - 36
      - 1.72
      - 78.0
-     - 0.627
+     - 0.618
      -
    * - 0.42
      - 1.5
-     - 6.00
-     - 408.9
-     - 241
-     - 149
-     - 245
-     - 121
-     - 105
-     - 36
-     - 1.95
-     - 68.1
-     - 0.598
-     -
-   * - 0.42
-     - 2
-     - 7.59
-     - 452.0
-     - 268
-     - 169
-     - 278
+     - 7.76
+     - 527.6
+     - 243
+     - 151
+     - 412
      - 120
      - 105
      - 36
-     - 2.20
-     - 59.5
-     - 0.530
+     - 1.95
+     - 67.9
+     - 0.586
+     -
+   * - 0.42
+     - 2
+     - 9.92
+     - 588.6
+     - 269
+     - 171
+     - 467
+     - 120
+     - 105
+     - 36
+     - 2.21
+     - 59.3
+     - 0.516
      -
 
 Width
@@ -178,140 +178,140 @@ The width is swept at the drawn length, L = 0.35 um. The result below gives the 
      - note
    * - 0.42
      - 0.35
-     - 3.01
-     - 258.1
-     - 141
-     - 64
-     - 125
+     - 3.61
+     - 310.1
+     - 142
+     - 65
+     - 212
      - 120
      - 105
      - 36
      - 1.55
-     - 85.9
-     - 0.525
+     - 85.8
+     - 0.521
      - lowest input, drawn
    * - 0.5
      - 0.35
-     - 3.04
-     - 253.7
-     - 139
+     - 3.64
+     - 303.1
+     - 140
      - 59
-     - 121
+     - 205
      - 120
      - 105
      - 36
      - 1.60
-     - 83.4
-     - 0.544
+     - 83.3
+     - 0.540
      -
    * - 0.75
      - 0.35
-     - 3.28
-     - 249.1
-     - 138
+     - 3.89
+     - 295.2
+     - 139
      - 51
-     - 116
-     - 121
+     - 196
+     - 120
      - 105
      - 36
      - 1.76
-     - 76.0
-     - 0.591
+     - 75.9
+     - 0.588
      -
    * - 1
      - 0.35
-     - 3.56
-     - 248.3
-     - 139
+     - 4.21
+     - 293.3
+     - 140
      - 48
-     - 114
-     - 121
+     - 193
+     - 120
      - 105
      - 36
      - 1.93
-     - 69.7
-     - 0.622
-     - lowest output
+     - 69.6
+     - 0.619
+     -
    * - 1.5
      - 0.35
-     - 4.16
-     - 248.6
-     - 140
+     - 4.91
+     - 293.2
+     - 141
      - 46
-     - 114
-     - 121
+     - 193
+     - 120
      - 105
      - 36
      - 2.25
      - 59.7
-     - 0.674
+     - 0.671
      -
    * - 2
      - 0.35
-     - 4.78
-     - 249.1
-     - 141
+     - 5.64
+     - 293.7
+     - 142
      - 45
-     - 114
-     - 121
+     - 193
+     - 120
      - 105
      - 36
      - 2.57
      - 52.1
-     - 0.702
+     - 0.699
      -
    * - 3
      - 0.35
-     - 6.02
-     - 249.7
-     - 142
-     - 44
-     - 114
+     - 7.10
+     - 294.3
+     - 143
+     - 45
+     - 193
      - 121
      - 105
      - 36
      - 3.23
-     - 41.5
-     - 0.730
+     - 41.4
+     - 0.727
      -
    * - 4
      - 0.35
-     - 7.30
-     - 249.1
+     - 8.60
+     - 293.3
      - 142
      - 44
-     - 114
+     - 192
      - 121
      - 105
      - 36
-     - 3.91
+     - 3.92
      - 34.1
-     - 0.740
+     - 0.737
      -
    * - 6
      - 0.35
-     - 9.75
-     - 248.4
-     - 141
+     - 11.48
+     - 292.2
+     - 142
      - 43
-     - 113
+     - 191
      - 121
      - 105
      - 36
      - 5.24
      - 25.5
-     - 0.754
-     -
+     - 0.750
+     - lowest output
 
 Result
 ------
 
 Over length the lowest noise in electrons lies at L = 0.15 um, the shortest length the kit models, so the optimum cannot lie inside the range. The output noise and C_FD both fall as the channel shortens.
 
-The lowest point over length is not drawn. A shorter follower drops more gate-source voltage, and at ss (1.62 V, 0 C) with the flushed reset the column at full swing falls below 0.12 V, the level from which the 5 uA sink is saturated. With XMsf resized as in the sweep, the readout bench at ss reads the column at full swing at 0.070 V for L = 0.15 um, 0.104 V for L = 0.25 um and 0.126 V for L = 0.35 um, and the linearity bench at ss reads 2.02 %, 1.02 % and 0.78 % against the specification's 1.5 % (``signoff sim signoff/locds.toml readout linearity --corner ss``). The follower is drawn at the shortest length that keeps the column above 0.12 V.
+The lowest point over length is not drawn. A shorter follower drops more gate-source voltage, and at ss (1.62 V, 0 C) with the flushed reset the column at full swing falls below 0.12 V, the level from which the 5 uA sink is saturated. With XMsf resized as in the sweep, the readout bench at ss reads the column at full swing at 0.070 V for L = 0.15 um, 0.104 V for L = 0.25 um and 0.126 V for L = 0.35 um. The linearity bench, which scales its photocharge to a 0.2 V swing on FD at the corner, reads 2.76 %, 1.49 % and 1.13 % at ss against the specification's 1.5 % (``signoff sim signoff/locds.toml readout linearity --corner ss``). The follower is drawn at the shortest length that keeps the column above 0.12 V.
 
-Over width at L = 0.35 um the lowest noise in electrons lies at W = 0.42 um, the narrowest width the kit models, so the optimum cannot lie inside the range. It still falls as the width shrinks, because the conversion gain rises faster than the output noise. The output noise alone is lowest at W = 1 um, inside the sweep, with 248.3 uV rms against 258.1 uV rms at the drawn width. There C_FD is 1.93 fF against 1.55 fF, so that noise stands for 3.56 e- rms against 3.01 e- rms, and the follower is drawn at the width of the lowest noise in electrons.
+Over width at L = 0.35 um the lowest noise in electrons lies at W = 0.42 um, the narrowest width the kit models, so the optimum cannot lie inside the range. It still falls as the width shrinks, because the conversion gain rises faster than the output noise. The output noise alone is lowest at W = 6 um, the widest point, with 292.2 uV rms against 310.1 uV rms at the drawn width. There C_FD is 5.24 fF against 1.55 fF, so that noise stands for 11.48 e- rms against 3.61 e- rms, and the follower is drawn at the width of the lowest noise in electrons.
 
-The schematic draws W = 0.42 um and L = 0.35 um, where the model gives 3.01 e- rms and 258.1 uV rms at the output.
+The schematic draws W = 0.42 um and L = 0.35 um, where the model gives 3.61 e- rms and 310.1 uV rms at the output.
 
 This page is written by ``model/sweep.py``, which also writes its figures to ``doc/sweep.csv``. ``make sweep`` reruns it from the project root.

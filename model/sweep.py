@@ -517,13 +517,14 @@ def bias_conclusion(sweep_name, results):
 
 # settling bench runs with XMsink scaled in spice/column_load.sp as in the sweep
 SETTLING = ("The lowest noise is not drawn because of settling. The settling bench with XMsink scaled as in the "
-            "sweep reads 4.96 mV at tt, 4.80 mV at ss and 6.17 mV at ff at 0.25 times the drawn width, against the "
-            "specification's 1 mV. It reads 0.083, 0.133 and 0.062 mV at 0.5 times, 0.021, 0.010 and 0.037 mV at "
-            "0.7 times, and 0.009, 0.010 and 0.034 mV as drawn (``signoff sim signoff/locds.toml settling --corner "
-            "tt``, and the same at ss and ff). The error rises by about two orders of magnitude between half and a "
-            "quarter of the drawn current, so the sink is drawn with a factor of two in hand over the half-width "
-            "point. The readout noise as drawn is well inside the specification's 600 uV and the 400 uV stretch "
-            "goal, so the lower noise of a smaller sink is not needed.")
+            "sweep reads 4.21 mV at tt, 5.25 mV at ss and 4.18 mV at ff at 0.25 times the drawn width, against the "
+            "specification's 1 mV. It reads 0.265, 0.432 and 0.212 mV at 0.5 times, 0.059, 0.127 and 0.097 mV at "
+            "0.7 times, and 0.030, 0.028 and 0.065 mV as drawn (``signoff sim signoff/locds.toml settling --corner "
+            "tt``, and the same at ss and ff). The error rises by about an order of magnitude between half and a "
+            "quarter of the drawn current, and half the current leaves less than half of the 1 mV at ss, so the "
+            "sink is drawn with a factor of two in hand over the half-width point. The readout noise as drawn is "
+            "inside the specification's 600 uV and the 400 uV stretch goal, so the lower noise of a smaller sink "
+            "is not needed.")
 
 
 def sink_reason(results, drawn):
