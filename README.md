@@ -31,10 +31,10 @@ the column, the signal hold with the follower gate it drives, and the PMOS follo
 its source), and the model bench holds it within 2 % of a readout frame on transistors at each corner.
 
 The reset is flushed: the reset drain RD is held low at the end of each row and released at the start
-of the next, so every soft reset starts from an empty FD and no row remembers the previous one. In power-down a clamp
-holds the column at VSS, so the first reset of a frame does not remember how the last frame ended.
-SHS closes together with SHR, so the signal hold makes its step from the power-down level while the
-column still drives the reference hold.
+of the next, so every soft reset starts from an empty FD and no row remembers the previous one. In
+power-down a clamp holds the column at VSS, so the first reset of a frame does not remember how the
+last frame ended. SHS closes together with SHR, so the signal hold makes its step from the power-down
+level while the column still drives the reference hold.
 
 ## Use
 
