@@ -123,7 +123,9 @@ doc/crossings.rst, from a tree before the present row timing, column clamp and s
 signoff/pending lists every open row and every part not built yet, among them the parts of the
 whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 942 s of wall time on 8 cores.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 834 s of wall time on 8 cores
+on this tree, and 942 s on the same circuit before its last documentation changes. Both runs gave the
+same figures.
 
 ## Files
 
