@@ -1,4 +1,4 @@
-locds core settling: the extracted hold, buffers and trim fed from a copy of the pixel and column sink, against the same rows stretched eight times
+locds core settling: the extracted hold, buffers and trim fed from the column's own pixel, sink and drivers, against the same rows stretched eight times
 
 .include ../build/row_timing.inc
 .param trow={row_cycles*tclk} tslowclk={8*tclk} tsrow={row_cycles*tslowclk}
@@ -11,11 +11,9 @@ Vdd VDD 0 {vdd}
 Iref VBP 0 10u
 XMdp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* static power-down pins and trim code 16 through pin resistance
-Vpd pds 0 0
-Rpd pds PD 1k
-Vpdb pdbs 0 {vdd}
-Rpdb pdbs PDB 1k
+* static row select and power-down inputs, and trim code 16, through pin resistance
+Rseli VDD SELI 1k
+Rpdi 0 PDI 1k
 Vt0 t0s 0 0
 Vt4 t4s 0 {vdd}
 Rt0 t0s T0 1k
@@ -24,26 +22,20 @@ Rt2 t0s T2 1k
 Rt3 t0s T3 1k
 Rt4 t4s T4 1k
 
-* column line from a copy of the pixel and the column sink, so that its reset level and source impedance
-* follow process, supply and temperature; devices and sizes of spice/pixel.sp, and the column benches' photodiode
+* column line from the column's own pixel and sink, so that its reset level and source impedance follow
+* process, supply and temperature; the sink's gate comes from a bench diode at 5 uA
+.include ../spice/pixel.sp
+.include ../spice/column_load.sp
+.include ../spice/drivers.sp
 .include photodiode.sp
-XMrst RD RST FD 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
-XMtx FD TX PHOTO 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0 pd=3 ps=0
-XMsf VDD FD SFS 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMsel SFS SEL COL 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=8.58
-xpd PHOTO TX FD Q 0 photodiode vpin=0.4
+xpix VDD RD RST TX SEL PHOTO COL 0 pixel
+xpd PHOTO TX xpix.fd Q 0 photodiode vpin=0.4
+xload COL VBN PD PDB 0 column_load
 Ccol COL 0 2p
 
-* sink, pass gate and NMOS diode of spice/column_load.sp and spice/bias.sp, at the bench's 5 uA
 Ibn VDD VBN 5u
 XMdn VBN VBN 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMpass VBN VDD GATE 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsink COL GATE 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Cwvbn VBN 0 20f
-
-* row select held on, as it is through a frame
-Rsel VDD SEL 1k
-Cwsel SEL 0 15f
 
 * photocharge of a full row in fC, loaded before each transfer of rows 1 and 3
 .param qfull=0.315 qfast={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
@@ -81,24 +73,16 @@ Rrst rsts RSTI 1k
 Rrd rds RDI 1k
 Rtx txs TXI 1k
 
-* pixel line drivers of spice/drivers.sp
-XMrst1n RSTB RSTI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrst1p RSTB RSTI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMrst2n RST RSTB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrst2p RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMrd1n RDB RDI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrd1p RDB RDI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMrd2n RD RDB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrd2s RD RDB RDU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrd2p RDU 0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtx1n TXB TXI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtx1p TXB TXI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMtx2p TX TXB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtx2s TX TXB TXD 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtx2n TXD VDD 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the column's line drivers, with the wire loads of the top level
+xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI RST RD TX SEL SHR SHS PD PDB 0 drivers
 Cwrst RST 0 15f
 Cwrd RD 0 15f
 Cwtx TX 0 15f
+Cwsel SEL 0 15f
+Cwshr SHR 0 10f
+Cwshs SHS 0 10f
+Cwpd PD 0 20f
+Cwpdb PDB 0 20f
 
 * SHR and SHS windows of each row
 Vshr shrs 0 PWL(0 0
@@ -117,18 +101,6 @@ Vshs shss 0 PWL(0 0
 + {slow3+shs_first*tslowclk} 0 {slow3+shs_first*tslowclk+1n} {vdd} {slow3+shs_end*tslowclk} {vdd} {slow3+shs_end*tslowclk+1n} 0)
 Rshr shrs SHRI 1k
 Rshs shss SHSI 1k
-
-* two inverters for each hold control, sized as the column's drivers
-XMshr1n SHRB SHRI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMshr1p SHRB SHRI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMshr2n SHR SHRB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMshr2p SHR SHRB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMshs1n SHSB SHSI 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMshs1p SHSB SHSI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMshs2n SHS SHSB 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMshs2p SHS SHSB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwshr SHR 0 10f
-Cwshs SHS 0 10f
 
 xsh COL SHR SHS VR VS 0 sample_hold
 xbuf VDD VR VS OUTR OUTS VBP PD PDB 0 buffer_pair
@@ -150,14 +122,14 @@ Couts OUTS 0 1p
 .meas tran full8 avg v(cds) from={slow3+78*tslowclk} to={slow3+79*tslowclk}
 
 * FD as each hold opens
-.meas tran fdr_dark1 find v(fd) at={row2+shr_end*tclk}
-.meas tran fds_dark1 find v(fd) at={row2+shs_end*tclk}
-.meas tran fdr_full1 find v(fd) at={row3+shr_end*tclk}
-.meas tran fds_full1 find v(fd) at={row3+shs_end*tclk}
-.meas tran fdr_dark8 find v(fd) at={slow2+shr_end*tslowclk}
-.meas tran fds_dark8 find v(fd) at={slow2+shs_end*tslowclk}
-.meas tran fdr_full8 find v(fd) at={slow3+shr_end*tslowclk}
-.meas tran fds_full8 find v(fd) at={slow3+shs_end*tslowclk}
+.meas tran fdr_dark1 find v(xpix.fd) at={row2+shr_end*tclk}
+.meas tran fds_dark1 find v(xpix.fd) at={row2+shs_end*tclk}
+.meas tran fdr_full1 find v(xpix.fd) at={row3+shr_end*tclk}
+.meas tran fds_full1 find v(xpix.fd) at={row3+shs_end*tclk}
+.meas tran fdr_dark8 find v(xpix.fd) at={slow2+shr_end*tslowclk}
+.meas tran fds_dark8 find v(xpix.fd) at={slow2+shs_end*tslowclk}
+.meas tran fdr_full8 find v(xpix.fd) at={slow3+shr_end*tslowclk}
+.meas tran fds_full8 find v(xpix.fd) at={slow3+shs_end*tslowclk}
 
 * column at the end of SHR in the dark row and at the end of SHS in the full row
 .meas tran col_reset find v(col) at={row2+shr_end*tclk}

@@ -44,7 +44,7 @@ first-row error, dark rows, mV (wake_dark)      0.0071        0.0033        0.00
 flush_step_uv, codes 0, 16 and 31 (flush)       2.37          2.12          0.69          <= 50
 powerdown_current_na (powerdown)                0.20          0.28          0.023         <= 100
 readout_noise_uv (model, estimate)              323.8         320.4         296.4         <= 600
-core settling_error_mv (core_settling)          0.084         0.111         0.014         <= 1
+core settling_error_mv (core_settling)          0.084         0.111         0.015         <= 1
 =============================================== ============= ============= ============= =========
 
 The model agrees with the readout frame within 0.086 % at the three crossings. The tightest figure is

@@ -430,9 +430,9 @@ Core settling source at the tt level
 ------------------------------------
 
 The core settling bench fed the core from VDD - 1.2 V, which is 0.78 V at ff, while the column
-resets to 0.817 V there. The bench now drives the column from a copy of the pixel, its drivers and
-the column sink written with kit devices, so the reset level and the source impedance follow the
-corner (0.5252 V, 0.2714 V and 0.8176 V at tt, ss and ff against 0.5254 V, 0.2729 V and 0.8165 V in
+resets to 0.817 V there. The bench now drives the column from the column's own pixel, drivers and
+column sink (the subcircuits of spice/), so the reset level and the source impedance follow the
+corner (0.5253 V, 0.2714 V and 0.8177 V at tt, ss and ff against 0.5254 V, 0.2729 V and 0.8165 V in
 the readout bench). FD leaks about 0.33 mV/us at ff and 70 C, and the slow rows wait eight times
 longer between the samples, so the error is taken against a line through FD, as in the settling
 bench.

@@ -58,7 +58,8 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     directory = Path(directory)
     netlist = Path(netlist_path).read_text()
     models = decks.device_models(netlist)
-    loads = decks.wire_loads(TOP_LEVEL.read_text())
+    top_level = TOP_LEVEL.read_text()
+    loads = decks.wire_loads(top_level)
 
     # reset level
     spice.run(directory, "reset", decks.reset_deck(header, netlist_path, loads))
@@ -86,7 +87,7 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     check_level(sample, "vr", reset["vr"])
     # VR's coupling inside the drawn cells and along its estimated wire in the top level
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())
-    c_coupled += sum(decks.coupling(TOP_LEVEL.read_text(), ("locds",), "vr", SIGNAL_NETS).values())
+    c_coupled += sum(decks.coupling(top_level, ("locds",), "vr", SIGNAL_NETS).values())
     result.update(figures.gain_figures(sample, c_coupled))
 
     if compare:

@@ -104,8 +104,8 @@ at tt, 0.360 fC at ss and 0.271 fC at ff), and a run that misses 0.2 V by more t
 other benches use 0.315 fC.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the three core cells are DRC-clean in KLayout's
-and Magic's decks and match their schematics, and core_settling, the extracted core fed from a copy
-of the pixel and column sink written with kit devices, reads at most 0.093 mV against 1 mV (ff).
+and Magic's decks and match their schematics, and core_settling, the extracted core fed from the column's
+own pixel, column sink and drivers (the subcircuits of spice/), reads at most 0.093 mV against 1 mV (ff).
 The core's cells cover 3228 um2 (sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac),
 7729 um2 in all (bounding boxes).
 
