@@ -123,9 +123,10 @@ doc/crossings.rst, from a tree before the present row timing, column clamp and s
 signoff/pending lists every open row and every part not built yet, among them the parts of the
 whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 834 s of wall time on 8 cores
-on this tree, and 942 s on the same circuit before its last documentation changes. Both runs gave the
-same figures.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 900 s of wall time on 8 cores
+on this tree. Two earlier clean runs on the same circuit took 834 s and 942 s and gave the same
+figures, except core_settling, which moved by at most 0.4 uV when its bench took the column's own
+subcircuits in place of copies of their devices.
 
 ## Files
 
