@@ -35,7 +35,7 @@ Vrstn rstn 0 PWL(0 0 120n 0 121n {vdd})
 Vstart start next PWL(0 0 {twake-tclk+10n} 0 {twake-tclk+11n} {vdd} {twake+tclk} {vdd} {twake+tclk+1n} 0
 + {tslow+2*tclk} 0 {tslow+2*tclk+1n} {vdd})
 Vnext next 0 PWL(0 0 {tnext-tclk+10n} 0 {tnext-tclk+11n} {vdd} {tnext+tclk} {vdd} {tnext+tclk+1n} 0)
-xseq clk rstn start RSTI RDI TXI SELI SHRI SHSI PDI sequencer vdd={vdd}
+xseq clk rstn start RSTI RDI TXI SELI SHRI SHSI PDI BHI sequencer vdd={vdd}
 
 * static trim pins through a source resistance
 Vt0 t0s 0 {vdd*(code-2*floor(code/2))}
@@ -49,7 +49,7 @@ Rt2 t2s T2 1k
 Rt3 t3s T3 1k
 Rt4 t4s T4 1k
 
-xdut VDD 0 IBIAS PDI RSTI RDI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
+xdut VDD 0 IBIAS PDI RSTI RDI TXI SELI SHRI SHSI BHI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
 xpd PHOTO xdut.tx xdut.xpix.fd Q 0 photodiode vpin={vpin}
 
 * CDS output probe

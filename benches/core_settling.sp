@@ -14,6 +14,8 @@ XMdp VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 * static row select and power-down inputs, and trim code 16, through pin resistance
 Rseli VDD SELI 1k
 Rpdi 0 PDI 1k
+* the bench diodes carry no bias hold
+Rbhi 0 BHI 1k
 Vt0 t0s 0 0
 Vt4 t4s 0 {vdd}
 Rt0 t0s T0 1k
@@ -74,7 +76,7 @@ Rrd rds RDI 1k
 Rtx txs TXI 1k
 
 * the column's line drivers, with the wire loads of the top level
-xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI RST RD TX SEL SHR SHS PD PDB 0 drivers
+xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI BHI RST RD TX SEL SHR SHS PD PDB BH BHB 0 drivers
 Cwrst RST 0 15f
 Cwrd RD 0 15f
 Cwtx TX 0 15f

@@ -163,7 +163,7 @@ def deck_start(title, header, netlist):
 
 
 def supplies():
-    return ["Vdd vdd 0 {vdd}", f"Ibias vdd ibias {IBIAS}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}"]
+    return ["Vdd vdd 0 {vdd}", f"Ibias vdd ibias {IBIAS}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}", "Vbh bh 0 0", "Vbhb bhb 0 {vdd}"]
 
 
 def wires(loads, nodes):
@@ -271,7 +271,7 @@ def logic_input(name, node, edges):
 
 PIXEL_PATH = [
     "xload col vbn pd pdb 0 column_load",
-    "xbias vdd ibias pd pdb vbn vbp 0 bias",
+    "xbias vdd ibias pd pdb bh bhb vbn vbp 0 bias",
     "xsh col shr shs vr vs 0 sample_hold",
     f"Ccol col 0 {C_COLUMN:g}",
 ]
@@ -308,7 +308,8 @@ def reset_deck(header, netlist, loads):
         *logic_input("seli", "seli", [(0, 1)]),
         *logic_input("shsi", "shsi", [(0, 0)]),
         *logic_input("pdi", "pdi", [(0, 0)]),
-        "xdrv vdd rsti rdi txi seli shri shsi pdi rst rd tx sel shr shs pd_line pdb_line 0 drivers",
+        *logic_input("bhi", "bhi", [(0, 0)]),
+        "xdrv vdd rsti rdi txi seli shri shsi pdi bhi rst rd tx sel shr shs pd_line pdb_line bh_line bhb_line 0 drivers",
         "xpix vdd rd rst tx sel photo col 0 pixel",
         *PIXEL_PATH,
         *wires(loads, ["rst", "rd", "tx", "sel", "shr", "shs", "vr", "vs", "vbn", "vbp"]),
@@ -367,7 +368,7 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
         f"Vcol col 0 {col_level:.6f}",
         *trim_pins(),
         "xsh col shr shs vr vs 0 sample_hold",
-        "xbias vdd ibias pd pdb vbn vbp 0 bias",
+        "xbias vdd ibias pd pdb bh bhb vbn vbp 0 bias",
         *FOLLOWER_PAIR,
         *wires(loads, ["vr", "vs", "vbn", "vbp", "outr", "outs"]),
         *held_nodes(nodes),

@@ -13,7 +13,8 @@ module sequencer #(
     output logic sel,
     output logic shr,
     output logic shs,
-    output logic pd
+    output logic pd,
+    output logic bh
 );
 
     localparam int ROW_LENGTH  = 80;
@@ -85,6 +86,10 @@ module sequencer #(
     // row of a frame has none, so RST never falls on an empty FD and kicks it below VSS.
     assign flush_next = (cycle_next >= FLUSH_FIRST) && (row_next != ROW_WIDTH'(ROWS - 1));
 
+    // The bias lines are held on their gates (bh high) from the end of the reset to the end of the row, so
+    // both samples and the valid window see one frozen bias and its noise cancels under CDS. They are
+    // refreshed from their diodes through the wake and in each row's reset cycles.
+
     // Outputs are decoded from the next state and registered, so every
     // line changes on the clock edge that starts its cycle and never glitches.
     always_ff @(posedge clk or negedge rst_n) begin
@@ -99,6 +104,7 @@ module sequencer #(
             shr   <= 1'b0;
             tx    <= 1'b0;
             shs   <= 1'b0;
+            bh    <= 1'b0;
         end else begin
             state <= state_next;
             cycle <= cycle_next;
@@ -110,6 +116,7 @@ module sequencer #(
             shr   <= (state_next == READ) && (cycle_next >= SHR_FIRST) && (cycle_next <= SHR_LAST);
             tx    <= (state_next == READ) && (cycle_next >= TX_FIRST) && (cycle_next <= TX_LAST);
             shs   <= (state_next == READ) && (cycle_next >= SHS_FIRST) && (cycle_next <= SHS_LAST);
+            bh    <= (state_next == READ) && (cycle_next > RESET_LAST);
         end
     end
 

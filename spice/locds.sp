@@ -1,10 +1,10 @@
 * locds column: blocks wired, with estimated wire loads
 
-.subckt locds VDD VSS IBIAS PDI RSTI RDI TXI SELI SHRI SHSI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS
-xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI RST RD TX SEL SHR SHS PD PDB VSS drivers
+.subckt locds VDD VSS IBIAS PDI RSTI RDI TXI SELI SHRI SHSI BHI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS
+xdrv VDD RSTI RDI TXI SELI SHRI SHSI PDI BHI RST RD TX SEL SHR SHS PD PDB BH BHB VSS drivers
 xpix VDD RD RST TX SEL PHOTO COL VSS pixel
 xload COL VBN PD PDB VSS column_load
-xbias VDD IBIAS PD PDB VBN VBP VSS bias
+xbias VDD IBIAS PD PDB BH BHB VBN VBP VSS bias
 xsh COL SHR SHS VR VS VSS sample_hold
 xbuf VDD VR VS OUTR OUTS VBP PD PDB VSS buffer_pair
 xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 VSS trim_dac
@@ -19,6 +19,8 @@ Cwshr SHR VSS 10f
 Cwshs SHS VSS 10f
 Cwpd PD VSS 20f
 Cwpdb PDB VSS 20f
+Cwbh BH VSS 10f
+Cwbhb BHB VSS 10f
 * bias lines
 Cwvbn VBN VSS 20f
 Cwvbp VBP VSS 20f

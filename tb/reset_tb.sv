@@ -12,15 +12,15 @@ module reset_tb;
     logic clk;
     logic rst_n;
     logic start = 1'bz;
-    logic rst, rd, tx, sel, shr, shs, pd;
-    logic [6:0] lines;
+    logic rst, rd, tx, sel, shr, shs, pd, bh;
+    logic [7:0] lines;
 
     sequencer #(.LEAD(LEAD), .ROWS(ROWS)) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
-        .rst(rst), .rd(rd), .tx(tx), .sel(sel), .shr(shr), .shs(shs), .pd(pd)
+        .rst(rst), .rd(rd), .tx(tx), .sel(sel), .shr(shr), .shs(shs), .pd(pd), .bh(bh)
     );
 
-    assign lines = {pd, sel, rst, rd, tx, shr, shs};
+    assign lines = {pd, sel, rst, rd, tx, shr, shs, bh};
 
     bit running = 0;
 
@@ -36,7 +36,7 @@ module reset_tb;
 
     task automatic sample(string when);
         samples++;
-        for (int i = 0; i < 7; i++) begin
+        for (int i = 0; i < 8; i++) begin
             if ($isunknown(lines[i])) begin
                 unknown++;
                 if (unknown <= 20)

@@ -25,24 +25,25 @@ module sequencer_tb;
         logic tx;
         logic shr;
         logic shs;
+        logic bh;
     } lines_t;
 
-    // pd sel rst rd tx shr shs
-    localparam lines_t POWER_DOWN = 7'b1001000;
-    localparam lines_t FLUSHED = 7'b0110000;
+    // pd sel rst rd tx shr shs bh
+    localparam lines_t POWER_DOWN = 8'b10010000;
+    localparam lines_t FLUSHED = 8'b01100000;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic start = 1'b0;
-    logic rst, rd, tx, sel, shr, shs, pd;
+    logic rst, rd, tx, sel, shr, shs, pd, bh;
     lines_t observed;
 
     sequencer #(.LEAD(LEAD), .ROWS(ROWS)) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
-        .rst(rst), .rd(rd), .tx(tx), .sel(sel), .shr(shr), .shs(shs), .pd(pd)
+        .rst(rst), .rd(rd), .tx(tx), .sel(sel), .shr(shr), .shs(shs), .pd(pd), .bh(bh)
     );
 
-    assign observed = {pd, sel, rst, rd, tx, shr, shs};
+    assign observed = {pd, sel, rst, rd, tx, shr, shs, bh};
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -95,6 +96,7 @@ module sequencer_tb;
         lines.tx = cycle >= TX_FROM && cycle <= TX_TO;
         lines.shr = cycle >= SHR_FROM && cycle <= SHR_TO;
         lines.shs = cycle >= SHS_FROM && cycle <= SHS_TO;
+        lines.bh = cycle > RESET_TO;
         return lines;
     endfunction
 
@@ -106,12 +108,12 @@ module sequencer_tb;
 
     task automatic compare(string when);
         lines_t expected;
-        logic [6:0] difference;
+        logic [7:0] difference;
 
         expected = predict(position);
         difference = observed ^ expected;
         samples++;
-        for (int i = 0; i < 7; i++) begin
+        for (int i = 0; i < 8; i++) begin
             if (difference[i] !== 1'b0) begin
                 mismatches++;
                 if ($isunknown(observed[i]))
@@ -125,12 +127,13 @@ module sequencer_tb;
 
     function automatic string line_name(int index);
         case (index)
-            0: return "shs";
-            1: return "shr";
-            2: return "tx";
-            3: return "rd";
-            4: return "rst";
-            5: return "sel";
+            0: return "bh";
+            1: return "shs";
+            2: return "shr";
+            3: return "tx";
+            4: return "rd";
+            5: return "rst";
+            6: return "sel";
             default: return "pd";
         endcase
     endfunction
