@@ -5,7 +5,7 @@ CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp build/row_timing.inc
 
-.PHONY: all rtl layout layout-plot frame test check crossings sweep gmid plots plotting clean
+.PHONY: all rtl layout layout-plot frame test check crossings sweep gmid plots plotting clean noise-check
 
 all: rtl layout frame
 
@@ -18,6 +18,10 @@ build/sequencer.vvp: rtl/sequencer.sv
 build/sequencer_rows11.vvp: rtl/sequencer.sv
 	mkdir -p build
 	iverilog -g2012 -P sequencer.ROWS=11 -o $@ $<
+
+build/sequencer_rows21.vvp: rtl/sequencer.sv
+	mkdir -p build
+	iverilog -g2012 -P sequencer.ROWS=21 -o $@ $<
 
 # the benches take the row timing from the sequencer
 build/row_timing.inc: rtl/sequencer.sv model/timing.py
@@ -52,6 +56,10 @@ crossings: rtl layout
 		for bench in $(crossing_benches); do $(SIGNOFF) sim crossings/locds.toml $$bench --corner $$corner || exit 1; done; \
 		$(SIGNOFF) sim crossings/core.toml core_settling --corner $$corner || exit 1; \
 	done
+
+# readout noise in the time domain, outside CI; GROUPS lists the groups also run alone (pixel sink bias follower trim)
+noise-check: rtl layout build/sequencer_rows21.vvp
+	NOISE_GROUPS="$(or $(GROUPS),bias)" $(SIGNOFF) sim checks/noise.toml noise_check --corner $(CORNER)
 
 sweep: rtl
 	$(PYTHON) -m model.sweep
