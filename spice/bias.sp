@@ -5,34 +5,44 @@
 XMsw IBIAS PDB VBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input diode, the same device as the column sink
 XMdi VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBP leg, 10 uA, so VBP slews its 1 pF of source gates down in about 0.15 us at wake
+* VBP leg, 10 uA, so VBP slews its source gates down soon after the wake
 XMleg VBPD VBI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * PMOS diode, half a follower source
 XMdp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* The sink's gate line gets its own diode, fed from VBP. When the flush takes the column to its floor, the
-* sink leaves saturation and kicks its gate by about a millivolt. On a VBN shared with the VBP leg that kick
-* reached the follower sources and the trim DAC, and stepped the output by up to 0.14 mV at codes 0 and 31.
-* 5 uA, a quarter of a follower source
-XMsrc VBND VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sink diode, the same device as the column sink
-XMdn VBND VBND VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* VBP hold
+* The bias chain's noise reached the column through the follower sources and through the sink, about half of
+* the readout noise. While BH is high, from the end of each row's reset to the end of the row, VBP floats on
+* the gates it drives, so both samples see one frozen VBP and the noise of the input diode, the leg and the
+* PMOS diode cancels under CDS. The wake and each row's reset refresh it. The switch is a transmission gate of
+* lvt devices, because VBP falls to about 0.55 V at ss and 1.62 V and rises to about 1.2 V at ff and 1.98 V,
+* where a single device of either type barely turns on.
+XMhpn VBPD BHB VBP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhpp VBPD BH VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias hold
-* The diodes' noise reaches the column through the sink and the follower sources, half of the readout noise.
-* While BH is high both lines are held on the gates they drive, from the end of the reset to the end of the
-* row, so both samples see one frozen bias and its noise cancels under CDS. Each row's reset refreshes them.
-* VBN at about 0.6 V passes an NMOS with its gate at VDD; VBP sits about 0.8 V below VDD, so its switch is
-* an lvt PMOS, off in power-down with both ends pulled to VDD. Minimum channels keep the charge that each
-* switch leaves on its line below a millivolt.
-XMhn VBND BHB VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMhp VBPD BH VBP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The held sink gate follows the column through the sink's gate-drain capacitance, which lowered the CDS gain
-* by 3.5 % with the gate alone. 0.5 pF cuts that to 0.9 % and still lets row 1 settle after the wake.
-XCh VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* sink gate line
+* VBN stays on its diode, because a held sink gate follows the column through the sink's gate-drain
+* capacitance, which grows as the sink nears the edge of saturation at full swing: the held line took
+* transfer_nonlinearity at ss from 1.14 % to 1.55 %, and a hold large enough to cure it slowed the wake.
+* The diode and its PMOS feed run at six times the sink's current on the held VBP instead, so their noise
+* reaches the sink six times weaker in power. The flush's kick on the sink gate stays off VBP, as before.
+* 30 uA from the held VBP, six quarters of a follower source
+XMsrc1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsrc2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsrc3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsrc4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsrc5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsrc6 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sink diode, six of the column sink's devices
+XMdn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdn2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdn4 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdn5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMdn6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* power-down: both NMOS gate lines to VSS, VBP to VDD, through the hold switches, which are on
+* power-down: both NMOS gate lines to VSS, VBP to VDD through its hold switch, which is on
 XMoffi VBI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMoffn VBND PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMoffp VBPD PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends bias
