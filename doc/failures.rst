@@ -443,3 +443,49 @@ A parameter that signoff did not see
 signoff refused the wake bench's ``tpd`` at first, saying that the deck never uses it. Its scan of
 the deck stops at a space inside a brace expression, and ``max(1, floor(...))`` had one. The space
 was removed, and the deck is otherwise unchanged.
+
+Bias hold switches too weak at ss
+---------------------------------
+
+The first bias hold used single switches, an nfet_01v8 of 0.42/0.15 on VBN and a pfet_01v8_lvt of
+1/0.35 on VBP. The wake bench at ss read 9.74 us, with row 1 181 mV and row 2 1.4 mV off the settled
+output (``signoff sim signoff/locds.toml wake --corner ss``). VBN sits near 0.7 V and VBP near
+0.55 V at ss, 1.62 V and 0 C, where neither device turns on well, so the lines never reached their
+diodes in the refresh. Transmission gates of lvt devices (nfet 2/0.15 and pfet 2/0.35) brought the
+same run to 1.74 us with row 1 0.24 mV off.
+
+Held sink gate compresses full-scale rows at ss
+-----------------------------------------------
+
+With both bias lines held, transfer_nonlinearity at ss rose from 1.14 % to 1.55 % (linearity bench).
+A held sink gate floats with the column through the sink's gate-drain capacitance, which grows from
+2 fF at the reset level to 40 fF as the sink nears the edge of saturation at full swing (.op of the
+sample deck at ss), so the sink current falls at the top of the sweep. At tt the held gate also
+lowered the CDS gain from 0.818 to 0.789.
+
+====================================================  ============  ==============  ============
+attempt                                               gain at tt    linearity, ss   wake, ss
+====================================================  ============  ==============  ============
+VBN and VBP held, no hold capacitor                   0.789                         9.74 us
+VBN held on 0.5 pF MIM, VBP held                      0.811         1.55 %          1.74 us
+VBN held on 1 pF MIM, VBP held                        0.815         1.40 %          5.74 us
+VBN held on 2 pF MIM, VBP held                                      run failed      9.74 us
+VBN on its diode, VBP held                                          1.14 %
+VBN on a sixfold diode fed from the held VBP                        1.18 %          1.74 us
+====================================================  ============  ==============  ============
+
+A hold large enough to cure the compression needs too long to charge from the 5 uA feed at the wake.
+The 2 pF linearity run stopped on a division by zero, because its first row missed the 0.2 V swing.
+VBN therefore stays on its diode, and the diode with its PMOS feed runs at six times the sink's
+current, fed from the held VBP, so their noise reaches the sink six times weaker in power. The cost
+is 26 uA of supply (95.2 uA at tt, supply bench).
+
+Held VBP drooped at ff
+----------------------
+
+With VBP held, the settling bench at ff read 20.9 mV against 1 mV, and the dark output of a 4 us row
+moved from -0.3 mV to -4.1 mV (``signoff sim signoff/locds.toml settling --corner ff``). The local
+VBP pull-up in buffer_pair, a 0.84/0.15 pfet with its gate at VDD, leaks 1.9 nA at ff and 70 C with
+0.75 V across it (.op of the lone device), and the held line drooped through the eight times longer
+rows of the stretched reference. At 0.5 um the same device leaks 0.18 pA, and the run reads 0.070 mV.
+The pull-up is drawn 0.5 um long in buffer_pair.

@@ -315,7 +315,7 @@ def buffer_pair():
             strap(cell, strip, base, tracks_mid[net])
             vias[net].append(strip)
     tap_bar(cell, source_row.x0, source_row.x1, tapped, "n", source_row.sd[::2])
-    pullup = Mos(cell, source_row.x1 + 1.5, base, 0.84, 0.15, 1, "p", sd=0.9)
+    pullup = Mos(cell, source_row.x1 + 1.5, base, 0.84, 0.5, 1, "p", sd=0.9)
     pullup.gates(cell, [0], -1, met1_to=tracks_mid["PDB"])
     vias["PDB"] += pullup.gate
     strap(cell, pullup.sd[0], base + 0.84, tracks_top["VDD"])

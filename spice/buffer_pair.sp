@@ -46,7 +46,8 @@ XMcs2 OUTS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2 as=2.5 pd=10.4 ps=1
 XMcs3 OUTS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2 as=2.5 pd=10.4 ps=13
 XMcs4 OUTS VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2 as=2.5 pd=10.4 ps=13
 * local VBP pull-up and output clamps in power-down
-XMoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.756 as=0.756 pd=3.48 ps=3.48
+* VBP floats on its gates through most of each row, and a 0.15 um pull-up leaked 1.9 nA onto it at ff and 70 C
+XMoffp VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.756 as=0.756 pd=3.48 ps=3.48
 XMclr OUTR PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.084 pd=1.64 ps=0.82
 XMcls OUTS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.168 as=0.084 pd=1.64 ps=0.82
 .ends buffer_pair
