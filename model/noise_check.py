@@ -355,6 +355,13 @@ def model_figures(result):
     return figures, names
 
 
+def fallback(group, figures, names):
+    """whether a group's model figure was read under a name of other content"""
+    if group == "pixel":
+        return "pixel" in figures and "sink" not in figures
+    return group in FALLBACK_NOTES and names.get(group) not in (None, MODEL_FIGURES[group][0])
+
+
 def model_injected(figures):
     """(uV, how): the model's thermal figure without its hold share, or the group shares' root sum square"""
     if "thermal" in figures:
@@ -588,8 +595,7 @@ def corner_section(corner, day, check, figures, names, facts, runs):
         rows.append([group, str(facts["sources"][group]), measured_text, interval, model_cell(figures, names, group)])
     lines += [""] + rst_table(["group", "sources", "sigma (uV)", "95 % interval (uV)", "model (uV)"], rows)
     notes = [f"The model's {group} figure is {FALLBACK_NOTES[group]} ({names[group]})."
-             for group in FALLBACK_NOTES if group in names and names[group] == MODEL_FIGURES[group][1]
-             and MODEL_FIGURES[group][0] != MODEL_FIGURES[group][1]]
+             for group in GROUP_ORDER if fallback(group, figures, names)]
     if notes:
         lines += [""] + [" ".join(notes)]
     lines += [""]
