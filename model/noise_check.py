@@ -7,6 +7,7 @@ the differences.
 """
 
 import datetime
+import json
 import math
 import os
 import re
@@ -209,6 +210,11 @@ class Column:
         if outer not in self.top_ports:
             return f"xdut.{outer}"
         return self.column_nets[self.top_ports.index(outer)]
+
+    def held_out(self):
+        """instances of the bias hold switches, which get no source"""
+        return [f"{cell}.{instance}" for cell in GROUPS for instance, _, nets, _ in transistors(self.cells, cell)
+                if nets[1] in HOLD_GATES.get(cell, ())]
 
     def devices(self):
         """[(group, cell, instance, model, nodes, line)] of the injected transistors"""
@@ -420,7 +426,7 @@ class Check:
         return summed
 
     def run(self, configurations):
-        """{configuration: [differences]}, the model's result and the run's facts"""
+        """run every frame and the model; the model's result and the run's facts"""
         started = time.time()
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             # The noiseless frame keeps every source at zero, so its time steps meet the same breakpoints as
@@ -428,40 +434,64 @@ class Check:
             bare = pool.submit(self.run_frame, "bare", 1, FRAME_ROWS, {}, [], self.probes)
             clean = pool.submit(self.run_frame, "noiseless", 1, FRAME_ROWS, {})
             model = pool.submit(self.run_model)
-            pending = {}
+            pending = []
             try:
-                bare_readings, levels = bare.result()
+                _, levels = bare.result()
                 summed = self.size(levels)
                 for configuration in configurations:
                     members = GROUP_ORDER if configuration == "all" else (configuration,)
                     gains = {key: transconductance(psd) for key, psd in summed.items() if key[0] in members}
-                    pending[configuration] = [pool.submit(self.run_frame, f"{configuration}/seed{seed}", seed,
-                                                          FRAME_ROWS, gains) for seed in seeds(self.runs)]
-                reference, _ = clean.result()
-                differences = {}
-                for configuration, futures in pending.items():
-                    differences[configuration] = []
-                    for future in futures:
-                        readings, _ = future.result()
-                        differences[configuration] += [noisy - quiet for noisy, quiet in zip(readings[1:], reference[1:])]
+                    pending += [pool.submit(self.run_frame, f"{configuration}/seed{seed}", seed, FRAME_ROWS, gains)
+                                for seed in seeds(self.runs)]
+                for future in [clean, *pending]:
+                    future.result()
                 result = model.result()
             except BaseException:
                 # frames not yet started are dropped, so a failed run ends the check once the running ones finish
-                for futures in pending.values():
-                    for future in futures:
-                        future.cancel()
+                for future in pending:
+                    future.cancel()
                 raise
-        floor = [quiet - plain for quiet, plain in zip(reference[1:], bare_readings[1:])]
-
         children = os.times()
-        facts = {
-            "wall_minutes": (time.time() - started) / 60.0,
-            "cpu_hours": (children.children_user + children.children_system) / 3600.0,
-            "floor_uv": 1e6 * float(np.std(floor, ddof=1)),
-            "sources": {group: sum(1 for key, psd in summed.items() if key[0] == group and psd > 0)
-                        for group in GROUP_ORDER},
-        }
-        return differences, result, facts
+        facts = {"wall_minutes": (time.time() - started) / 60.0,
+                 "cpu_hours": (children.children_user + children.children_system) / 3600.0,
+                 "day": datetime.date.today().isoformat(), "runs": self.runs}
+        (self.folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+        (self.folder / "run.json").write_text(json.dumps(facts, indent=1) + "\n")
+        return result, facts
+
+    def readings(self, name, rows=FRAME_ROWS):
+        try:
+            log = (self.folder / name / "frame.log").read_text()
+        except OSError as error:
+            raise SimulationError(f"{name}: {error}") from None
+        return [measured(log, f"cds{row}") for row in range(rows)]
+
+    def collect(self, configurations, runs):
+        """{configuration: [differences]} over the counted rows, and the numerical floor in uV, from the frames' logs"""
+        reference = self.readings("noiseless")
+        bare = self.readings("bare")
+        differences = {}
+        for configuration in configurations:
+            differences[configuration] = []
+            for seed in seeds(runs):
+                readings = self.readings(f"{configuration}/seed{seed}")
+                differences[configuration] += [noisy - quiet for noisy, quiet in zip(readings[1:], reference[1:])]
+        floor = [quiet - plain for quiet, plain in zip(reference[1:], bare[1:])]
+        return differences, 1e6 * float(np.std(floor, ddof=1))
+
+    def source_counts(self):
+        """{group: sources with a noise current} from sources.csv"""
+        counts = {group: 0 for group in GROUP_ORDER}
+        try:
+            lines = (self.folder / "sources.csv").read_text().splitlines()[1:]
+        except OSError as error:
+            raise SimulationError(f"sources.csv: {error}") from None
+        for line in lines:
+            fields = line.split(",")
+            if len(fields) != 5 or fields[0] not in counts:
+                raise SimulationError(f"sources.csv: unreadable line {line!r}")
+            counts[fields[0]] += float(fields[3]) > 0
+        return counts
 
     def run_model(self):
         folder = self.folder / "model"
@@ -540,9 +570,9 @@ share. A model figure outside the interval is a miss, and so is a bias share abo
 NOT_INJECTED = """\
 The following noise is not injected, so it is missing from the time-domain figures:
 
-* The sample-and-hold switches and the bias hold switches. Their kT/C is the model's hold share, from its
-  equation. The bias hold switches are off in the sample phase, and the charge they leave on VBN and VBP
-  is the same in both samples.
+* The sample-and-hold switches, whose kT/C is the model's hold share, from its equation.
+* The bias hold switches ({held}). They are off in the sample phase, and the charge that they leave on the
+  held line is the same in both samples.
 * The control-line drivers. Their lines sit at a rail through both samples.
 * Flicker noise of every device, which is why the comparison is against the model's thermal figure.
 """
@@ -563,6 +593,12 @@ def model_cell(figures, names, group):
     return f"{figures[group]:.1f} ({names[group]})"
 
 
+def spent(facts):
+    if facts.get("wall_minutes") is None:
+        return "its time not recorded"
+    return f"in {facts['wall_minutes']:.0f} minutes and {facts['cpu_hours']:.1f} CPU hours"
+
+
 def corner_section(corner, day, check, figures, names, facts, runs):
     count, sigma, low, high = check["results"]["all"]
     injected = check["injected"]
@@ -570,7 +606,7 @@ def corner_section(corner, day, check, figures, names, facts, runs):
     lines = [f".. corner {corner} {day}", "", title, "-" * len(title), "",
              f"Run on {day} with ``{COMMAND.format(corner=corner)}`` "
              f"(``signoff sim checks/noise.toml noise_check --corner {corner}``), {runs} frames with seeds 1 to "
-             f"{runs}, in {facts['wall_minutes']:.0f} minutes and {facts['cpu_hours']:.1f} CPU hours.", ""]
+             f"{runs}, {spent(facts)}.", ""]
     lines += rst_table(["figure", "value"], [
         ["rows counted", str(count)],
         ["time-domain sigma", f"{sigma:.1f} uV"],
@@ -616,7 +652,7 @@ def previous_sections(path):
     return sections
 
 
-def write_report(path, corner, day, section):
+def write_report(path, corner, day, section, held):
     sections = previous_sections(path)
     sections[corner] = (day, section)
     order = [name for name in CORNERS if name in sections] + sorted(set(sections) - set(CORNERS))
@@ -624,7 +660,7 @@ def write_report(path, corner, day, section):
     text = [f".. generated by model/noise_check.py through make noise-check {runs}", "",
             TITLE, "=" * len(TITLE), "",
             DESIGN.format(frame=FRAME_ROWS, step=STEP * 1e9, flush_first=FLUSH_FIRST, target=BIAS_TARGET_UV),
-            "What is not injected", "--------------------", "", NOT_INJECTED]
+            "What is not injected", "--------------------", "", NOT_INJECTED.format(held=held)]
     text += [sections[name][1].rstrip() + "\n" for name in order]
     path.write_text("\n".join(text))
 
@@ -657,33 +693,67 @@ def options():
     return configurations, runs, jobs
 
 
-def main():
+def finish(check, corner, configurations, runs, result, facts):
+    """the record and the printed figures of a run folder"""
+    differences, floor = check.collect(configurations, runs)
+    for configuration, values in differences.items():
+        if len(values) != runs * (FRAME_ROWS - 1):
+            raise SimulationError(f"{configuration} counted {len(values)} rows, not {runs * (FRAME_ROWS - 1)}")
+    figures, names = model_figures(result)
+    outcome = summary(differences, figures)
+    facts = {**facts, "floor_uv": floor, "sources": check.source_counts()}
+    section = corner_section(corner, facts["day"], outcome, figures, names, facts, runs)
+    write_report(REPORT, corner, facts["day"], section, ", ".join(check.column.held_out()) or "none")
+    return printed(outcome)
+
+
+def rewrite(folder):
+    """the record written again from a finished run folder, its model rerun where model.json is missing"""
+    folder = Path(folder).resolve()
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    found = re.search(r"(?m)^\.temp\s+(\S+)", header.read_text())
+    if not found:
+        raise SimulationError(f"{header} sets no temperature")
+    configurations = ["all"] + [group for group in GROUP_ORDER if (folder / group).is_dir()]
+    runs = len(list((folder / "all").glob("seed*")))
+    check = Check(header, netlist, folder, float(found[1]), 1, runs)
     try:
-        corner = environment("SIGNOFF_CORNER")
-        header = Path(environment("SIGNOFF_HEADER")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        temp_c = float(environment("SIGNOFF_TEMP"))
-        configurations, runs, jobs = options()
-        check = Check(header, netlist, folder, temp_c, jobs, runs)
-        differences, result, facts = check.run(configurations)
-        figures, names = model_figures(result)
-        outcome = summary(differences, figures)
-        for configuration, values in differences.items():
-            expected = runs * (FRAME_ROWS - 1)
-            if len(values) != expected:
-                raise SimulationError(f"{configuration} counted {len(values)} rows, not {expected}")
+        facts = json.loads((folder / "run.json").read_text())
+    except OSError:
+        last = max(path.stat().st_mtime for path in folder.glob("*/seed*/frame.log"))
+        facts = {"day": datetime.date.fromtimestamp(last).isoformat(), "wall_minutes": None}
+    try:
+        result = json.loads((folder / "model.json").read_text())
+    except OSError:
+        result = check.run_model()
+    return finish(check, folder.name, configurations, runs, result, facts)
+
+
+def main(arguments):
+    try:
+        if arguments[:1] == ["--rewrite"] and len(arguments) == 2:
+            lines = rewrite(arguments[1])
+        elif arguments:
+            raise SimulationError("usage: python3 -m model.noise_check [--rewrite RUN_FOLDER]")
+        else:
+            corner = environment("SIGNOFF_CORNER")
+            header = Path(environment("SIGNOFF_HEADER")).resolve()
+            netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
+            folder = Path(environment("SIGNOFF_DIR")).resolve()
+            temp_c = float(environment("SIGNOFF_TEMP"))
+            configurations, runs, jobs = options()
+            check = Check(header, netlist, folder, temp_c, jobs, runs)
+            result, facts = check.run(configurations)
+            lines = finish(check, corner, configurations, runs, result, facts)
     except (SimulationError, ValueError, OSError) as error:
         print(f"noise_check: {error}", file=sys.stderr)
         return 1
 
-    day = datetime.date.today().isoformat()
-    write_report(REPORT, corner, day, corner_section(corner, day, outcome, figures, names, facts, runs))
     print("note: the time-domain check injects thermal noise only, and neither the hold switches nor the drivers")
-    for line in printed(outcome):
+    for line in lines:
         print(line)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
