@@ -23,6 +23,7 @@ TXI         input      transfer
 SELI        input      row select
 SHRI        input      reset sample
 SHSI        input      signal sample
+BHI         input      bias hold, high while VBP floats on the gates it drives
 T0 to T4    input      trim code, T4 the most significant bit
 PHOTO       analog     photodiode side of the transfer gate
 COL         analog     column line, 2 pF
@@ -51,7 +52,12 @@ SHS             2 to 29                           0.1 to 1.5 us
 valid           31 to 79                          1.55 to 4 us
 RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
+BH              2 to 79                           0.1 to 4 us
 ==============  ================================  ======================
+
+BH holds the follower sources' bias line VBP on its gates through both samples and the valid
+window, so the noise of the bias chain is the same at both samples and cancels in OUTR - OUTS. VBP is
+refreshed from its diode through the wake and in cycles 0 and 1 of every row.
 
 The sequencer takes the row timing above from its own parameters, and the benches and the model read
 it from ``rtl/sequencer.sv`` (``make rtl`` writes ``build/row_timing.inc``). After its asynchronous
@@ -93,8 +99,9 @@ block          contents
 =============  ========================================================================================
 pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, 1 um2 FD diffusion, RST drain on RD
 column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate, COL clamp in power-down
-bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, 5 uA sink diode fed from VBP, power-down pulls
-drivers        two CMOS inverters a line, RD ramped up and TX pulled down through long devices with rail gates
+bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, VBP held by an lvt transmission gate on BH,
+               sink diode of six sink devices fed 30 uA from the held VBP, power-down pulls
+drivers        two CMOS inverters a line (a third for PDB and BHB), RD ramped up and TX pulled down through long devices
 sample_hold    two nfet_01v8 switches, two 0.5 pF holds of four cap_mim_m3_1 units each, common-centroid
 buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5 in 16 fingers, 20 uA pfet_01v8 sources W/L = 40/2
 trim_dac       2 uA reference into a 22-unit diode, 31 units of 91 nA, steered by bit pairs

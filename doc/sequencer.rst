@@ -86,9 +86,9 @@ lines are in the run's ``command.log``.
 ==============================  ==============  ==============
 figure                          ss_100C_1v60    ff_n40C_1v95
 ==============================  ==============  ==============
-setup slack                     37.609 ns       39.041 ns
-hold slack                      0.868 ns        0.108 ns
-timed endpoints                 47              47
+setup slack                     37.576 ns       39.026 ns
+hold slack                      0.874 ns        0.105 ns
+timed endpoints                 49              49
 ==============================  ==============  ==============
 
 ===============================================  ======================
@@ -96,9 +96,8 @@ figure                                           value
 ===============================================  ======================
 detailed-route DRC markers                       0
 antenna violations                               0
-cells besides fill and taps                      105
-cell area without fill, share of the core        1167 um2, 48%
-flow to the final database, two cores            88 s
+cells besides fill and taps                      114
+flow to the final database, two cores            138 s
 ===============================================  ======================
 
 The worst hold path at the fast corner runs from one state register to another through two gates.
@@ -108,5 +107,5 @@ Planted fault
 
 ``tests/faults/sequencer_shs_late.patch`` decodes SHS from the present cycle count instead of the
 next one, so SHS opens and closes one clock late in every row. Applied to a copy of the tree, the
-testbench reads ``failures = 82`` (``python3 tb/run.py``), and the sign-off's fault check catches it
+testbench reads ``failures = 86`` (``python3 tb/run.py``), and the sign-off's fault check catches it
 on the ``logic_bench`` row.

@@ -36,6 +36,15 @@ power-down a clamp holds the column at VSS, so the first reset of a frame does n
 last frame ended. SHS closes together with SHR, so the signal hold makes its step from the power-down
 level while the column still drives the reference hold.
 
+The bias is quiet over the CDS band. The follower sources' bias line VBP is held on the gates it
+drives from the end of each row's reset to the end of the row (the sequencer's BH line), so the
+noise of the input diode, the VBP leg and the PMOS diode is the same at both samples and cancels in
+OUTR - OUTS. The sink's gate line VBN stays on its diode, because a held sink gate follows the column
+near the edge of saturation and compresses full-scale rows at ss. That diode and its PMOS feed run at
+six times the sink's current from the held VBP, so their noise reaches the sink six times weaker in
+power. `make noise-check` confirms the model's noise estimate by a seeded time-domain run
+(doc/noise_check.rst).
+
 ## Use
 
 | command | what it does |
