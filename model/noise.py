@@ -101,6 +101,56 @@ def spectrum_variance(freq, psd, weight):
     return float(integrate.trapezoid(np.asarray(weight) * np.asarray(psd) * freq, np.log(freq)))
 
 
+def hold_follow_ratio(fixed, moving):
+    """k = C_moving / (C_fixed + C_moving), the share of its follower's output that a floating hold follows,
+    C_moving being the follower's gate capacitance to its output and well"""
+    if not (math.isfinite(fixed) and math.isfinite(moving)) or fixed <= 0 or moving < 0:
+        raise ValueError(f"hold capacitances must be finite, the fixed one positive: {fixed}, {moving}")
+    return moving / (fixed + moving)
+
+
+def stored_gain(follow, gain):
+    """g = A k / (1 - k A), the output noise n(t1) that stays at the output as -g n(t1) once the hold opens
+
+    After the switch opens the hold's charge is conserved, so VR(t) - VR(t1) = k (OUT(t) - OUT(t1)),
+    and with OUT = A VR + n the output reads A VR(t1) + n(t) / (1 - k A) - g n(t1).
+    """
+    if not (math.isfinite(follow) and math.isfinite(gain)) or not 0 <= follow < 1 or gain <= 0:
+        raise ValueError(f"follow ratio must lie in [0, 1) and the gain be positive: {follow}, {gain}")
+    if follow * gain >= 1:
+        raise ValueError(f"k A = {follow * gain:g} leaves the floating hold without a bounded output")
+    return gain * follow / (1.0 - follow * gain)
+
+
+def stored_cross_weight(f, t_cds):
+    """cos(2 pi f T) below 1/T and its mean, 0, above, for spectra sampled too coarsely to follow the ripple"""
+    f = np.asarray(f)
+    return np.where(f < 1.0 / t_cds, np.cos(2.0 * math.pi * f * t_cds), 0.0)
+
+
+def stored_variance(freq, reference, signal, gain, t_cds, f_low):
+    """sigma^2 = g^2 * integral from f_low of [S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T)] df
+
+    S_r and S_s are one device's output PSDs at OUTR and OUTS with both holds driven. The difference
+    keeps -g n_r(t1) from the reference hold and +g n_s(t1 + T) from the signal hold. The cross term
+    takes the two outputs in phase, which is exact for a device that feeds one side and for a
+    symmetric device that feeds both.
+    """
+    freq, reference, signal = (np.asarray(values, dtype=float) for values in (freq, reference, signal))
+    if not freq.shape == reference.shape == signal.shape:
+        raise ValueError(f"spectra of {reference.shape} and {signal.shape} points on a grid of {freq.shape}")
+    if not t_cds > 0 or not math.isfinite(gain):
+        raise ValueError(f"sample spacing must be positive and the gain finite: {t_cds}, {gain}")
+    for name, psd in (("reference", reference), ("signal", signal)):
+        if not np.all(np.isfinite(psd)) or np.any(psd < 0):
+            raise ValueError(f"{name} PSD must be finite and not negative")
+    mask = band(freq, f_low, math.inf)
+    f = freq[mask]
+    combined = (reference[mask] + signal[mask]
+                - 2.0 * np.sqrt(reference[mask] * signal[mask]) * stored_cross_weight(f, t_cds))
+    return gain ** 2 * spectrum_variance(f, combined, 1.0)
+
+
 def bootstrapped_capacitance(fixed, follower, gain):
     """C = C_fixed + (1 - A) C_follower, the follower's gate-source part moving with its source"""
     return fixed + (1.0 - gain) * follower

@@ -133,6 +133,108 @@ def figures(tally):
                    noise.bootstrapped_capacitance(10e-15, 4e-15, gain), expected, 1e-12)
 
 
+def bump(freq, centre, width, s0):
+    return s0 * np.exp(-((freq - centre) / width) ** 2)
+
+
+def stored_direct(reference, signal, centre, width, t_cds):
+    """the stored integral of two bumps by quadrature, with the exact cos(2 pi f T)"""
+    def combined(f):
+        s_r, s_s = reference(f), signal(f)
+        return s_r + s_s - 2 * math.sqrt(s_r * s_s) * math.cos(2 * math.pi * f * t_cds)
+    value, _ = integrate.quad(combined, centre - 8 * width, centre + 8 * width, limit=200)
+    return value
+
+
+def stored(tally):
+    # a 540 fF hold and 330 fF of follower gate, in both orders
+    tally.near("hold_follow_ratio of 540 fF fixed and 330 fF moving", noise.hold_follow_ratio(540e-15, 330e-15),
+               330 / 870, 1e-12)
+    tally.near("hold_follow_ratio of 330 fF fixed and 540 fF moving", noise.hold_follow_ratio(330e-15, 540e-15),
+               540 / 870, 1e-12)
+    tally.near("hold_follow_ratio with no moving part", noise.hold_follow_ratio(540e-15, 0.0), 0.0, 0)
+    tally.near("stored_gain at k = 0.4 and A = 0.9", noise.stored_gain(0.4, 0.9), 0.36 / 0.64, 1e-12)
+    tally.near("stored_gain at k = 0.5 and A = 1", noise.stored_gain(0.5, 1.0), 1.0, 1e-12)
+    tally.near("stored_gain of a hold that does not follow", noise.stored_gain(0.0, 0.96), 0.0, 0)
+
+    t_cds = 0.9e-6
+    for fraction, expected in ((0.25, 0.0), (0.5, -1.0), (0.9, math.cos(1.8 * math.pi)), (1.5, 0.0)):
+        tally.near(f"stored_cross_weight at f = {fraction:g}/T", float(noise.stored_cross_weight(fraction / t_cds, t_cds)),
+                   expected, 1e-9)
+
+    # white through a first-order pole on one side: g^2 S0 fp (atan(f2/fp) - atan(f1/fp)), from either output
+    s0, f_pole, g = 2e-17, 3.7e7, 0.6
+    freq = np.geomspace(10.0, 1e10, 9001)
+    white = s0 / (1 + (freq / f_pole) ** 2)
+    silent = np.zeros(freq.shape)
+    expected = g ** 2 * s0 * f_pole * (math.atan(1e10 / f_pole) - math.atan(10.0 / f_pole))
+    tally.near("stored_variance of white noise at OUTR alone",
+               noise.stored_variance(freq, white, silent, g, t_cds, freq[0]), expected, 1e-4)
+    tally.near("stored_variance of white noise at OUTS alone",
+               noise.stored_variance(freq, silent, white, g, t_cds, freq[0]), expected, 1e-4)
+
+    # a narrow band at 1/(2T) on both outputs in phase is sampled in antiphase, so it stores four times one side
+    centre, width = 0.5 / t_cds, 0.01 / t_cds
+    freq = np.linspace(0.3 / t_cds, 0.7 / t_cds, 40001)
+    one_side = g ** 2 * s0 * width * math.sqrt(math.pi)
+    equal = noise.stored_variance(freq, bump(freq, centre, width, s0), bump(freq, centre, width, s0), g, t_cds, freq[0])
+    tally.near("stored_variance of equal bumps at 1/(2T) on both outputs", equal,
+               g ** 2 * stored_direct(lambda f: bump(f, centre, width, s0), lambda f: bump(f, centre, width, s0),
+                                      centre, width, t_cds), 1e-4)
+    tally.near("stored_variance of equal bumps at 1/(2T) against four times one side", equal, 4 * one_side, 2e-3)
+
+    # unequal sides, 1 and 4, add as (1 + 2)^2 at 1/(2T), whichever output has which
+    expected = g ** 2 * stored_direct(lambda f: bump(f, centre, width, s0), lambda f: bump(f, centre, width, 4 * s0),
+                                      centre, width, t_cds)
+    for label, reference, signal in (("1 at OUTR and 4 at OUTS", s0, 4 * s0), ("4 at OUTR and 1 at OUTS", 4 * s0, s0)):
+        tally.near(f"stored_variance of bumps at 1/(2T), {label}",
+                   noise.stored_variance(freq, bump(freq, centre, width, reference), bump(freq, centre, width, signal),
+                                         g, t_cds, freq[0]), expected, 1e-4)
+    tally.near("stored_variance of bumps of 1 and 4 against nine times one side", expected, 9 * one_side, 2e-3)
+
+    # at 0.1/T the two samples nearly cancel
+    centre, width = 0.1 / t_cds, 0.002 / t_cds
+    freq = np.linspace(0.05 / t_cds, 0.15 / t_cds, 40001)
+    tally.near("stored_variance of equal bumps at 0.1/T",
+               noise.stored_variance(freq, bump(freq, centre, width, s0), bump(freq, centre, width, s0), g, t_cds, freq[0]),
+               g ** 2 * stored_direct(lambda f: bump(f, centre, width, s0), lambda f: bump(f, centre, width, s0),
+                                      centre, width, t_cds), 1e-4)
+
+    # flicker counted from the lower band edge only
+    b = 1e-12
+    freq = np.geomspace(1.0, 1e7, 7001)
+    tally.near("stored_variance of b/f on one side from 1 kHz",
+               noise.stored_variance(freq, b / freq, np.zeros(freq.shape), g, t_cds, 1e3), g ** 2 * b * math.log(1e4), 1e-6)
+
+    # garbled inputs
+    grid = np.geomspace(10.0, 1e9, 81)
+    good = np.full(grid.shape, 1e-17)
+    negative, gap = good.copy(), good.copy()
+    negative[40] = -1e-17
+    gap[40] = math.nan
+    for label, call, words in (
+            ("hold_follow_ratio of a zero fixed capacitance", lambda: noise.hold_follow_ratio(0.0, 330e-15), ("fixed",)),
+            ("hold_follow_ratio of a negative moving capacitance", lambda: noise.hold_follow_ratio(540e-15, -1e-15),
+             ("capacitances",)),
+            ("hold_follow_ratio of a nan", lambda: noise.hold_follow_ratio(math.nan, 330e-15), ("finite",)),
+            ("stored_gain at k = 1", lambda: noise.stored_gain(1.0, 0.9), ("follow",)),
+            ("stored_gain at k = -0.1", lambda: noise.stored_gain(-0.1, 0.9), ("follow",)),
+            ("stored_gain at k A = 1.08", lambda: noise.stored_gain(0.9, 1.2), ("bounded",)),
+            ("stored_gain of a zero gain", lambda: noise.stored_gain(0.4, 0.0), ("gain",)),
+            ("stored_variance with a negative point", lambda: noise.stored_variance(grid, negative, good, 0.6, t_cds, 10.0),
+             ("reference",)),
+            ("stored_variance with a nan point", lambda: noise.stored_variance(grid, good, gap, 0.6, t_cds, 10.0),
+             ("signal",)),
+            ("stored_variance with spectra of unequal length",
+             lambda: noise.stored_variance(grid, good, good[:-1], 0.6, t_cds, 10.0), ("points",)),
+            ("stored_variance above the grid", lambda: noise.stored_variance(grid, good, good, 0.6, t_cds, 1e10),
+             ("three",)),
+            ("stored_variance at T = 0", lambda: noise.stored_variance(grid, good, good, 0.6, 0.0, 10.0), ("spacing",)),
+            ("stored_variance of a nan gain", lambda: noise.stored_variance(grid, good, good, math.nan, t_cds, 10.0),
+             ("gain",))):
+        tally.refuses(label, call, words)
+
+
 def main():
     tally = Tally("noise_model")
     first_order(tally)
@@ -141,6 +243,7 @@ def main():
     spectra(tally)
     flicker_fit(tally)
     figures(tally)
+    stored(tally)
     return tally.summary()
 
 
