@@ -63,32 +63,38 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
 
     # reset level
     spice.run(directory, "reset", decks.reset_deck(header, netlist_path, loads))
-    reset = read_values(directory / "reset.values", ["fd", "col", "vr"])
+    reset = read_values(directory / "reset.values", ["fd", "col", "vr", "vbn", "vbp"])
+    bias = {name: reset[name] for name in ("vbn", "vbp")}
 
     # noise at the reset level
-    spice.run(directory, "pixel", decks.pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"]))
+    spice.run(directory, "pixel", decks.pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"], bias))
     pixel = read_values(directory / "pixel.values", decks.read_back_names("pixel"))
     check_level(pixel, "fd", reset["fd"])
+    check_level(pixel, "vbn", reset["vbn"])
 
-    spice.run(directory, "buffer", decks.buffer_deck(header, netlist_path, loads, models, reset["col"], reset["vr"]))
+    spice.run(directory, "buffer", decks.buffer_deck(header, netlist_path, loads, models, reset["col"], reset["vr"],
+                                                     bias))
     buffer = read_values(directory / "buffer.values", decks.read_back_names("buffer"))
     check_level(buffer, "vr", reset["vr"])
+    check_level(buffer, "vbp", reset["vbp"])
 
     # VR's wire between the drawn cells is in no extraction, so its estimated load comes from the top level (Cwvr)
-    result, rows = figures.noise_figures(temp_c, reset, pixel, buffer, decks.capacitance(loads.get("vr", "0")),
-                                         read_spectra(directory / "pixel.raw"), read_spectra(directory / "buffer.raw"))
+    c_wire = decks.capacitance(loads.get("vr", "0"))
+    spectra = {name: read_spectra(directory / f"{name}.raw") for name in ("pixel", "buffer", "driven_outr", "driven_outs")}
+    result, rows = figures.noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra)
     figures.write_contributions(directory / "contributions.csv", rows)
 
     # gain at the middle of the swing
     fd_middle = reset["fd"] - decks.SWING_MIDDLE
-    spice.run(directory, "sample", decks.sample_deck(header, netlist_path, loads, models, fd_middle, reset["vr"]))
+    spice.run(directory, "sample", decks.sample_deck(header, netlist_path, loads, models, fd_middle, reset["vr"], bias))
     sample = read_values(directory / "sample.values", decks.read_back_names("sample"))
     check_level(sample, "fd", fd_middle)
     check_level(sample, "vr", reset["vr"])
+    check_level(sample, "vbn", reset["vbn"])
     # VR's coupling inside the drawn cells and along its estimated wire in the top level
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())
     c_coupled += sum(decks.coupling(top_level, ("locds",), "vr", SIGNAL_NETS).values())
-    result.update(figures.gain_figures(sample, c_coupled))
+    result.update(figures.gain_figures(sample, c_coupled, c_wire))
 
     if compare:
         log = spice.run(directory, "column", decks.column_run(header, netlist_path, directory))

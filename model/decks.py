@@ -20,6 +20,10 @@ COLUMN_DECK = spice.ROOT / "benches" / "readout.sp"
 # leakage is measured with the resistor shorted and added to its source, so the node sits at its level
 HOLD_RESISTANCE = 1e12
 
+# A held bias line floats only above about 0.3 Hz (1 TOhm on its 0.5 pF), which .tf does not see, so gains
+# through a held line are read by .ac well between that corner and the column pole near 2.5 MHz.
+GAIN_FREQUENCY = 1e4
+
 # spectra
 NOISE_START = 10.0
 NOISE_STOP = 1e10
@@ -36,7 +40,7 @@ SIGNAL_SOURCE = ("buffer_pair", "sky130_fd_pr__pfet_01v8", (0, 2), "outs")
 SIGNAL_SWITCH = ("sample_hold", "sky130_fd_pr__nfet_01v8", (0, 2), "vs")
 
 # what each deck reads back: (prefix, cell, instance or net rule, instance path, parameters)
-PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)")]
+PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vbn", "v(vbn)")]
 PIXEL_DEVICES = [
     ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
     ("rst", "pixel", "XMrst", "xpix", ["capbs", "cgs", "cgso"]),
@@ -48,16 +52,17 @@ BUFFER_DEVICES = [
     ("fr", "buffer_pair", REFERENCE_FOLLOWER, "xbuf", ["cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
 ]
 BUFFER_RESULTS = ["a2", "leak_vr"]
-SAMPLE_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vs", "v(vs)"), ("outs", "v(outs)")]
+SAMPLE_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vs", "v(vs)"), ("outs", "v(outs)"),
+                 ("vbn", "v(vbn)")]
 SAMPLE_DEVICES = [
     ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "gds"]),
     ("sel", "pixel", "XMsel", "xpix", ["gm", "gmbs", "gds"]),
-    ("sink", "column_load", "XMsink", "xload", ["gds"]),
+    ("sink", "column_load", "XMsink", "xload", ["gm", "gds"]),
     ("sw", "sample_hold", SIGNAL_SWITCH, "xsh", ["cgs", "cgd"]),
     ("fs", "buffer_pair", SIGNAL_FOLLOWER, "xbuf", ["id", "gm", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
     ("src", "buffer_pair", SIGNAL_SOURCE, "xbuf", ["id", "gds"]),
 ]
-SAMPLE_RESULTS = ["gain_tf"]
+SAMPLE_RESULTS = ["gain_ac", "vbn_follow", "outr_follow"]
 
 # what each deck writes to KIND.values after its operating point: (probes, devices, results, hold)
 READ_BACK = {
@@ -162,8 +167,12 @@ def deck_start(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}", ""]
 
 
-def supplies():
-    return ["Vdd vdd 0 {vdd}", f"Ibias vdd ibias {IBIAS}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}", "Vbh bh 0 0", "Vbhb bhb 0 {vdd}"]
+def supplies(bias_held=False):
+    """supplies, power-down off, and BH high (bias_held) or low; None leaves BH and BHB to the drivers"""
+    lines = ["Vdd vdd 0 {vdd}", f"Ibias vdd ibias {IBIAS}", "Vpd pd 0 0", "Vpdb pdb 0 {vdd}"]
+    if bias_held is not None:
+        lines += ["Vbh bh 0 {vdd}", "Vbhb bhb 0 0"] if bias_held else ["Vbh bh 0 0", "Vbhb bhb 0 {vdd}"]
+    return lines
 
 
 def wires(loads, nodes):
@@ -196,6 +205,19 @@ def release_nodes(nodes):
     for name, _, _ in nodes:
         lines.append(f"alter rhold_{name} = {HOLD_RESISTANCE:g}")
         lines.append(f"alter vhold_{name} dc = $set_{name}")
+    return lines
+
+
+def ac_gains(source, nodes, gains):
+    """control lines: the real part of each (name, ratio) at GAIN_FREQUENCY, driven from one held source alone"""
+    if source not in [name for name, _, _ in nodes]:
+        raise spice.SimulationError(f"no held node {source} to drive the gains from")
+    others = [name for name, _, _ in nodes if name != source]
+    lines = [f"alter vhold_{name} acmag = 0" for name in others]
+    lines.append(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}")
+    for name, ratio in gains:
+        lines += [f"let {name} = real({ratio})", f'set {name} = "$&{name}"']
+    lines += [f"alter vhold_{name} acmag = 1" for name in others]
     return lines
 
 
@@ -289,6 +311,11 @@ def read_pixel(shr, shs):
             f"Vshr shr 0 {shr}", f"Vshs shs 0 {shs}", "xpix vdd vdd rst tx sel photo col 0 pixel"]
 
 
+def held_bias(levels):
+    """VBN and VBP floating on the gates they drive, at the given levels"""
+    return [(name, name, levels[name]) for name in ("vbn", "vbp")]
+
+
 def reset_deck(header, netlist, loads):
     """the flushed reset of one row through the drivers, and the reference sample, from a steady flush"""
     row = timing.row_timing()
@@ -298,7 +325,7 @@ def reset_deck(header, netlist, loads):
     shr_end = start + row["shr_end"]
 
     lines = deck_start("locds model: reset level of the pixel", header, netlist)
-    lines += supplies()
+    lines += supplies(None)
     lines += [
         f"Vphoto photo 0 {PINNING_LEVEL}",
         *logic_input("rsti", "rsti", [(0, 1), (reset_end, 0)]),
@@ -308,41 +335,46 @@ def reset_deck(header, netlist, loads):
         *logic_input("seli", "seli", [(0, 1)]),
         *logic_input("shsi", "shsi", [(0, 0)]),
         *logic_input("pdi", "pdi", [(0, 0)]),
-        *logic_input("bhi", "bhi", [(0, 0)]),
-        "xdrv vdd rsti rdi txi seli shri shsi pdi bhi rst rd tx sel shr shs pd_line pdb_line bh_line bhb_line 0 drivers",
+        *logic_input("bhi", "bhi", [(0, 0), (reset_end, 1)]),
+        "xdrv vdd rsti rdi txi seli shri shsi pdi bhi rst rd tx sel shr shs pd_line pdb_line bh bhb 0 drivers",
         "xpix vdd rd rst tx sel photo col 0 pixel",
         *PIXEL_PATH,
-        *wires(loads, ["rst", "rd", "tx", "sel", "shr", "shs", "vr", "vs", "vbn", "vbp"]),
+        *wires(loads, ["rst", "rd", "tx", "sel", "shr", "shs", "bh", "bhb", "vr", "vs", "vbn", "vbp"]),
     ]
     held = f"{shr_end + 20e-9:g}"
+    # VBP is taken at its diode, because this deck has none of the follower sources and trim units that
+    # load VBP and share the hold switch's charge
     lines += control([
-        "save v(xpix.fd) v(col) v(vr)",
+        "save v(xpix.fd) v(col) v(vr) v(vbn) v(xbias.vbpd)",
         f"tran 0.5n {shr_end + 40e-9:g}",
         f"meas tran fd find v(xpix.fd) at={shr_end:g}",
         f"meas tran col find v(col) at={shr_end:g}",
         f"meas tran vr find v(vr) at={held}",
-        *echo_values("reset.values", [("fd", "fd"), ("col", "col"), ("vr", "vr")]),
+        f"meas tran vbn find v(vbn) at={shr_end:g}",
+        f"meas tran vbp find v(xbias.vbpd) at={shr_end:g}",
+        *echo_values("reset.values", [("fd", "fd"), ("col", "col"), ("vr", "vr"), ("vbn", "vbn"), ("vbp", "vbp")]),
     ])
     return "\n".join(lines) + "\n"
 
 
-def pixel_deck(header, netlist, loads, models, fd_level, hold_level):
-    """pixel, sink and bias at the reset level with SHR closed; .noise at the hold node VR"""
+def pixel_deck(header, netlist, loads, models, fd_level, hold_level, bias_levels):
+    """pixel, sink and held bias at the reset level with SHR closed; .noise at the hold node VR"""
     nodes = [("fd", "xpix.fd", fd_level), ("vs", "vs", hold_level)]
+    bias = held_bias(bias_levels)
 
     lines = deck_start("locds model: pixel path noise", header, netlist)
-    lines += supplies()
+    lines += supplies(True)
     lines += [
         *read_pixel("{vdd}", "0"),
         *PIXEL_PATH,
         *wires(loads, ["vr", "vs", "vbn", "vbp"]),
-        *held_nodes(nodes),
+        *held_nodes(nodes + bias),
     ]
 
     lines += control([
-        *leakage_calibration(nodes),
-        *transfer("a1", "v(vr)", "vhold_fd"),
-        *transfer("a1s", "v(xpix.sfs)", "vhold_fd"),
+        *leakage_calibration(nodes + bias),
+        *release_nodes(bias),
+        *ac_gains("fd", nodes + bias, [("a1", "v(vr) / v(xpix.fd)"), ("a1s", "v(xpix.sfs) / v(xpix.fd)")]),
         *release_nodes(nodes),
         "op",
         *read_back("pixel", models),
@@ -356,12 +388,14 @@ def trim_pins():
     return [f"Vt{bit} t{bit} 0 {'{vdd}' if value else '0'}" for bit, value in enumerate(bits)]
 
 
-def buffer_deck(header, netlist, loads, models, col_level, hold_level):
-    """follower pair, bias and trim DAC at code 16 with both holds floating at the reference level"""
+def buffer_deck(header, netlist, loads, models, col_level, hold_level, bias_levels):
+    """follower pair and trim DAC at code 16 on the held VBP, both holds at the reference level; the output
+    noise with the holds driven at each output, and between the outputs with the holds floating"""
     nodes = [("vr", "vr", hold_level), ("vs", "vs", hold_level)]
+    bias = held_bias(bias_levels)
 
     lines = deck_start("locds model: follower pair noise", header, netlist)
-    lines += supplies()
+    lines += supplies(True)
     lines += [
         "Vshr shr 0 0",
         "Vshs shs 0 0",
@@ -371,12 +405,15 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
         "xbias vdd ibias pd pdb bh bhb vbn vbp 0 bias",
         *FOLLOWER_PAIR,
         *wires(loads, ["vr", "vs", "vbn", "vbp", "outr", "outs"]),
-        *held_nodes(nodes),
+        *held_nodes(nodes + bias),
     ]
 
     lines += control([
-        *leakage_calibration(nodes),
+        *leakage_calibration(nodes + bias),
         *transfer("a2", "v(outr)", "vhold_vr"),
+        *release_nodes(bias),
+        *noise_lines("v(outr)", "vhold_vr", "driven_outr.raw"),
+        *noise_lines("v(outs)", "vhold_vs", "driven_outs.raw"),
         *release_nodes(nodes),
         "op",
         *read_back("buffer", models),
@@ -385,23 +422,27 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level):
     return "\n".join(lines) + "\n"
 
 
-def sample_deck(header, netlist, loads, models, fd_level, hold_level):
-    """the whole column at the signal sample: FD at mid-swing, SHS closed, VR holding the reference"""
+def sample_deck(header, netlist, loads, models, fd_level, hold_level, bias_levels):
+    """the whole column at the signal sample on the held bias: FD at mid-swing, SHS closed, VR holding the
+    reference"""
     nodes = [("fd", "xpix.fd", fd_level), ("vr", "vr", hold_level)]
+    bias = held_bias(bias_levels)
 
     lines = deck_start("locds model: operating point of the signal sample", header, netlist)
-    lines += supplies()
+    lines += supplies(True)
     lines += [
         *read_pixel("0", "{vdd}"),
         *trim_pins(),
         *PIXEL_PATH,
         *FOLLOWER_PAIR,
         *wires(loads, ["vr", "vs", "vbn", "vbp", "outr", "outs"]),
-        *held_nodes(nodes),
+        *held_nodes(nodes + bias),
     ]
     lines += control([
-        *[f"alter rhold_{name} = 1" for name, _, _ in nodes],
-        *transfer("gain_tf", "v(outs)", "vhold_fd"),
+        *leakage_calibration(nodes + bias),
+        *release_nodes(bias),
+        *ac_gains("fd", nodes + bias, [("gain_ac", "v(outs) / v(xpix.fd)"), ("vbn_follow", "v(vbn) / v(col)"),
+                                       ("outr_follow", "v(outr) / v(outs)")]),
         "op",
         *read_back("sample", models),
     ])

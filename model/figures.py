@@ -22,8 +22,10 @@ READOUT_BAND_LOW = 1.0 / ROW["row_time"]
 # flicker fits outside this range of exponents are not read as 1/f noise
 FLICKER_EXPONENTS = (0.5, 1.5)
 
-PIXEL_GROUPS = {"xpix": "pixel", "xload": "pixel", "xbias": "bias", "xsh": "switch"}
-BUFFER_GROUPS = {"xbuf": "follower", "xtrim": "trim_bias", "xbias": "trim_bias", "xsh": "hold"}
+# noise groups by the block whose devices make the noise
+GROUPS = ("hold", "pixel", "sink", "bias", "follower", "trim")
+PIXEL_GROUPS = {"xpix": "pixel", "xload": "sink", "xbias": "bias", "xsh": "hold"}
+BUFFER_GROUPS = {"xbuf": "follower", "xtrim": "trim", "xbias": "bias", "xsh": "hold"}
 
 
 # spectra
@@ -56,7 +58,7 @@ def grouped(spectra, groups):
 
 
 def group_pole(freq, devices):
-    """fp of the group's summed thermal spectrum, read as a first-order response"""
+    """fp of the devices' summed thermal spectrum, read as a first-order response"""
     thermal = sum(pair[0] for pair in devices.values())
     s0 = noise.plateau(freq, thermal, FIT_START, 10 * FIT_START)
     f_pole = noise.half_power_frequency(freq, thermal, s0, FIT_START)
@@ -64,15 +66,14 @@ def group_pole(freq, devices):
     return noise.half_power_frequency(freq, thermal, s0, FIT_START)
 
 
-def contributions(freq, devices, sampled, gain2=1.0):
-    """[(device, thermal, flicker, ef, fp)] at the output, as variances
+def contributions(freq, devices, sampled, f_pole, gain2=1.0):
+    """[(device, thermal, flicker, ef)] at the output, as variances
 
     sampled: the devices act before the holds, so they are sampled twice and CDS-weighted;
     otherwise they act after the holds, white through the first-order response and flicker
     over the readout band. Flicker that does not fall as 1/f (a path through a coupling
     capacitance, say) is integrated from its simulated spectrum instead of its fit.
     """
-    f_pole = group_pole(freq, devices)
     tau = noise.pole_time_constant(f_pole)
     top = f_pole / FIT_MARGIN
     rows = []
@@ -92,23 +93,48 @@ def contributions(freq, devices, sampled, gain2=1.0):
                 flicker = noise.band_flicker_variance(b, ef, f_pole, READOUT_BAND_LOW)
             else:
                 flicker = noise.spectrum_variance(freq, flicker_psd, freq >= READOUT_BAND_LOW)
-        rows.append((path, gain2 * thermal, gain2 * flicker, ef if power_law else math.nan, f_pole))
+        rows.append((path, gain2 * thermal, gain2 * flicker, ef if power_law else math.nan))
     return rows
+
+
+def stored(freq, reference, signal, devices, gain):
+    """{device: (thermal, flicker)} that the holds keep of each device's output noise as their switches open,
+    from its spectra at OUTR and OUTS with both holds driven; flicker over the readout band"""
+    result = {}
+    for path in devices:
+        if path not in reference or path not in signal:
+            raise SimulationError(f"device {path} has no spectrum with the holds driven")
+        (thermal_r, flicker_r), (thermal_s, flicker_s) = reference[path], signal[path]
+        result[path] = (noise.stored_variance(freq, thermal_r, thermal_s, gain, SAMPLE_SPACING, freq[0]),
+                        noise.stored_variance(freq, flicker_r, flicker_s, gain, SAMPLE_SPACING, READOUT_BAND_LOW))
+    return result
+
+
+def same_grid(spectra):
+    freq = spectra[0]["frequency"]
+    for raw in spectra[1:]:
+        if raw["frequency"].shape != freq.shape or not (raw["frequency"] == freq).all():
+            raise SimulationError("the output spectra lie on different frequency grids")
+    return freq
 
 
 def total(rows, column):
     return sum(row[column] for row in rows)
 
 
-def noise_figures(temp_c, reset, pixel, buffer, c_wire, pixel_raw, buffer_raw):
-    """({figure: value}, per-device rows) from the reset, pixel and buffer runs"""
+def noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra):
+    """({figure: value}, per-device rows) from the reset, pixel and buffer runs and the spectra
+    {"pixel", "buffer", "driven_outr", "driven_outs"}"""
     a1, a1s, a2 = pixel["a1"], pixel["a1s"], buffer["a2"]
     gain2 = a2 ** 2
 
     # hold capacitance
     follower_fixed = abs(buffer["fr_cgd"]) + buffer["fr_cgdo"]
     follower_moving = abs(buffer["fr_cgs"]) + buffer["fr_cgso"] + abs(buffer["fr_cgb"]) + buffer["fr_cgbo"]
-    c_hold = noise.bootstrapped_capacitance(buffer["c_mim"] + c_wire + follower_fixed, follower_moving, a2)
+    hold_fixed = buffer["c_mim"] + c_wire + follower_fixed
+    c_hold = noise.bootstrapped_capacitance(hold_fixed, follower_moving, a2)
+    follow = noise.hold_follow_ratio(hold_fixed, follower_moving)
+    stored_gain = noise.stored_gain(follow, a2)
 
     # sense node capacitance
     fd_fixed = (pixel["rst_capbs"] + abs(pixel["rst_cgs"]) + pixel["rst_cgso"]
@@ -122,80 +148,92 @@ def noise_figures(temp_c, reset, pixel, buffer, c_wire, pixel_raw, buffer_raw):
     column_pole_op = g_column / (2 * math.pi * (C_COLUMN + pixel["c_mim"] + c_wire))
 
     # before the holds
-    freq = pixel_raw["frequency"]
-    groups = grouped(device_spectra(pixel_raw), PIXEL_GROUPS)
-    pixel_rows = contributions(freq, groups["pixel"], True, gain2)
-    bias_rows = contributions(freq, groups["bias"], True, gain2)
+    # The closed switch's own spectrum at VR is its kT/C, which the hold share takes from its equation.
+    freq = spectra["pixel"]["frequency"]
+    groups = grouped(device_spectra(spectra["pixel"]), PIXEL_GROUPS)
+    column_pole = group_pole(freq, {**groups.get("pixel", {}), **groups.get("sink", {})})
+    rows = [(group, "column", *row, column_pole, 0.0) for group in ("pixel", "sink", "bias")
+            for row in contributions(freq, groups.get(group, {}), True, column_pole, gain2)]
 
-    # after the holds
-    freq = buffer_raw["frequency"]
-    groups = grouped(device_spectra(buffer_raw), BUFFER_GROUPS)
-    follower_rows = contributions(freq, groups["follower"], False)
-    trim_rows = contributions(freq, groups["trim_bias"], False)
-    off_switches = sum(noise.spectrum_variance(freq, thermal + flicker, freq >= READOUT_BAND_LOW)
-                       for thermal, flicker in groups["hold"].values())
+    # after the holds, at the readout instant and as the holds keep it
+    freq = same_grid([spectra[name] for name in ("buffer", "driven_outr", "driven_outs")])
+    groups = grouped(device_spectra(spectra["buffer"]), BUFFER_GROUPS)
+    reference, signal = device_spectra(spectra["driven_outr"]), device_spectra(spectra["driven_outs"])
+    buffer_pole = group_pole(freq, groups["follower"])
+    for group in ("follower", "trim", "bias", "hold"):
+        devices = groups.get(group, {})
+        kept = stored(freq, reference, signal, devices, stored_gain)
+        for path, thermal, flicker, ef in contributions(freq, devices, False, buffer_pole):
+            extra = kept[path]
+            rows.append((group, "output", path, thermal + extra[0], flicker + extra[1], ef, buffer_pole,
+                         sum(extra)))
 
-    shares = {
-        "hold": 2 * noise.ktc_variance(noise.kelvin(temp_c), c_hold) * gain2 + off_switches,
-        "pixel_thermal": total(pixel_rows, 1),
-        "pixel_flicker": total(pixel_rows, 2),
-        "column_bias": total(bias_rows, 1) + total(bias_rows, 2),
-        "follower_thermal": total(follower_rows, 1),
-        "follower_flicker": total(follower_rows, 2),
-        "trim_bias": total(trim_rows, 1) + total(trim_rows, 2),
-    }
-    sigma = noise.root_sum_square(shares.values())
+    shares = {group: [total((row for row in rows if row[0] == group), column) for column in (3, 4)]
+              for group in GROUPS}
+    shares["hold"][0] += 2 * noise.ktc_variance(noise.kelvin(temp_c), c_hold) * gain2
+    thermal = [share[0] for share in shares.values()]
+    sigma = noise.root_sum_square(thermal + [share[1] for share in shares.values()])
     cvf = noise.conversion_gain(c_fd, a1 * a2)
 
-    result = {"readout_noise_uv": 1e6 * sigma}
-    result.update({f"noise_{name}_uv": 1e6 * math.sqrt(value) for name, value in shares.items()})
+    result = {"readout_noise_uv": 1e6 * sigma, "readout_noise_thermal_uv": 1e6 * noise.root_sum_square(thermal)}
+    for group, (thermal_share, flicker_share) in shares.items():
+        result[f"noise_{group}_thermal_uv"] = 1e6 * math.sqrt(thermal_share)
+        result[f"noise_{group}_flicker_uv"] = 1e6 * math.sqrt(flicker_share)
     result.update({
+        "noise_stored_uv": 1e6 * math.sqrt(total(rows, 7)),
         "fd_reset_v": reset["fd"],
         "col_reset_v": reset["col"],
+        "vbn_held_v": reset["vbn"],
         "fd_leakage_pa": 1e12 * abs(pixel["leak_fd"]),
         "pixel_gain_reset": a1,
         "buffer_gain_reset": a2,
-        "column_pole_mhz": 1e-6 * pixel_rows[0][4],
+        "column_pole_mhz": 1e-6 * column_pole,
         "column_pole_op_mhz": 1e-6 * column_pole_op,
-        "buffer_pole_mhz": 1e-6 * follower_rows[0][4],
+        "buffer_pole_mhz": 1e-6 * buffer_pole,
         "c_hold_ff": 1e15 * c_hold,
+        "hold_follow": follow,
+        "hold_stored_gain": stored_gain,
         "c_fd_ff": 1e15 * c_fd,
         "conversion_uv_per_e": 1e6 * cvf,
         "input_noise_e": sigma / cvf,
     })
-    rows = ([("pixel", *row) for row in pixel_rows] + [("column_bias", *row) for row in bias_rows]
-            + [("follower", *row) for row in follower_rows] + [("trim_bias", *row) for row in trim_rows])
     return result, rows
 
 
 def write_contributions(path, rows):
-    """every device's share at the CDS output, largest first"""
-    lines = ["share,device,thermal_uv,flicker_uv,flicker_exponent,pole_mhz"]
-    for share, device, thermal, flicker, ef, f_pole in sorted(rows, key=lambda row: -(row[2] + row[3])):
-        lines.append(f"{share},{device},{1e6 * math.sqrt(thermal):.4g},{1e6 * math.sqrt(flicker):.4g},"
-                     f"{ef:.3g},{1e-6 * f_pole:.4g}")
+    """every device's share at the CDS output, largest first; stored_uv is the part that the holds keep"""
+    lines = ["share,stage,device,thermal_uv,flicker_uv,stored_uv,flicker_exponent,pole_mhz"]
+    for share, stage, device, thermal, flicker, ef, f_pole, kept in sorted(rows, key=lambda row: -(row[3] + row[4])):
+        lines.append(f"{share},{stage},{device},{1e6 * math.sqrt(thermal):.4g},{1e6 * math.sqrt(flicker):.4g},"
+                     f"{1e6 * math.sqrt(kept):.4g},{ef:.3g},{1e-6 * f_pole:.4g}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def gain_figures(sample, c_coupled):
+def gain_figures(sample, c_coupled, c_wire):
     """{figure: value} of the CDS gain at the signal sample's operating point"""
+    sink = gain.held_gate_load(sample["sink_gm"], sample["sink_gds"], sample["vbn_follow"])
     a1 = gain.pixel_gain(sample["sf_gm"], gain.conductance(sample, "sf"), gain.conductance(sample, "sel"),
-                         sample["sel_gds"], sample["sink_gds"])
+                         sample["sel_gds"], sink)
 
     follower_fixed = abs(sample["fs_cgd"]) + sample["fs_cgdo"]
     follower_moving = abs(sample["fs_cgs"]) + sample["fs_cgso"] + abs(sample["fs_cgb"]) + sample["fs_cgbo"]
+    hold_fixed = sample["c_mim"] + c_wire + follower_fixed
     a2 = gain.follower_gain(sample["fs_gm"], sample["fs_gds"], sample["src_gds"])
-    c_hold = noise.bootstrapped_capacitance(sample["c_mim"] + follower_fixed, follower_moving, a2)
+    c_hold = noise.bootstrapped_capacitance(hold_fixed, follower_moving, a2)
     a_hold = gain.hold_gain(c_hold, abs(sample["sw_cgs"]) + abs(sample["sw_cgd"]), c_coupled)
+    stored_gain = noise.stored_gain(noise.hold_follow_ratio(hold_fixed, follower_moving), a2)
+    a_source = gain.held_source_gain(sample["outr_follow"], stored_gain)
 
     return {
-        "gain": gain.cds_gain(a1, a_hold, a2),
+        "gain": gain.cds_gain(a1, a_hold, a2, a_source),
         "gain_pixel": a1,
         "gain_hold": a_hold,
         "gain_follower": a2,
-        "gain_small_signal": sample["gain_tf"],
+        "gain_source": a_source,
+        "gain_small_signal": sample["gain_ac"],
+        "vbn_follow": sample["vbn_follow"],
+        "outr_follow": sample["outr_follow"],
         "trim_share_pct": 100 * gain.trim_share(abs(sample["src_id"]), abs(sample["fs_id"])),
         "fd_sample_v": sample["fd"],
         "col_sample_v": sample["col"],
     }
-

@@ -19,6 +19,18 @@ def pixel_gain(gm, g_source, g_select, gds_select, g_load):
     return gm / (g_load + g_source * (g_load + g_select) / gds_select)
 
 
+def held_gate_load(gm, gds, follow):
+    """g_load = gds + a gm, the column sink with its gate line held
+
+    The held VBN follows COL through the sink's gate-drain capacitance by a = C_gd / C_VBN, so the sink
+    draws i = gds v_col + gm a v_col. The sample deck reads a as v(vbn) / v(col) from .ac at 10 kHz, where
+    the held line floats and the column is well below its pole, so every capacitance on the line counts.
+    """
+    if not 0 <= follow < 1:
+        raise ValueError(f"the gate line's follow ratio must lie in [0, 1), got {follow}")
+    return gds + gm * follow
+
+
 def hold_gain(c_hold, c_channel, c_coupled):
     """A_h = v(hold) / v(col) once the hold switch has opened
 
@@ -46,9 +58,22 @@ def trim_share(i_source, i_follower):
     return (i_source - i_follower) / i_follower
 
 
-def cds_gain(a1, a_hold, a2):
-    """G = A1 A_h A2, from FD to the CDS output"""
-    return a1 * a_hold * a2
+def held_source_gain(follow, stored):
+    """A_s = (1 - (1 + g) r) / (1 - r), what the held VBP leaves of the follower pair's differential gain
+
+    The held VBP follows OUTS through the sources' gate-drain capacitance, so the signal moves both sources,
+    and OUTR by r = v(outr) / v(outs) with both holds driven (r < 0). Until SHS opens OUTS, its gate driven,
+    settles at A2 v(vs) / (1 - r), while OUTR on the floating reference hold takes 1 + g times its share,
+    g = k A2 / (1 - k A2) as for the noise that the hold keeps. The sample deck reads r from .ac at 10 kHz.
+    """
+    if not -1 < follow < 1 or stored < 0:
+        raise ValueError(f"the output follow must lie in (-1, 1) and the stored gain be positive: {follow}, {stored}")
+    return (1.0 - (1.0 + stored) * follow) / (1.0 - follow)
+
+
+def cds_gain(a1, a_hold, a2, a_source=1.0):
+    """G = A1 A_h A2 A_s, from FD to the CDS output"""
+    return a1 * a_hold * a2 * a_source
 
 
 def deviation_pct(model, transistors):

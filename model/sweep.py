@@ -44,10 +44,12 @@ WORKERS = 2
 SHARES = [
     ("noise_pixel_thermal_uv", "pixel thermal"),
     ("noise_pixel_flicker_uv", "pixel flicker"),
-    ("noise_column_bias_uv", "column bias"),
-    ("noise_hold_uv", "hold kT/C"),
+    ("noise_sink_thermal_uv", "sink thermal"),
+    ("noise_sink_flicker_uv", "sink flicker"),
+    ("noise_bias_thermal_uv", "bias thermal"),
+    ("noise_hold_thermal_uv", "hold kT/C"),
     ("noise_follower_thermal_uv", "follower thermal"),
-    ("noise_trim_bias_uv", "trim bias"),
+    ("noise_trim_thermal_uv", "trim thermal"),
 ]
 
 COLUMNS = ["input_noise_e", "readout_noise_uv", *[name for name, _ in SHARES], "noise_follower_flicker_uv",
@@ -554,8 +556,8 @@ def source_reason(results, drawn, at_best):
     first, last = ran[0][1], ran[-1][1]
     lines = [f"Over the whole range the output noise moves by {100 * (spread - 1):.1f} %. The follower thermal share "
              f"moves only from {first['noise_follower_thermal_uv']:.0f} to {last['noise_follower_thermal_uv']:.0f} uV, "
-             f"and the trim bias share falls from {first['noise_trim_bias_uv']:.0f} to "
-             f"{last['noise_trim_bias_uv']:.0f} uV as the source current rises."]
+             f"and the trim thermal share falls from {first['noise_trim_thermal_uv']:.0f} to "
+             f"{last['noise_trim_thermal_uv']:.0f} uV as the source current rises."]
     if cost > 0:
         lines.append(f"The lowest point would lower the noise by {gain:.2f} uV rms ({100 * gain / drawn['readout_noise_uv']:.1f} %) "
                      f"for {cost:.1f} uA more supply current, so the sources are drawn at the smaller current.")
