@@ -63,17 +63,17 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
 
     # reset level
     spice.run(directory, "reset", decks.reset_deck(header, netlist_path, loads))
-    reset = read_values(directory / "reset.values", ["fd", "col", "vr", "vbn", "vbp"])
-    bias = {name: reset[name] for name in ("vbn", "vbp")}
+    reset = read_values(directory / "reset.values", ["fd", "col", "vr", "vbp"])
 
     # noise at the reset level
-    spice.run(directory, "pixel", decks.pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"], bias))
+    spice.run(directory, "pixel", decks.pixel_deck(header, netlist_path, loads, models, reset["fd"], reset["vr"],
+                                                   reset["vbp"]))
     pixel = read_values(directory / "pixel.values", decks.read_back_names("pixel"))
     check_level(pixel, "fd", reset["fd"])
-    check_level(pixel, "vbn", reset["vbn"])
+    check_level(pixel, "vbp", reset["vbp"])
 
     spice.run(directory, "buffer", decks.buffer_deck(header, netlist_path, loads, models, reset["col"], reset["vr"],
-                                                     bias))
+                                                     reset["vbp"]))
     buffer = read_values(directory / "buffer.values", decks.read_back_names("buffer"))
     check_level(buffer, "vr", reset["vr"])
     check_level(buffer, "vbp", reset["vbp"])
@@ -86,11 +86,12 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
 
     # gain at the middle of the swing
     fd_middle = reset["fd"] - decks.SWING_MIDDLE
-    spice.run(directory, "sample", decks.sample_deck(header, netlist_path, loads, models, fd_middle, reset["vr"], bias))
+    spice.run(directory, "sample", decks.sample_deck(header, netlist_path, loads, models, fd_middle, reset["vr"],
+                                                     reset["vbp"]))
     sample = read_values(directory / "sample.values", decks.read_back_names("sample"))
     check_level(sample, "fd", fd_middle)
     check_level(sample, "vr", reset["vr"])
-    check_level(sample, "vbn", reset["vbn"])
+    check_level(sample, "vbp", reset["vbp"])
     # VR's coupling inside the drawn cells and along its estimated wire in the top level
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())
     c_coupled += sum(decks.coupling(top_level, ("locds",), "vr", SIGNAL_NETS).values())

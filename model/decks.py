@@ -20,8 +20,8 @@ COLUMN_DECK = spice.ROOT / "benches" / "readout.sp"
 # leakage is measured with the resistor shorted and added to its source, so the node sits at its level
 HOLD_RESISTANCE = 1e12
 
-# A held bias line floats only above about 0.3 Hz (1 TOhm on its 0.5 pF), which .tf does not see, so gains
-# through a held line are read by .ac well between that corner and the column pole near 2.5 MHz.
+# The held VBP floats only above about 0.1 Hz (1 TOhm on its gates), which .tf does not see, so gains
+# through it are read by .ac well between that corner and the column pole near 2.5 MHz.
 GAIN_FREQUENCY = 1e4
 
 # spectra
@@ -40,7 +40,7 @@ SIGNAL_SOURCE = ("buffer_pair", "sky130_fd_pr__pfet_01v8", (0, 2), "outs")
 SIGNAL_SWITCH = ("sample_hold", "sky130_fd_pr__nfet_01v8", (0, 2), "vs")
 
 # what each deck reads back: (prefix, cell, instance or net rule, instance path, parameters)
-PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vbn", "v(vbn)")]
+PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vbp", "v(vbp)")]
 PIXEL_DEVICES = [
     ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
     ("rst", "pixel", "XMrst", "xpix", ["capbs", "cgs", "cgso"]),
@@ -53,7 +53,7 @@ BUFFER_DEVICES = [
 ]
 BUFFER_RESULTS = ["a2", "leak_vr"]
 SAMPLE_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vs", "v(vs)"), ("outs", "v(outs)"),
-                 ("vbn", "v(vbn)")]
+                 ("vbp", "v(vbp)")]
 SAMPLE_DEVICES = [
     ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "gds"]),
     ("sel", "pixel", "XMsel", "xpix", ["gm", "gmbs", "gds"]),
@@ -311,9 +311,9 @@ def read_pixel(shr, shs):
             f"Vshr shr 0 {shr}", f"Vshs shs 0 {shs}", "xpix vdd vdd rst tx sel photo col 0 pixel"]
 
 
-def held_bias(levels):
-    """VBN and VBP floating on the gates they drive, at the given levels"""
-    return [(name, name, levels[name]) for name in ("vbn", "vbp")]
+def held_bias(level):
+    """VBP floating on the gates it drives, at the given level"""
+    return [("vbp", "vbp", level)]
 
 
 def reset_deck(header, netlist, loads):
@@ -345,22 +345,21 @@ def reset_deck(header, netlist, loads):
     # VBP is taken at its diode, because this deck has none of the follower sources and trim units that
     # load VBP and share the hold switch's charge
     lines += control([
-        "save v(xpix.fd) v(col) v(vr) v(vbn) v(xbias.vbpd)",
+        "save v(xpix.fd) v(col) v(vr) v(xbias.vbpd)",
         f"tran 0.5n {shr_end + 40e-9:g}",
         f"meas tran fd find v(xpix.fd) at={shr_end:g}",
         f"meas tran col find v(col) at={shr_end:g}",
         f"meas tran vr find v(vr) at={held}",
-        f"meas tran vbn find v(vbn) at={shr_end:g}",
         f"meas tran vbp find v(xbias.vbpd) at={shr_end:g}",
-        *echo_values("reset.values", [("fd", "fd"), ("col", "col"), ("vr", "vr"), ("vbn", "vbn"), ("vbp", "vbp")]),
+        *echo_values("reset.values", [("fd", "fd"), ("col", "col"), ("vr", "vr"), ("vbp", "vbp")]),
     ])
     return "\n".join(lines) + "\n"
 
 
-def pixel_deck(header, netlist, loads, models, fd_level, hold_level, bias_levels):
-    """pixel, sink and held bias at the reset level with SHR closed; .noise at the hold node VR"""
+def pixel_deck(header, netlist, loads, models, fd_level, hold_level, vbp_level):
+    """pixel, sink and bias on the held VBP at the reset level with SHR closed; .noise at the hold node VR"""
     nodes = [("fd", "xpix.fd", fd_level), ("vs", "vs", hold_level)]
-    bias = held_bias(bias_levels)
+    bias = held_bias(vbp_level)
 
     lines = deck_start("locds model: pixel path noise", header, netlist)
     lines += supplies(True)
@@ -388,11 +387,11 @@ def trim_pins():
     return [f"Vt{bit} t{bit} 0 {'{vdd}' if value else '0'}" for bit, value in enumerate(bits)]
 
 
-def buffer_deck(header, netlist, loads, models, col_level, hold_level, bias_levels):
+def buffer_deck(header, netlist, loads, models, col_level, hold_level, vbp_level):
     """follower pair and trim DAC at code 16 on the held VBP, both holds at the reference level; the output
     noise with the holds driven at each output, and between the outputs with the holds floating"""
     nodes = [("vr", "vr", hold_level), ("vs", "vs", hold_level)]
-    bias = held_bias(bias_levels)
+    bias = held_bias(vbp_level)
 
     lines = deck_start("locds model: follower pair noise", header, netlist)
     lines += supplies(True)
@@ -422,11 +421,11 @@ def buffer_deck(header, netlist, loads, models, col_level, hold_level, bias_leve
     return "\n".join(lines) + "\n"
 
 
-def sample_deck(header, netlist, loads, models, fd_level, hold_level, bias_levels):
-    """the whole column at the signal sample on the held bias: FD at mid-swing, SHS closed, VR holding the
+def sample_deck(header, netlist, loads, models, fd_level, hold_level, vbp_level):
+    """the whole column at the signal sample on the held VBP: FD at mid-swing, SHS closed, VR holding the
     reference"""
     nodes = [("fd", "xpix.fd", fd_level), ("vr", "vr", hold_level)]
-    bias = held_bias(bias_levels)
+    bias = held_bias(vbp_level)
 
     lines = deck_start("locds model: operating point of the signal sample", header, netlist)
     lines += supplies(True)

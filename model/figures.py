@@ -110,6 +110,12 @@ def stored(freq, reference, signal, devices, gain):
     return result
 
 
+def required(groups, names, where):
+    missing = [name for name in names if name not in groups]
+    if missing:
+        raise SimulationError(f"no {' or '.join(missing)} devices in the {where} spectra")
+
+
 def same_grid(spectra):
     freq = spectra[0]["frequency"]
     for raw in spectra[1:]:
@@ -151,7 +157,8 @@ def noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra):
     # The closed switch's own spectrum at VR is its kT/C, which the hold share takes from its equation.
     freq = spectra["pixel"]["frequency"]
     groups = grouped(device_spectra(spectra["pixel"]), PIXEL_GROUPS)
-    column_pole = group_pole(freq, {**groups.get("pixel", {}), **groups.get("sink", {})})
+    required(groups, ("pixel", "sink"), "column")
+    column_pole = group_pole(freq, {**groups["pixel"], **groups["sink"]})
     rows = [(group, "column", *row, column_pole, 0.0) for group in ("pixel", "sink", "bias")
             for row in contributions(freq, groups.get(group, {}), True, column_pole, gain2)]
 
@@ -159,6 +166,7 @@ def noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra):
     freq = same_grid([spectra[name] for name in ("buffer", "driven_outr", "driven_outs")])
     groups = grouped(device_spectra(spectra["buffer"]), BUFFER_GROUPS)
     reference, signal = device_spectra(spectra["driven_outr"]), device_spectra(spectra["driven_outs"])
+    required(groups, ("follower",), "output")
     buffer_pole = group_pole(freq, groups["follower"])
     for group in ("follower", "trim", "bias", "hold"):
         devices = groups.get(group, {})
@@ -183,7 +191,7 @@ def noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra):
         "noise_stored_uv": 1e6 * math.sqrt(total(rows, 7)),
         "fd_reset_v": reset["fd"],
         "col_reset_v": reset["col"],
-        "vbn_held_v": reset["vbn"],
+        "vbp_held_v": reset["vbp"],
         "fd_leakage_pa": 1e12 * abs(pixel["leak_fd"]),
         "pixel_gain_reset": a1,
         "buffer_gain_reset": a2,

@@ -20,14 +20,14 @@ def pixel_gain(gm, g_source, g_select, gds_select, g_load):
 
 
 def held_gate_load(gm, gds, follow):
-    """g_load = gds + a gm, the column sink with its gate line held
+    """g_load = gds + a gm, the column sink with its gate moving by a times COL
 
-    The held VBN follows COL through the sink's gate-drain capacitance by a = C_gd / C_VBN, so the sink
-    draws i = gds v_col + gm a v_col. The sample deck reads a as v(vbn) / v(col) from .ac at 10 kHz, where
-    the held line floats and the column is well below its pole, so every capacitance on the line counts.
+    While SHS is closed the held VBP follows OUTS, so COL, and moves VBN through its PMOS feed, against the
+    column (a < 0). The sink then draws i = gds v_col + gm a v_col. The sample deck reads a = v(vbn) / v(col)
+    from .ac at 10 kHz with VBP floating, which counts the sink's own gate-drain capacitance onto VBN too.
     """
-    if not 0 <= follow < 1:
-        raise ValueError(f"the gate line's follow ratio must lie in [0, 1), got {follow}")
+    if not -1 < follow < 1:
+        raise ValueError(f"the gate line's follow ratio must lie in (-1, 1), got {follow}")
     return gds + gm * follow
 
 

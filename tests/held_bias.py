@@ -30,17 +30,20 @@ def gate_load(tally):
     tally.near("held_gate_load of 97.5 uS, 0.622 uS and a = 0.00623", gain.held_gate_load(gm, gds, follow),
                0.622e-6 + 97.5e-6 * 0.00623, 1e-12)
     tally.near("held_gate_load with a gate that does not follow", gain.held_gate_load(gm, gds, 0.0), gds, 1e-12)
+    tally.near("held_gate_load of a gate moving against the column, a = -0.0021", gain.held_gate_load(gm, gds, -0.0021),
+               0.622e-6 - 97.5e-6 * 0.0021, 1e-12)
 
     # the pixel gain against the column's nodal equations, the sink's gate following COL
     sf_gm, sf_gmbs, sf_gds = 48.8e-6, 6.5e-6, 0.69e-6
     sel_gm, sel_gmbs, sel_gds = 7.4e-6, 1.1e-6, 3.9e-3
-    for label, follow in (("driven", 0.0), ("held", 0.00623), ("held, ten times the follow", 0.0623)):
+    for label, follow in (("driven", 0.0), ("following COL", 0.00623), ("moving against COL", -0.0021),
+                          ("following COL ten times as much", 0.0623)):
         model = gain.pixel_gain(sf_gm, sf_gm + sf_gmbs + sf_gds, sel_gm + sel_gmbs + sel_gds, sel_gds,
                                 gain.held_gate_load(gm, gds, follow))
         solved = column_solve(sf_gm, sf_gm + sf_gmbs + sf_gds, sel_gm + sel_gmbs + sel_gds, sel_gds, gm, gds, follow)
         tally.near(f"pixel_gain with the sink's gate {label} against the nodal solution", model, solved, 1e-9)
 
-    for label, follow in (("1", 1.0), ("-0.01", -0.01)):
+    for label, follow in (("1", 1.0), ("-1", -1.0), ("nan", math.nan)):
         tally.refuses(f"held_gate_load at a = {label}", lambda: gain.held_gate_load(gm, gds, follow), ("follow",))
 
 
