@@ -449,9 +449,9 @@ Bias hold switches too weak at ss
 
 The first bias hold used single switches, an nfet_01v8 of 0.42/0.15 on VBN and a pfet_01v8_lvt of
 1/0.35 on VBP. The wake bench at ss read 9.74 us, with row 1 181 mV and row 2 1.4 mV off the settled
-output (``signoff sim signoff/locds.toml wake --corner ss``). VBN sits near 0.7 V and VBP near
-0.55 V at ss, 1.62 V and 0 C, where neither device turns on well, so the lines never reached their
-diodes in the refresh. Transmission gates of lvt devices (nfet 2/0.15 and pfet 2/0.35) brought the
+output (``signoff sim signoff/locds.toml wake --corner ss``). At ss, 1.62 V and 0 C, VBN sits near
+0.64 V behind a regular-threshold NMOS, and VBP near 0.38 V, where the lvt PMOS does not turn on, so
+the lines never reached their diodes in the refresh. Transmission gates of lvt devices (nfet 2/0.15 and pfet 2/0.35) brought the
 same run to 1.74 us with row 1 0.24 mV off.
 
 Held sink gate compresses full-scale rows at ss

@@ -15,8 +15,8 @@ XMdp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 p
 * the readout noise. While BH is high, from the end of each row's reset to the end of the row, VBP floats on
 * the gates it drives, so both samples see one frozen VBP and the noise of the input diode, the leg and the
 * PMOS diode cancels under CDS. The wake and each row's reset refresh it. The switch is a transmission gate of
-* lvt devices, because VBP falls to about 0.55 V at ss and 1.62 V and rises to about 1.2 V at ff and 1.98 V,
-* where a single device of either type barely turns on.
+* lvt devices. VBP runs from 0.38 V at ss to 0.86 V at ff, so an lvt PMOS alone does not turn on at the low
+* end, and the NMOS carries the refresh alone at the high end.
 XMhpn VBPD BHB VBP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhpp VBPD BH VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
