@@ -166,54 +166,83 @@ through the drivers and gives the reset levels of FD, the column and the referen
 decks hold FD and the holds at those levels, and the sample deck holds FD 0.1 V below its reset
 level, half the full-scale swing, with SHS closed and VR at its held level.
 
-The CDS gain is the product of three factors read from the sample deck's operating point:
+The decks run with BH high, as in the samples: VBP floats at the level its diode gives at the end of
+the reference sample, and VBN sits on its diode. Gains through the floating line are read by .ac at
+10 kHz, because .tf sees no floating node.
+
+The CDS gain is the product of four factors read from the sample deck's operating point:
 
 =========  ======================================================  ======  ======  ======
 factor     equation                                                tt      ss      ff
 =========  ======================================================  ======  ======  ======
-A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.860   0.831   0.874
-A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9918  0.9928  0.9906
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.863   0.834   0.877
+A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9919  0.9929  0.9907
 A2         gm / (gm + gds + g_source)                              0.958   0.955   0.960
-G model    A1 A_h A2                                               0.817   0.788   0.831
-G frame    readout frame on transistors                            0.818   0.788   0.832
+A_s        (1 - (1 + g) r) / (1 - r)                               1.0014  1.0011  1.0017
+G model    A1 A_h A2 A_s                                           0.821   0.792   0.836
+G frame    readout frame on transistors                            0.822   0.792   0.836
 =========  ======================================================  ======  ======  ======
 
 In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
-source carries the signal, and g_load is the sink's output conductance. In A_h, C_h is the signal
+source carries the signal, and g_load = gds + a gm of the sink. While SHS is closed the held VBP
+follows OUTS through the source devices' gate-drain capacitance and moves VBN against the column
+through the sink diode's PMOS feed, by a = v(VBN)/v(COL) = -0.0021 at tt. In A_h, C_h is the signal
 hold with the follower gate it drives, its gate-source and gate-bulk parts bootstrapped by A2, C_ch
 is the switch's channel capacitance, half of whose charge is left on the hold, and C_c is the
 capacitance from the reference hold to the column and the signal hold, extracted inside the cells
-and estimated along the wires between them (4 fF in ``spice/locds.sp``). A2 holds no body
-term, because each follower's well is tied to its source. The trim DAC at code 16 sinks 8.6 % of the
-signal follower's current at every corner, and that share is in the operating point of A2. The
-small-signal gain from FD to OUTS by .tf (``gain_small_signal``) agrees with A1 A2 within 0.05 %.
+and estimated along the wires between them (4 fF in ``spice/locds.sp``). A2 holds no body term,
+because each follower's well is tied to its source. A_s is what the held VBP leaves of the pair's
+differential gain: OUTR moves by r = -0.0023 of OUTS through VBP, and the floating reference hold
+passes it on with 1 + g, g defined below. The trim DAC at code 16 sinks 8.6 % of the signal
+follower's current at every corner, and that share is in the operating point of A2.
 
-The readout noise is the sum of the kT/C of both holds, the pixel path's thermal noise sampled twice
-through the column's first-order response, its flicker noise through the CDS weighting
-4 sin^2(pi f T) with T = 0.9 us between the two samples, the column bias, and the follower pair and
-trim bias after the holds over the readout band. It is an estimate from .noise at the readout
-operating point, because ngspice has no periodic noise analysis. At tt it is 305 uV rms at the
-output, with a conversion gain of 85.8 uV per electron, or 3.55 electrons rms at FD. The per-device
-shares are written to ``contributions.csv`` in each run folder.
+The readout noise is the sum of the kT/C of both holds, the thermal noise of the devices before the
+holds sampled twice through the column's first-order response, their flicker noise through the CDS
+weighting 4 sin^2(pi f T) with T = 0.9 us between the two samples, and the noise of the devices after
+the holds at the readout instant (thermal) and over the readout band (flicker). It is an estimate from
+.noise at the reset level, because ngspice has no periodic noise analysis.
 
-The shares, in uV rms at the output, from the same sign-off run:
+Each hold also keeps the follower output noise present when its switch opens. Once SHR opens, the
+charge on VR is conserved, so VR follows OUTR by k = C_moving / (C_fixed + C_moving), the follower's
+gate-source and gate-bulk capacitance against the rest of the hold. With OUT = A2 VR + n, n the output
+noise with the gate driven, the output at the readout instant carries -g n(t1) on the reference side
+and +g n(t2) on the signal side, with g = A2 k / (1 - k A2). A device whose output noise spectra are
+S_r at OUTR and S_s at OUTS, taken with both holds driven, leaves
 
-===================  ======  ======  ======
-share                tt      ss      ff
-===================  ======  ======  ======
-holds, kT/C          119.7   106.9   137.0
-pixel, thermal       140.6   133.4   153.7
-pixel, flicker       65.0    64.1    66.5
-column bias          210.6   195.5   229.0
-followers, thermal   96.0    88.7    108.3
-followers, flicker   7.6     7.3     8.1
-trim bias            33.2    30.1    37.8
-total                305.1   283.5   335.4
-===================  ======  ======  ======
+    sigma^2 = g^2 integral of [S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T)] df
 
-The column bias is the largest share. The sink's gate line has its own diode fed from VBP, which
-keeps the flush's kick on the sink gate off the follower sources and the trim DAC, so the sink
-carries the noise of the input diode, the VBP leg and both mirrors.
+which is exact for a device that feeds one side and for one that feeds both in phase (``model/noise.py``).
+At tt k = 0.389 and g = 0.596, and this stored share is 48 uV of the total.
+
+The shares, in uV rms at the output, grouped by the block whose devices make the noise. The bias
+group holds every device of the bias cell, through VBN into the sink and through VBP into the
+followers and the trim DAC:
+
+=====================  ======  ======  ======
+share                  tt      ss      ff
+=====================  ======  ======  ======
+holds, kT/C            119.7   106.9   137.0
+pixel, thermal         74.6    67.2    84.9
+pixel, flicker         42.3    42.3    43.8
+sink, thermal          119.3   115.4   128.3
+sink, flicker          49.4    48.2    50.1
+bias, thermal          53.1    49.0    58.2
+bias, flicker          20.4    20.3    20.6
+followers, thermal     106.1   95.9    123.2
+followers, flicker     8.2     7.8     8.9
+trim, thermal          36.9    32.5    43.6
+trim, flicker          3.3     4.7     3.1
+of these, stored       48.2    38.7    63.0
+thermal only           222.6   204.7   250.8
+total                  233.0   215.7   260.5
+=====================  ======  ======  ======
+
+The bias share is 56.9 uV at tt (thermal and flicker together). Almost all of it is the sink diode and
+its PMOS feed, which are not held. What the held VBP passes to the outputs is about 0.1 uV.
+
+Referred to FD, the total is an input noise of 2.72 electrons rms at tt (85.8 uV per electron),
+2.95 at ss (73.0 uV per electron) and 2.58 at ff (101.1 uV per electron). The per-device shares are
+written to ``contributions.csv`` in each run folder.
 
 ``make test`` runs the model's own tests (``tests/``), among them kT/C from a switch's .noise, the
 doubling of thermal variance under CDS and the refusal of a garbled operating point. The kit's
