@@ -55,21 +55,16 @@ GROUP_ORDER = ("pixel", "sink", "bias", "follower", "trim")
 HOLD_GATES = {"bias": ("bh", "bhb")}
 BIAS_TARGET_UV = 60.0
 
-# The model's figures, in uV, by the names read first and the names read where those are missing.
+# the model's figures that the check reads, in uV
 MODEL_FIGURES = {
-    "total": ("readout_noise_uv", "readout_noise_uv"),
-    "thermal": ("readout_noise_thermal_uv", None),
-    "hold": ("noise_hold_thermal_uv", "noise_hold_uv"),
-    "pixel": ("noise_pixel_thermal_uv", "noise_pixel_thermal_uv"),
-    "sink": ("noise_sink_thermal_uv", None),
-    "bias": ("noise_bias_thermal_uv", "noise_column_bias_uv"),
-    "follower": ("noise_follower_thermal_uv", "noise_follower_thermal_uv"),
-    "trim": ("noise_trim_thermal_uv", "noise_trim_bias_uv"),
-}
-FALLBACK_NOTES = {
-    "pixel": "the pixel's share with the sink's",
-    "bias": "thermal and flicker",
-    "trim": "thermal and flicker, with the bias seen through VBP",
+    "total": "readout_noise_uv",
+    "thermal": "readout_noise_thermal_uv",
+    "hold": "noise_hold_thermal_uv",
+    "pixel": "noise_pixel_thermal_uv",
+    "sink": "noise_sink_thermal_uv",
+    "bias": "noise_bias_thermal_uv",
+    "follower": "noise_follower_thermal_uv",
+    "trim": "noise_trim_thermal_uv",
 }
 
 
@@ -348,35 +343,19 @@ def merged_sources(devices, psds):
 # model
 
 def model_figures(result):
-    """({figure: uV}, {figure: name read}) of the model's noise figures, by MODEL_FIGURES"""
-    figures, names = {}, {}
-    for figure, (name, present) in MODEL_FIGURES.items():
-        for candidate in (name, present):
-            if candidate and candidate in result:
-                figures[figure] = float(result[candidate])
-                names[figure] = candidate
-                break
-    if "hold" not in figures or not any(group in figures for group in GROUP_ORDER):
-        raise SimulationError("the model printed no hold share or no group shares")
-    return figures, names
-
-
-def fallback(group, figures, names):
-    """whether a group's model figure was read under a name of other content"""
-    if group == "pixel":
-        return "pixel" in figures and "sink" not in figures
-    return group in FALLBACK_NOTES and names.get(group) not in (None, MODEL_FIGURES[group][0])
+    """{figure: uV} of the model's noise figures, by MODEL_FIGURES"""
+    missing = [name for name in MODEL_FIGURES.values() if name not in result]
+    if missing:
+        raise SimulationError(f"the model printed no {', '.join(missing)}")
+    return {figure: float(result[name]) for figure, name in MODEL_FIGURES.items()}
 
 
 def model_injected(figures):
-    """(uV, how): the model's thermal figure without its hold share, or the group shares' root sum square"""
-    if "thermal" in figures:
-        remainder = figures["thermal"] ** 2 - figures["hold"] ** 2
-        if remainder < 0:
-            raise SimulationError("the model's hold share exceeds its thermal figure")
-        return math.sqrt(remainder), "thermal figure without the hold share"
-    groups = [group for group in GROUP_ORDER if group in figures]
-    return math.sqrt(sum(figures[group] ** 2 for group in groups)), "root sum square of the group shares"
+    """the model's thermal figure without its hold share, in uV"""
+    remainder = figures["thermal"] ** 2 - figures["hold"] ** 2
+    if remainder < 0:
+        raise SimulationError("the model's hold share exceeds its thermal figure")
+    return math.sqrt(remainder)
 
 
 # runs
@@ -503,14 +482,15 @@ class Check:
 
 def summary(differences, figures):
     """the figures of the check, in uV, with the misses"""
-    injected, how = model_injected(figures)
+    injected = model_injected(figures)
     results, misses = {}, []
     for configuration, values in differences.items():
         sigma, low, high = (1e6 * value for value in sigma_interval(values))
         results[configuration] = (len(values), sigma, low, high)
     count, sigma, low, high = results["all"]
     if not low <= injected <= high:
-        misses.append(f"the model's {injected:.1f} uV lies outside the time-domain interval "
+        misses.append(f"the model's thermal figure without its hold share, {injected:.1f} uV, lies outside the "
+                      f"time-domain interval "
                       f"{low:.1f} to {high:.1f} uV")
     for group in GROUP_ORDER:
         if group in results and group in figures:
@@ -522,7 +502,7 @@ def summary(differences, figures):
         misses.append(f"the model's bias share of {figures['bias']:.1f} uV exceeds {BIAS_TARGET_UV:g} uV")
     if "bias" in results and results["bias"][1] > BIAS_TARGET_UV:
         misses.append(f"the time-domain bias share of {results['bias'][1]:.1f} uV exceeds {BIAS_TARGET_UV:g} uV")
-    return {"injected": injected, "how": how, "results": results, "misses": misses}
+    return {"injected": injected, "results": results, "misses": misses}
 
 
 def printed(check):
@@ -587,19 +567,13 @@ def rst_table(header, rows):
     return lines + [rule]
 
 
-def model_cell(figures, names, group):
-    if group not in figures:
-        return "not given"
-    return f"{figures[group]:.1f} ({names[group]})"
-
-
 def spent(facts):
-    if facts.get("wall_minutes") is None:
-        return "its time not recorded"
+    if facts.get("cpu_hours") is None:
+        return f"in {facts['wall_minutes']:.0f} minutes (its CPU time was not recorded)"
     return f"in {facts['wall_minutes']:.0f} minutes and {facts['cpu_hours']:.1f} CPU hours"
 
 
-def corner_section(corner, day, check, figures, names, facts, runs):
+def corner_section(corner, day, check, figures, facts, runs):
     count, sigma, low, high = check["results"]["all"]
     injected = check["injected"]
     title = f"Corner {corner}"
@@ -611,10 +585,10 @@ def corner_section(corner, day, check, figures, names, facts, runs):
         ["rows counted", str(count)],
         ["time-domain sigma", f"{sigma:.1f} uV"],
         ["95 % interval", f"{low:.1f} to {high:.1f} uV"],
-        ["model, readout noise", f"{figures['total']:.1f} uV" if "total" in figures else "not given"],
-        ["model, thermal", f"{figures['thermal']:.1f} uV" if "thermal" in figures else "not given"],
-        ["model, hold share", f"{figures['hold']:.1f} uV ({names['hold']})"],
-        ["model, injected devices", f"{injected:.1f} uV ({check['how']})"],
+        ["model, readout noise", f"{figures['total']:.1f} uV"],
+        ["model, thermal", f"{figures['thermal']:.1f} uV"],
+        ["model, thermal hold share", f"{figures['hold']:.1f} uV"],
+        ["model, thermal without the hold share", f"{injected:.1f} uV"],
         ["ratio, time domain to model", f"{sigma / injected:.3f} ({low / injected:.3f} to {high / injected:.3f})"],
         ["numerical floor", f"{facts['floor_uv']:.2f} uV"],
     ])
@@ -628,12 +602,8 @@ def corner_section(corner, day, check, figures, names, facts, runs):
             measured_text, interval = f"{group_sigma:.1f}", f"{group_low:.1f} to {group_high:.1f}"
         else:
             measured_text, interval = "not run", ""
-        rows.append([group, str(facts["sources"][group]), measured_text, interval, model_cell(figures, names, group)])
-    lines += [""] + rst_table(["group", "sources", "sigma (uV)", "95 % interval (uV)", "model (uV)"], rows)
-    notes = [f"The model's {group} figure is {FALLBACK_NOTES[group]} ({names[group]})."
-             for group in GROUP_ORDER if fallback(group, figures, names)]
-    if notes:
-        lines += [""] + [" ".join(notes)]
+        rows.append([group, str(facts["sources"][group]), measured_text, interval, f"{figures[group]:.1f}"])
+    lines += [""] + rst_table(["group", "sources", "sigma (uV)", "95 % interval (uV)", "model, thermal (uV)"], rows)
     lines += [""]
     if check["misses"]:
         lines += ["Misses:", ""] + [f"* {miss[0].upper()}{miss[1:]}." for miss in check["misses"]]
@@ -699,10 +669,10 @@ def finish(check, corner, configurations, runs, result, facts):
     for configuration, values in differences.items():
         if len(values) != runs * (FRAME_ROWS - 1):
             raise SimulationError(f"{configuration} counted {len(values)} rows, not {runs * (FRAME_ROWS - 1)}")
-    figures, names = model_figures(result)
+    figures = model_figures(result)
     outcome = summary(differences, figures)
     facts = {**facts, "floor_uv": floor, "sources": check.source_counts()}
-    section = corner_section(corner, facts["day"], outcome, figures, names, facts, runs)
+    section = corner_section(corner, facts["day"], outcome, figures, facts, runs)
     write_report(REPORT, corner, facts["day"], section, ", ".join(check.column.held_out()) or "none")
     return printed(outcome)
 
@@ -720,8 +690,11 @@ def rewrite(folder):
     try:
         facts = json.loads((folder / "run.json").read_text())
     except OSError:
+        # a run folder from before run.json gives its wall time by its files, and no CPU time
+        first = header.stat().st_mtime
         last = max(path.stat().st_mtime for path in folder.glob("*/seed*/frame.log"))
-        facts = {"day": datetime.date.fromtimestamp(last).isoformat(), "wall_minutes": None}
+        facts = {"day": datetime.date.fromtimestamp(last).isoformat(), "wall_minutes": (last - first) / 60.0,
+                 "cpu_hours": None}
     try:
         result = json.loads((folder / "model.json").read_text())
     except OSError:

@@ -108,23 +108,20 @@ def readings(tally):
 
 
 def model_names(tally):
-    present = {"readout_noise_uv": 308.0, "noise_hold_uv": 119.7, "noise_pixel_thermal_uv": 140.5,
-               "noise_column_bias_uv": 214.9, "noise_follower_thermal_uv": 96.0, "noise_trim_bias_uv": 33.2}
-    figures, names = noise_check.model_figures(present)
-    injected, _ = noise_check.model_injected(figures)
-    tally.near("present names: the group shares' root sum square", injected,
-               math.sqrt(140.5 ** 2 + 214.9 ** 2 + 96.0 ** 2 + 33.2 ** 2), 1e-12)
-    tally.check("present names: the bias share read from noise_column_bias_uv",
-                names["bias"] == "noise_column_bias_uv", f"{names}")
-
-    renamed = {"readout_noise_uv": 250.0, "readout_noise_thermal_uv": 200.0, "noise_hold_thermal_uv": 120.0,
-               "noise_bias_thermal_uv": 40.0, "noise_column_bias_uv": 999.0}
-    figures, names = noise_check.model_figures(renamed)
-    tally.near("new names: the thermal figure without the hold share", noise_check.model_injected(figures)[0],
-               160.0, 1e-12)
-    tally.check("new names come before the present ones", figures["bias"] == 40.0, f"{figures}")
-    tally.refuses("a model without noise figures", lambda: noise_check.model_figures({"gain": 0.8}), ["hold"],
-                  (SimulationError,))
+    result = {"readout_noise_uv": 250.0, "readout_noise_thermal_uv": 200.0, "noise_hold_thermal_uv": 120.0,
+              "noise_pixel_thermal_uv": 100.0, "noise_sink_thermal_uv": 60.0, "noise_bias_thermal_uv": 40.0,
+              "noise_follower_thermal_uv": 90.0, "noise_trim_thermal_uv": 30.0, "gain": 0.8}
+    figures = noise_check.model_figures(result)
+    tally.near("the thermal figure without the hold share", noise_check.model_injected(figures), 160.0, 1e-12)
+    tally.check("each group's share read by its name", figures["sink"] == 60.0 and figures["bias"] == 40.0,
+                f"{figures}")
+    renamed = {name: value for name, value in result.items() if name != "noise_bias_thermal_uv"}
+    renamed["noise_column_bias_uv"] = 40.0
+    tally.refuses("a model that names the bias share otherwise", lambda: noise_check.model_figures(renamed),
+                  ["noise_bias_thermal_uv"], (SimulationError,))
+    swapped = {**result, "noise_hold_thermal_uv": 250.0}
+    tally.refuses("a hold share above the thermal figure",
+                  lambda: noise_check.model_injected(noise_check.model_figures(swapped)), ["hold"], (SimulationError,))
 
 
 def record(tally):
