@@ -490,8 +490,7 @@ def summary(differences, figures):
     count, sigma, low, high = results["all"]
     if not low <= injected <= high:
         misses.append(f"the model's thermal figure without its hold share, {injected:.1f} uV, lies outside the "
-                      f"time-domain interval "
-                      f"{low:.1f} to {high:.1f} uV")
+                      f"time-domain interval {low:.1f} to {high:.1f} uV")
     for group in GROUP_ORDER:
         if group in results and group in figures:
             _, _, group_low, group_high = results[group]
@@ -525,9 +524,9 @@ TITLE = "Readout noise in the time domain"
 CORNERS = ("tt", "ss", "ff")
 
 DESIGN = """\
-The readout noise of the specification is an estimate from ngspice .noise at the readout operating point
-(the model bench), because ngspice has no periodic noise analysis. This check confirms it in the transient,
-which ngspice runs without noise.
+The readout noise of the specification comes from the model bench, an estimate from ngspice .noise at the
+readout operating point. This check measures it in the transient instead, with the device noise injected
+as seeded sources, because ngspice runs its transient without noise.
 
 The column runs a frame of {frame} dark rows at trim code 16 after a wake from power-down, with the
 sequencer co-simulated as in the column testbench. Every transistor of the pixel, the column sink, the bias,
