@@ -40,6 +40,9 @@ CONFIDENCE = 0.95
 # run with 'timestep too small'.
 STEP = 1e-9
 DELAY = 0.3183e-9
+# A frame that still stops on 'timestep too small' at a step is run once more with its steps shifted by a
+# quarter step. The shift moves no statistic, and the record lists the frame.
+SHIFTED_DELAY = 0.5683e-9
 PLATEAU_BAND = (1e6, 1e8)
 PLATEAU_FLATNESS = 0.05
 # a device whose PSD stays below this over the band is off (its capacitive current rises as f^2) and gets no source
@@ -227,6 +230,12 @@ class Column:
         return found
 
 
+def shift(folder):
+    """keep the stopped frame's log beside the shifted run"""
+    (folder / "frame.log").replace(folder / "stopped.log")
+    return True
+
+
 def voltage(node):
     return "0" if node == "0" else f"v({node})"
 
@@ -246,16 +255,16 @@ def frame_header(header, seed, folder):
     return path
 
 
-def source_lines(sources, gains):
+def source_lines(sources, gains, delay=DELAY):
     """a unit-sigma step source and a transconductance for each noise current"""
     lines = []
     for number, (key, nodes) in enumerate(sources):
-        lines.append(f"Vnoise{number} noise{number} 0 dc 0 trrandom(2 {STEP:g} {DELAY:g} 1 0)")
+        lines.append(f"Vnoise{number} noise{number} 0 dc 0 trrandom(2 {STEP:g} {delay:g} 1 0)")
         lines.append(f"Gnoise{number} {nodes[0]} {nodes[1]} noise{number} 0 {gains.get(key, 0.0):.6e}")
     return lines
 
 
-def frame_deck(folder, header, netlist, rows, sources, gains, probes=()):
+def frame_deck(folder, header, netlist, rows, sources, gains, probes=(), delay=DELAY):
     """the noise frame: ROWS rows, the CDS output read once a row, and the probed nodes at row 2's reference sample"""
     commands = ["set num_threads=1", f"save v(cds) {' '.join(voltage(node) for node in probes if node != '0')}"]
     commands += [f"let tstop = trow1+{rows}*trow", "tran 0.5n $&tstop 0 5n"]
@@ -271,7 +280,7 @@ def frame_deck(folder, header, netlist, rows, sources, gains, probes=()):
     head, marker, tail = text.partition("\n.control\n")
     if not marker:
         raise SimulationError("the frame deck has no control block")
-    return "\n".join([head, "", "* noise currents", *source_lines(sources, gains), marker.strip(), tail])
+    return "\n".join([head, "", "* noise currents", *source_lines(sources, gains, delay), marker.strip(), tail])
 
 
 def measured(log, name):
@@ -379,17 +388,51 @@ class Check:
         self.probes = sorted({node for device in self.devices for node in device[4]})
         self.sources, _ = merged_sources(self.devices, [0.0] * len(self.devices))
 
-    def run_frame(self, name, seed, rows, gains, sources=None, probes=()):
+    def run_frame(self, name, seed, rows, gains, sources=None, probes=(), shifted=False):
         folder = self.folder / name
-        if folder.exists():
+        if folder.exists() and not shifted:
             shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder.mkdir(parents=True, exist_ok=True)
         header = frame_header(self.header, seed, folder)
         sources = self.sources if sources is None else sources
-        log = spice.run(folder, "frame", frame_deck(folder, header, self.netlist, rows, sources, gains, probes))
+        try:
+            log = spice.run(folder, "frame", frame_deck(folder, header, self.netlist, rows, sources, gains, probes,
+                                                        SHIFTED_DELAY if shifted else DELAY))
+        except SimulationError as error:
+            if shifted or not sources or "timestep too small" not in str(error):
+                raise
+            return self.run_frame(name, seed, rows, gains, sources, probes, shift(folder))
         readings = [measured(log, f"cds{row}") for row in range(rows)]
         levels = {node: 0.0 if node == "0" else measured(log, f"node{number}") for number, node in enumerate(probes)}
         return readings, levels
+
+    def gains(self, configuration, summed):
+        members = GROUP_ORDER if configuration == "all" else (configuration,)
+        return {key: transconductance(psd) for key, psd in summed.items() if key[0] in members}
+
+    def summed(self):
+        """{source key: PSD} from sources.csv"""
+        summed = {}
+        for line in self.source_lines():
+            group, drain, source, psd, _ = line
+            summed[(group, drain, source)] = float(psd)
+        if set(summed) != {key for key, _ in self.sources}:
+            raise SimulationError("sources.csv does not hold the netlist's noise sources")
+        return summed
+
+    def source_lines(self):
+        try:
+            lines = (self.folder / "sources.csv").read_text().splitlines()[1:]
+        except OSError as error:
+            raise SimulationError(f"sources.csv: {error}") from None
+        fields = [line.split(",") for line in lines]
+        for line, row in zip(lines, fields):
+            if len(row) != 5 or row[0] not in GROUP_ORDER:
+                raise SimulationError(f"sources.csv: unreadable line {line!r}")
+        return fields
+
+    def shifted_frames(self):
+        return sorted(str(path.parent.relative_to(self.folder)) for path in self.folder.glob("*/seed*/stopped.log"))
 
     def size(self, levels):
         spice.run(self.folder, "replicas", replica_deck(self.header, self.devices, levels))
@@ -418,8 +461,7 @@ class Check:
                 _, levels = bare.result()
                 summed = self.size(levels)
                 for configuration in configurations:
-                    members = GROUP_ORDER if configuration == "all" else (configuration,)
-                    gains = {key: transconductance(psd) for key, psd in summed.items() if key[0] in members}
+                    gains = self.gains(configuration, summed)
                     pending += [pool.submit(self.run_frame, f"{configuration}/seed{seed}", seed, FRAME_ROWS, gains)
                                 for seed in seeds(self.runs)]
                 for future in [clean, *pending]:
@@ -461,15 +503,8 @@ class Check:
     def source_counts(self):
         """{group: sources with a noise current} from sources.csv"""
         counts = {group: 0 for group in GROUP_ORDER}
-        try:
-            lines = (self.folder / "sources.csv").read_text().splitlines()[1:]
-        except OSError as error:
-            raise SimulationError(f"sources.csv: {error}") from None
-        for line in lines:
-            fields = line.split(",")
-            if len(fields) != 5 or fields[0] not in counts:
-                raise SimulationError(f"sources.csv: unreadable line {line!r}")
-            counts[fields[0]] += float(fields[3]) > 0
+        for group, _, _, psd, _ in self.source_lines():
+            counts[group] += float(psd) > 0
         return counts
 
     def run_model(self):
@@ -604,6 +639,9 @@ def corner_section(corner, day, check, figures, facts, runs):
         rows.append([group, str(facts["sources"][group]), measured_text, interval, f"{figures[group]:.1f}"])
     lines += [""] + rst_table(["group", "sources", "sigma (uV)", "95 % interval (uV)", "model, thermal (uV)"], rows)
     lines += [""]
+    if facts.get("shifted"):
+        lines += [f"Run again with their steps shifted by a quarter step, after a stop on 'timestep too small': "
+                  f"{', '.join(facts['shifted'])}.", ""]
     if check["misses"]:
         lines += ["Misses:", ""] + [f"* {miss[0].upper()}{miss[1:]}." for miss in check["misses"]]
     else:
@@ -670,14 +708,24 @@ def finish(check, corner, configurations, runs, result, facts):
             raise SimulationError(f"{configuration} counted {len(values)} rows, not {runs * (FRAME_ROWS - 1)}")
     figures = model_figures(result)
     outcome = summary(differences, figures)
-    facts = {**facts, "floor_uv": floor, "sources": check.source_counts()}
+    facts = {**facts, "floor_uv": floor, "sources": check.source_counts(), "shifted": check.shifted_frames()}
     section = corner_section(corner, facts["day"], outcome, figures, facts, runs)
     write_report(REPORT, corner, facts["day"], section, ", ".join(check.column.held_out()) or "none")
     return printed(outcome)
 
 
-def rewrite(folder):
-    """the record written again from a finished run folder, its model rerun where model.json is missing"""
+def stopped_on_step(path):
+    """whether a frame's log ends on 'timestep too small', the one fault that a shifted run may cure"""
+    try:
+        log = path.read_text()
+    except OSError:
+        return False
+    fault = spice.FAULT.search(log)
+    return bool(fault) and "timestep too small" in log
+
+
+def resume(folder, jobs):
+    """a finished or stopped run folder completed: frames stopped on a step run shifted, then the record written"""
     folder = Path(folder).resolve()
     header, netlist = folder / "header.spice", folder / "cells.spice"
     found = re.search(r"(?m)^\.temp\s+(\S+)", header.read_text())
@@ -685,7 +733,21 @@ def rewrite(folder):
         raise SimulationError(f"{header} sets no temperature")
     configurations = ["all"] + [group for group in GROUP_ORDER if (folder / group).is_dir()]
     runs = len(list((folder / "all").glob("seed*")))
-    check = Check(header, netlist, folder, float(found[1]), 1, runs)
+    check = Check(header, netlist, folder, float(found[1]), jobs, runs)
+
+    summed = check.summed()
+    stopped = [(configuration, seed) for configuration in configurations for seed in seeds(runs)
+               if stopped_on_step(folder / configuration / f"seed{seed}" / "frame.log")
+               and not (folder / configuration / f"seed{seed}" / "stopped.log").exists()]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = []
+        for configuration, seed in stopped:
+            shift(folder / configuration / f"seed{seed}")
+            futures.append(pool.submit(check.run_frame, f"{configuration}/seed{seed}", seed, FRAME_ROWS,
+                                       check.gains(configuration, summed), None, (), True))
+        for future in futures:
+            future.result()
+
     try:
         facts = json.loads((folder / "run.json").read_text())
     except OSError:
@@ -698,15 +760,16 @@ def rewrite(folder):
         result = json.loads((folder / "model.json").read_text())
     except OSError:
         result = check.run_model()
+        (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
     return finish(check, folder.name, configurations, runs, result, facts)
 
 
 def main(arguments):
     try:
-        if arguments[:1] == ["--rewrite"] and len(arguments) == 2:
-            lines = rewrite(arguments[1])
+        if arguments[:1] == ["--resume"] and len(arguments) == 2:
+            lines = resume(arguments[1], options()[2])
         elif arguments:
-            raise SimulationError("usage: python3 -m model.noise_check [--rewrite RUN_FOLDER]")
+            raise SimulationError("usage: python3 -m model.noise_check [--resume RUN_FOLDER]")
         else:
             corner = environment("SIGNOFF_CORNER")
             header = Path(environment("SIGNOFF_HEADER")).resolve()

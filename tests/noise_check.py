@@ -103,6 +103,11 @@ def readings(tally):
         log = (CASES / f"{case}.log").read_text()
         tally.refuses(f"a log with cds0 {case.replace('_', ' ')}", lambda: noise_check.measured(log, "cds0"), words,
                       (SimulationError,))
+    tally.check("a frame stopped on a step is run again shifted", noise_check.stopped_on_step(CASES / "stopped.log"),
+                "stopped.log")
+    tally.check("a frame stopped on another fault is not", not noise_check.stopped_on_step(CASES / "singular.log"),
+                "singular.log")
+    tally.check("nor is a frame that finished", not noise_check.stopped_on_step(CASES / "good.log"), "good.log")
     tally.refuses("a log without the reading", lambda: noise_check.measured((CASES / "good.log").read_text(), "cds5"),
                   ["0 values"], (SimulationError,))
 
