@@ -399,7 +399,7 @@ class Check:
             log = spice.run(folder, "frame", frame_deck(folder, header, self.netlist, rows, sources, gains, probes,
                                                         SHIFTED_DELAY if shifted else DELAY))
         except SimulationError as error:
-            if shifted or not sources or "timestep too small" not in str(error):
+            if shifted or not sources or "timestep too small" not in str(error).lower():
                 raise
             return self.run_frame(name, seed, rows, gains, sources, probes, shift(folder))
         readings = [measured(log, f"cds{row}") for row in range(rows)]
@@ -721,7 +721,7 @@ def stopped_on_step(path):
     except OSError:
         return False
     fault = spice.FAULT.search(log)
-    return bool(fault) and "timestep too small" in log
+    return bool(fault) and "timestep too small" in log.lower()
 
 
 def resume(folder, jobs):
