@@ -614,7 +614,10 @@ def corner_section(corner, day, check, figures, facts, runs):
     lines = [f".. corner {corner} {day}", "", title, "-" * len(title), "",
              f"Run on {day} with ``{COMMAND.format(corner=corner)}`` "
              f"(``signoff sim checks/noise.toml noise_check --corner {corner}``), {runs} frames with seeds 1 to "
-             f"{runs}, {spent(facts)}.", ""]
+             f"{runs}, {spent(facts)}."]
+    if facts.get("resumed"):
+        lines += [f"It was finished from its run folder with ``python3 -m model.noise_check --resume``."]
+    lines += [""]
     lines += rst_table(["figure", "value"], [
         ["rows counted", str(count)],
         ["time-domain sigma", f"{sigma:.1f} uV"],
@@ -761,7 +764,7 @@ def resume(folder, jobs):
     except OSError:
         result = check.run_model()
         (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
-    return finish(check, folder.name, configurations, runs, result, facts)
+    return finish(check, folder.name, configurations, runs, result, {**facts, "resumed": True})
 
 
 def main(arguments):
