@@ -616,7 +616,7 @@ def corner_section(corner, day, check, figures, facts, runs):
              f"(``signoff sim checks/noise.toml noise_check --corner {corner}``), {runs} frames with seeds 1 to "
              f"{runs}, {spent(facts)}."]
     if facts.get("resumed"):
-        lines += [f"It was finished from its run folder with ``python3 -m model.noise_check --resume``."]
+        lines += ["It was finished from its run folder with ``python3 -m model.noise_check --resume``."]
     lines += [""]
     lines += rst_table(["figure", "value"], [
         ["rows counted", str(count)],
