@@ -585,8 +585,9 @@ NOT_INJECTED = """\
 The following noise is not injected, so it is missing from the time-domain figures:
 
 * The sample-and-hold switches, whose kT/C is the model's hold share, from its equation.
-* The bias hold switches ({held}). They are off in the sample phase, and the charge that they leave on the
-  held line is the same in both samples.
+* The bias hold switches ({held}).
+  They are off in the sample phase, and the charge that they leave on the held line is the same in both
+  samples.
 * The control-line drivers. Their lines sit at a rail through both samples.
 * Flicker noise of every device, which is why the comparison is against the model's thermal figure.
 """
