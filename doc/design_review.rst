@@ -327,3 +327,48 @@ runs of ``signoff sim signoff/locds.toml BENCH --corner C`` on the final tree.
      - ``flush_step``: at most 0.92 uV at tt, 0.51 uV at ss and 2.73 uV at ff. Two attempts that
        filtered or held the VBP leg's gate instead delayed VBP at the wake and failed the wake row at
        ss (doc/failures.rst).
+
+
+Time-domain check of the noise estimate
+---------------------------------------
+
+The readout noise was checked once in the time domain on the column before the bias hold, with
+seeded Gaussian thermal sources across each device sized from the model's .noise, over 120 dark
+rows at tt. The two findings below came out of it. The check is now ``make noise-check``
+(``model/noise_check.py``), and its record on the present column is doc/noise_check.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - N1
+     - Each follower's gate sees about 330 fF to its output against a 540 fF hold, so a floating hold
+       follows its output by k = 0.38 and keeps the output noise present as SHR and SHS open, 0.9 us
+       apart. The model counted follower noise at the readout instant only, and the noise on VBP as
+       common mode.
+     - estimate
+     - The model adds the stored term g^2 integral of [S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T)] df for
+       every device after the holds, with g = A2 k / (1 - k A2) from the operating point and S_r, S_s
+       from .noise at OUTR and OUTS with the holds driven. The noise groups follow the block that
+       makes the noise, so the VBP leg and the PMOS diode are counted.
+     - ``tests/noise_model.py`` (known answers that a factor of 2, a swapped instant or a wrong T
+       would miss). Model bench: stored share 48 uV of 233 uV at tt (k = 0.389, g = 0.596). ``make
+       noise-check CORNER=tt``: TD_ALL
+   * - N2
+     - The column bias was the loudest part of the column, about half of the variance (211 uV of
+       305 uV at tt): the sink diode, the input diode, the VBP leg and both mirrors, in weak
+       inversion, reached the column through VBN into the sink and through VBP into the followers.
+     - estimate
+     - VBP is held on its gates from cycle 2 to the end of each row by an lvt transmission gate on the
+       sequencer's new BH line, so the noise of the input diode, the leg and the PMOS diode is frozen
+       through both samples. VBN stays on its diode (a held sink gate compressed full-scale rows at
+       ss, doc/failures.rst), and that diode and its PMOS feed, on the held VBP, run at six times the
+       sink's current. Supply rises to 95.2 uA at tt.
+     - Model bench: bias share 56.9 uV at tt (53.1 thermal, 20.4 flicker), 53.0 uV at ss and 61.7 uV
+       at ff, readout_noise 233 / 216 / 260 uV. ``make noise-check CORNER=tt``: TD_BIAS. The wake,
+       settling, linearity, flush, supply and power-down rows hold in the sign-off run.

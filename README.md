@@ -54,6 +54,7 @@ power. `make noise-check` confirms the model's noise estimate by a seeded time-d
 | `make test` | the tests of the model's measurements (`tests/`), with the trim header test |
 | `make layout` | draws the core (sample_hold, buffer_pair, trim_dac) into build/gds with gdstk |
 | `make sweep` | the pixel follower length and width sweeps and the sink and follower source current sweeps of the model at tt, written to doc/noise_sweep.rst, doc/bias_sweep.rst and doc/sweep.csv |
+| `make noise-check CORNER=tt` | the readout noise in the time domain: dark rows with seeded thermal noise sources sized from .noise, sigma over 120 rows against the model, written to doc/noise_check.rst (about an hour on six cores, not run by CI; `GROUPS="pixel sink bias follower trim"` runs those groups alone too, the bias group by default) |
 | `make crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst (not run by CI) |
 | `make gmid` | the gm/ID tables of the four devices, written to sizing/gmid_tt.csv and doc/gmid.png |
 | `make plots`, `make layout-plot` | the datasheet's curves (transfer, settling, wake, noise against follower width) and the layout picture |
