@@ -126,8 +126,8 @@ row                         limit                tt      ss      ff      from
 transfer_nonlinearity       at most 1.5 %        0.39    1.14    0.29    transistors, 0.2 V swing
 settling                    at most 1 mV         0.030   0.028   0.065   transistors
 supply_current              at most 120 uA       68.7                    transistors
-readout_noise               at most 600 uV rms   305     284     335     model, an estimate
-readout_noise_stretch       at most 400 uV rms   305     284     335     model, an estimate
+readout_noise               at most 600 uV rms   233     216     260     model, an estimate
+readout_noise_stretch       at most 400 uV rms   233     216     260     model, an estimate
 residual_offset             at most 1.5 mV       0.39    0.47    0.60    transistors, 40 samples
 untrimmed_offset_sigma      reported             1.18                    transistors, 40 samples
 powerdown_current           at most 100 nA                       0.28    transistors
@@ -243,6 +243,12 @@ its PMOS feed, which are not held. What the held VBP passes to the outputs is ab
 Referred to FD, the total is an input noise of 2.72 electrons rms at tt (85.8 uV per electron),
 2.95 at ss (73.0 uV per electron) and 2.58 at ff (101.1 uV per electron). The per-device shares are
 written to ``contributions.csv`` in each run folder.
+
+The time-domain check (``make noise-check CORNER=tt``, doc/noise_check.rst) injects each device's
+thermal noise as seeded sources into 21-row dark frames and reads 181.7 uV over 120 rows (95 %
+interval 161.3 to 208.1 uV) against the model's 187.7 uV of thermal noise without the hold share,
+and 46.4 uV (41.2 to 53.2) for the bias group alone against the model's 53.1 uV. The hold switches'
+kT/C and flicker noise are not injected.
 
 ``make test`` runs the model's own tests (``tests/``), among them kT/C from a switch's .noise, the
 doubling of thermal variance under CDS and the refusal of a garbled operating point. The kit's

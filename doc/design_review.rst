@@ -358,7 +358,8 @@ rows at tt. The two findings below came out of it. The check is now ``make noise
        makes the noise, so the VBP leg and the PMOS diode are counted.
      - ``tests/noise_model.py`` (known answers that a factor of 2, a swapped instant or a wrong T
        would miss). Model bench: stored share 48 uV of 233 uV at tt (k = 0.389, g = 0.596). ``make
-       noise-check CORNER=tt``: TD_ALL
+       noise-check CORNER=tt`` (doc/noise_check.rst): 181.7 uV over 120 dark rows, 95 % interval 161.3
+       to 208.1 uV, against the model's 187.7 uV of thermal noise without the hold share (ratio 0.968).
    * - N2
      - The column bias was the loudest part of the column, about half of the variance (211 uV of
        305 uV at tt): the sink diode, the input diode, the VBP leg and both mirrors, in weak
@@ -370,5 +371,6 @@ rows at tt. The two findings below came out of it. The check is now ``make noise
        ss, doc/failures.rst), and that diode and its PMOS feed, on the held VBP, run at six times the
        sink's current. Supply rises to 95.2 uA at tt.
      - Model bench: bias share 56.9 uV at tt (53.1 thermal, 20.4 flicker), 53.0 uV at ss and 61.7 uV
-       at ff, readout_noise 233 / 216 / 260 uV. ``make noise-check CORNER=tt``: TD_BIAS. The wake,
+       at ff, readout_noise 233 / 216 / 260 uV. ``make noise-check CORNER=tt``, bias group alone: 46.4 uV (41.2 to 53.2) against the model's
+       53.1 uV of thermal noise. The wake,
        settling, linearity, flush, supply and power-down rows hold in the sign-off run.

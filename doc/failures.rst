@@ -489,3 +489,13 @@ VBP pull-up in buffer_pair, a 0.84/0.15 pfet with its gate at VDD, leaks 1.9 nA 
 0.75 V across it (.op of the lone device), and the held line drooped through the eight times longer
 rows of the stretched reference. At 0.5 um the same device leaks 0.18 pA, and the run reads 0.070 mV.
 The pull-up is drawn 0.5 um long in buffer_pair.
+
+Noise check frame stopped on its time step
+------------------------------------------
+
+The first ``make noise-check CORNER=tt`` ran every frame to the end but one: the bias group's frame
+with seed 3 stopped on "timestep too small", so the bench failed and wrote no record. A TRRANDOM
+step had met a control-line edge despite the odd start delay. A frame that stops this way now runs
+once more with its noise steps shifted by a quarter step, and ``python3 -m model.noise_check
+--resume`` finishes a run from its folder. The record of doc/noise_check.rst was finished that way,
+and says so.
