@@ -126,10 +126,12 @@ column's power-down clamp left out (wake_time, 5.74 us at ff), SHS decoded one c
 (logic_bench, 86 failures), and the follower well taps contacted to VSS in the layout (LVS of
 buffer_pair, in `signoff/core.toml`).
 
-The tests of `make test` run 87 cases, of which two are listed misses: the kit's switch gives 0.862 of
+The tests of `make test` run 195 cases and the trim header test, of which two cases are listed misses: the kit's switch gives 0.862 of
 kT/C from .noise against the 1 % of the test, for the single sample and under CDS. That case stays in
 signoff/pending with its attempts in doc/failures.rst. The crossings of the corners are in
-doc/crossings.rst, from a tree before the present row timing, column clamp and sink diode.
+doc/crossings.rst, from a tree before the present row timing, column clamp, sink diode and bias hold,
+and were not run again on this tree. The sweep pages (doc/noise_sweep.rst, doc/bias_sweep.rst) were
+also made before the bias hold and were not run again, so their noise shares are the older circuit's.
 signoff/pending lists every open row and every part not built yet, among them the parts of the
 whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
