@@ -135,8 +135,8 @@ also made before the bias hold and were not run again, so their noise shares are
 signoff/pending lists every open row and every part not built yet, among them the parts of the
 whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 900 s of wall time on 8 cores
-on this tree. Two earlier clean runs on the same circuit took 834 s and 942 s and gave the same
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1936 s of wall time on 8 cores
+on this tree, with the sign-off ending SIGNOFF PASS on both configurations. Earlier clean runs on the previous circuit took 834 s to 942 s and gave the same
 figures, except core_settling, which moved by at most 0.4 uV when its bench took the column's own
 subcircuits in place of copies of their devices.
 
