@@ -51,11 +51,12 @@ check: rtl layout
 crossing_corners = ff_low_supply ff_cap_high ss_cap_low
 crossing_benches = readout wake wake_trim wake_dark flush powerdown settling history linearity model
 
-crossings: rtl layout
-	for corner in $(crossing_corners); do \
-		for bench in $(crossing_benches); do $(SIGNOFF) sim crossings/locds.toml $$bench --corner $$corner || exit 1; done; \
-		$(SIGNOFF) sim crossings/core.toml core_settling --corner $$corner || exit 1; \
-	done
+# one target a corner, so that make -j3 crossings runs the corners side by side
+crossings: $(addprefix crossings-,$(crossing_corners))
+
+crossings-%: rtl layout
+	for bench in $(crossing_benches); do $(SIGNOFF) sim crossings/locds.toml $$bench --corner $* --out build/crossings/$*/$$bench || exit 1; done
+	$(SIGNOFF) sim crossings/core.toml core_settling --corner $* --out build/crossings/$*/core_settling
 
 # readout noise in the time domain, outside CI; GROUPS lists the groups also run alone (pixel sink bias follower trim)
 noise-check: rtl layout build/sequencer_rows21.vvp

@@ -41,10 +41,10 @@ Cwvbn VBN 0 20f
 
 * photocharge of a full row in fC, loaded before each transfer of rows 1 and 3
 .param qfull=0.315 qfast={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
-Iq 0 Q PWL(0 0 {row1+4*tclk} 0 {row1+4*tclk+1n} {qfast} {row1+8*tclk} {qfast} {row1+8*tclk+1n} 0
-+ {row3+4*tclk} 0 {row3+4*tclk+1n} {qfast} {row3+8*tclk} {qfast} {row3+8*tclk+1n} 0
-+ {slow1+4*tslowclk} 0 {slow1+4*tslowclk+1n} {qslow} {slow1+8*tslowclk} {qslow} {slow1+8*tslowclk+1n} 0
-+ {slow3+4*tslowclk} 0 {slow3+4*tslowclk+1n} {qslow} {slow3+8*tslowclk} {qslow} {slow3+8*tslowclk+1n} 0)
+Iq 0 Q PWL(0 0 {row1+qon*tclk} 0 {row1+qon*tclk+1n} {qfast} {row1+qoff*tclk} {qfast} {row1+qoff*tclk+1n} 0
++ {row3+qon*tclk} 0 {row3+qon*tclk+1n} {qfast} {row3+qoff*tclk} {qfast} {row3+qoff*tclk+1n} 0
++ {slow1+qon*tslowclk} 0 {slow1+qon*tslowclk+1n} {qslow} {slow1+qoff*tslowclk} {qslow} {slow1+qoff*tslowclk+1n} 0
++ {slow3+qon*tslowclk} 0 {slow3+qon*tslowclk+1n} {qslow} {slow3+qoff*tslowclk} {qslow} {slow3+qoff*tslowclk+1n} 0)
 
 * FD flushed from cycle 60 (RST high, RD low) and before the first row, reset in cycles 0 and 1
 * RST and TX keep their fast widths in the slow rows, since a longer soft reset ends at another FD level.

@@ -6,7 +6,7 @@ locds flush step: CDS output over the valid window of a flushed dark row and a f
 
 * rows: dark, full
 .param qcur={qfull*1e-15/(4*tclk)}
-Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {qcur} {trow1+trow+qoff*tclk} {qcur} {trow1+trow+qoff*tclk+1n} 0)
 
 .tran 0.5n {trow1+2*trow} 0 5n
 

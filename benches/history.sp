@@ -6,9 +6,9 @@ locds reset history: a full row read after a full row and after a dark row
 
 * rows: full, full, dark, full
 .param qcur={qfull*1e-15/(4*tclk)}
-Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
-+ {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0
-+ {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} {qcur} {trow1+3*trow+8*tclk} {qcur} {trow1+3*trow+8*tclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} {qcur} {trow1+qoff*tclk} {qcur} {trow1+qoff*tclk+1n} 0
++ {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {qcur} {trow1+trow+qoff*tclk} {qcur} {trow1+trow+qoff*tclk+1n} 0
++ {trow1+3*trow+qon*tclk} 0 {trow1+3*trow+qon*tclk+1n} {qcur} {trow1+3*trow+qoff*tclk} {qcur} {trow1+3*trow+qoff*tclk+1n} 0)
 
 .tran 0.5n {trow1+4*trow} 0 5n
 

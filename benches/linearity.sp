@@ -9,16 +9,16 @@ locds linearity: photocharge sweep in eighths of a 0.2 V sense-node swing, and a
 * full scale gives 0.2 V on FD at this corner, and resumes. Rows 2 to 10 then take 0 to 8 eighths, row 11 ten.
 .param qunit={qfull*1e-15/8/(4*tclk)}
 Veighths eighths 0 PWL(0 0
-+ {trow1+4*tclk} 0 {trow1+4*tclk+1n} 8 {trow1+8*tclk} 8 {trow1+8*tclk+1n} 0
-+ {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} 1 {trow1+2*trow+8*tclk} 1 {trow1+2*trow+8*tclk+1n} 0
-+ {trow1+3*trow+4*tclk} 0 {trow1+3*trow+4*tclk+1n} 2 {trow1+3*trow+8*tclk} 2 {trow1+3*trow+8*tclk+1n} 0
-+ {trow1+4*trow+4*tclk} 0 {trow1+4*trow+4*tclk+1n} 3 {trow1+4*trow+8*tclk} 3 {trow1+4*trow+8*tclk+1n} 0
-+ {trow1+5*trow+4*tclk} 0 {trow1+5*trow+4*tclk+1n} 4 {trow1+5*trow+8*tclk} 4 {trow1+5*trow+8*tclk+1n} 0
-+ {trow1+6*trow+4*tclk} 0 {trow1+6*trow+4*tclk+1n} 5 {trow1+6*trow+8*tclk} 5 {trow1+6*trow+8*tclk+1n} 0
-+ {trow1+7*trow+4*tclk} 0 {trow1+7*trow+4*tclk+1n} 6 {trow1+7*trow+8*tclk} 6 {trow1+7*trow+8*tclk+1n} 0
-+ {trow1+8*trow+4*tclk} 0 {trow1+8*trow+4*tclk+1n} 7 {trow1+8*trow+8*tclk} 7 {trow1+8*trow+8*tclk+1n} 0
-+ {trow1+9*trow+4*tclk} 0 {trow1+9*trow+4*tclk+1n} 8 {trow1+9*trow+8*tclk} 8 {trow1+9*trow+8*tclk+1n} 0
-+ {trow1+10*trow+4*tclk} 0 {trow1+10*trow+4*tclk+1n} 10 {trow1+10*trow+8*tclk} 10 {trow1+10*trow+8*tclk+1n} 0)
++ {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} 8 {trow1+qoff*tclk} 8 {trow1+qoff*tclk+1n} 0
++ {trow1+2*trow+qon*tclk} 0 {trow1+2*trow+qon*tclk+1n} 1 {trow1+2*trow+qoff*tclk} 1 {trow1+2*trow+qoff*tclk+1n} 0
++ {trow1+3*trow+qon*tclk} 0 {trow1+3*trow+qon*tclk+1n} 2 {trow1+3*trow+qoff*tclk} 2 {trow1+3*trow+qoff*tclk+1n} 0
++ {trow1+4*trow+qon*tclk} 0 {trow1+4*trow+qon*tclk+1n} 3 {trow1+4*trow+qoff*tclk} 3 {trow1+4*trow+qoff*tclk+1n} 0
++ {trow1+5*trow+qon*tclk} 0 {trow1+5*trow+qon*tclk+1n} 4 {trow1+5*trow+qoff*tclk} 4 {trow1+5*trow+qoff*tclk+1n} 0
++ {trow1+6*trow+qon*tclk} 0 {trow1+6*trow+qon*tclk+1n} 5 {trow1+6*trow+qoff*tclk} 5 {trow1+6*trow+qoff*tclk+1n} 0
++ {trow1+7*trow+qon*tclk} 0 {trow1+7*trow+qon*tclk+1n} 6 {trow1+7*trow+qoff*tclk} 6 {trow1+7*trow+qoff*tclk+1n} 0
++ {trow1+8*trow+qon*tclk} 0 {trow1+8*trow+qon*tclk+1n} 7 {trow1+8*trow+qoff*tclk} 7 {trow1+8*trow+qoff*tclk+1n} 0
++ {trow1+9*trow+qon*tclk} 0 {trow1+9*trow+qon*tclk+1n} 8 {trow1+9*trow+qoff*tclk} 8 {trow1+9*trow+qoff*tclk+1n} 0
++ {trow1+10*trow+qon*tclk} 0 {trow1+10*trow+qon*tclk+1n} 10 {trow1+10*trow+qoff*tclk} 10 {trow1+10*trow+qoff*tclk+1n} 0)
 Vscale scale 0 1
 Bq 0 Q I = {qunit}*V(eighths)*V(scale)
 
@@ -34,6 +34,7 @@ Bq 0 Q I = {qunit}*V(eighths)*V(scale)
 set num_threads=1
 
 * calibration row
+save all @m.xdut.xload.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
 stop when time > $&tcalibrate
 run
 delete all
@@ -67,6 +68,12 @@ meas tran fdr8 find v(xdut.xpix.fd) at=$&tshr
 meas tran fds8 find v(xdut.xpix.fd) at=$&tshs
 let swing_mv = 1e3*(fdr8-fds8)
 print swing_mv
+
+* the sink's drain against its saturation voltage at the full-scale signal sample
+meas tran col8 find v(col) at=$&tshs
+meas tran vdsat8 find @m.xdut.xload.xmsink.msky130_fd_pr__nfet_01v8[vdsat] at=$&tshs
+let sink_margin_mv = 1e3*(col8-vdsat8)
+print sink_margin_mv
 * a swing more than 2 % from 0.2 V divides the figures below by zero, which fails the run
 let calibrated = abs(swing_mv-200) le 4
 print calibrated

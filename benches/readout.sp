@@ -3,9 +3,9 @@ locds readout: wake from power-down, then a dark, a mid-scale and a full-scale r
 .include column.inc
 
 * photocharge in fC for 0.2 V on FD, loaded before each transfer
-Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+8*tclk} {0.5*qfull*1e-15/(4*tclk)}
-+ {trow1+trow+8*tclk+1n} 0 {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {qfull*1e-15/(4*tclk)} {trow1+2*trow+8*tclk} {qfull*1e-15/(4*tclk)}
-+ {trow1+2*trow+8*tclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+qoff*tclk} {0.5*qfull*1e-15/(4*tclk)}
++ {trow1+trow+qoff*tclk+1n} 0 {trow1+2*trow+qon*tclk} 0 {trow1+2*trow+qon*tclk+1n} {qfull*1e-15/(4*tclk)} {trow1+2*trow+qoff*tclk} {qfull*1e-15/(4*tclk)}
++ {trow1+2*trow+qoff*tclk+1n} 0)
 
 .tran 0.5n {trow1+3*trow+4*tclk} 0 5n
 

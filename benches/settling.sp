@@ -7,10 +7,10 @@ locds settling: dark-to-full and full-to-dark rows against the same rows with th
 
 * rows: full, dark, full in both frames, so rows 2 and 3 follow a reset from a full row
 .param qcur={qfull*1e-15/(4*tclk)} qslow={qfull*1e-15/(4*tslowclk)}
-Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
-+ {trow1+2*trow+4*tclk} 0 {trow1+2*trow+4*tclk+1n} {qcur} {trow1+2*trow+8*tclk} {qcur} {trow1+2*trow+8*tclk+1n} 0
-+ {srow1+4*tslowclk} 0 {srow1+4*tslowclk+1n} {qslow} {srow1+8*tslowclk} {qslow} {srow1+8*tslowclk+1n} 0
-+ {srow1+2*srow+4*tslowclk} 0 {srow1+2*srow+4*tslowclk+1n} {qslow} {srow1+2*srow+8*tslowclk} {qslow} {srow1+2*srow+8*tslowclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} {qcur} {trow1+qoff*tclk} {qcur} {trow1+qoff*tclk+1n} 0
++ {trow1+2*trow+qon*tclk} 0 {trow1+2*trow+qon*tclk+1n} {qcur} {trow1+2*trow+qoff*tclk} {qcur} {trow1+2*trow+qoff*tclk+1n} 0
++ {srow1+qon*tslowclk} 0 {srow1+qon*tslowclk+1n} {qslow} {srow1+qoff*tslowclk} {qslow} {srow1+qoff*tslowclk+1n} 0
++ {srow1+2*srow+qon*tslowclk} 0 {srow1+2*srow+qon*tslowclk+1n} {qslow} {srow1+2*srow+qoff*tslowclk} {qslow} {srow1+2*srow+qoff*tslowclk+1n} 0)
 
 * RST and TX keep their fast widths in the slow frame
 * Held eight times longer, they would reset FD to another level and change the transfer. RST is pulled low

@@ -2,8 +2,8 @@ locds supply: mean supply current over steady rows, bias input included
 
 .include column.inc
 
-Iq 0 Q PWL(0 0 {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {0.5*qfull*1e-15/(4*tclk)}
-+ {trow1+trow+8*tclk} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+8*tclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {0.5*qfull*1e-15/(4*tclk)}
++ {trow1+trow+qoff*tclk} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+qoff*tclk+1n} 0)
 
 .tran 0.5n {trow1+3*trow} 0 5n
 

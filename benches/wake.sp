@@ -8,11 +8,11 @@ locds wake: rows 1 to 3 of a frame after a power-down that follows a frame endin
 
 * photocharge qfull in every row but the last of the first frame
 .param qcur={qfull*1e-15/(4*tclk)}
-Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
-+ {trow1+trow+4*tclk} 0 {trow1+trow+4*tclk+1n} {qcur} {trow1+trow+8*tclk} {qcur} {trow1+trow+8*tclk+1n} 0
-+ {tfirst+4*tclk} 0 {tfirst+4*tclk+1n} {qcur} {tfirst+8*tclk} {qcur} {tfirst+8*tclk+1n} 0
-+ {tfirst+trow+4*tclk} 0 {tfirst+trow+4*tclk+1n} {qcur} {tfirst+trow+8*tclk} {qcur} {tfirst+trow+8*tclk+1n} 0
-+ {tfirst+2*trow+4*tclk} 0 {tfirst+2*trow+4*tclk+1n} {qcur} {tfirst+2*trow+8*tclk} {qcur} {tfirst+2*trow+8*tclk+1n} 0)
+Iq 0 Q PWL(0 0 {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} {qcur} {trow1+qoff*tclk} {qcur} {trow1+qoff*tclk+1n} 0
++ {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {qcur} {trow1+trow+qoff*tclk} {qcur} {trow1+trow+qoff*tclk+1n} 0
++ {tfirst+qon*tclk} 0 {tfirst+qon*tclk+1n} {qcur} {tfirst+qoff*tclk} {qcur} {tfirst+qoff*tclk+1n} 0
++ {tfirst+trow+qon*tclk} 0 {tfirst+trow+qon*tclk+1n} {qcur} {tfirst+trow+qoff*tclk} {qcur} {tfirst+trow+qoff*tclk+1n} 0
++ {tfirst+2*trow+qon*tclk} 0 {tfirst+2*trow+qon*tclk+1n} {qcur} {tfirst+2*trow+qoff*tclk} {qcur} {tfirst+2*trow+qoff*tclk+1n} 0)
 
 .tran 0.5n {tfirst+3*trow} 0 5n
 

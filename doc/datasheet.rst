@@ -46,10 +46,10 @@ signal          cycles                            time in row
 ==============  ================================  ======================
 SEL             0 to 79                           whole frame
 RST             0 to 1                            0 to 0.1 us
-SHR             2 to 11                           0.1 to 0.6 us
-TX              13 to 15                          0.65 to 0.8 us
-SHS             2 to 29                           0.1 to 1.5 us
-valid           31 to 79                          1.55 to 4 us
+SHR             2 to 7                            0.1 to 0.4 us
+TX              9 to 10                           0.45 to 0.55 us
+SHS             2 to 15                           0.1 to 0.8 us
+valid           17 to 79                          0.85 to 4 us
 RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
 BH              2 to 79                           0.1 to 4 us
@@ -62,8 +62,12 @@ refreshed from its diode through the wake and in cycles 0 and 1 of every row.
 The sequencer takes the row timing above from its own parameters, and the benches and the model read
 it from ``rtl/sequencer.sv`` (``make rtl`` writes ``build/row_timing.inc``). After its asynchronous
 reset the sequencer is in power-down, with PD and RD high and every other line low. A frame request
-lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 4). PD rises again after
-the last row. Its testbench, reset test and flow are described in ``doc/sequencer.rst``.
+lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 2). PD rises again after
+the last row. The first valid output therefore comes 19 cycles (0.95 us) after PD falls.
+
+The samples are taken early in the row, so that the wake is short and the valid window is long. The
+column settles in its windows because the pixel follower is sized for it (a 3 MHz column pole on 2 pF at
+tt): SHR opens 300 ns after RST falls, and SHS 250 ns after TX falls. Its testbench, reset test and flow are described in ``doc/sequencer.rst``.
 
 Operating conditions
 --------------------
@@ -73,7 +77,7 @@ condition                  value
 =========================  ===============================================================
 supply VDD                 1.62 V to 1.98 V
 temperature                0 C to 70 C
-bias current IBIAS         5 uA from a PMOS mirror with compliance to VDD
+bias current IBIAS         5 uA nominal, 4.5 uA to 5.5 uA accepted, from a PMOS mirror with compliance to VDD
 clock                      20 MHz, 4 us rows of 80 cycles
 column line                2 pF
 loads on OUTR and OUTS     1 pF each
@@ -97,10 +101,10 @@ Blocks
 =============  ========================================================================================
 block          contents
 =============  ========================================================================================
-pixel          RST and SF on nfet_01v8_lvt, TX and SEL on nfet_01v8, 1 um2 FD diffusion, RST drain on RD
+pixel          RST and SF on nfet_01v8_lvt, SF W/L = 1/0.35, TX and SEL on nfet_01v8, 1 um2 FD diffusion, RST drain on RD
 column_load    5 uA sink on nfet_01v8, W/L = 16/2, gate fed from VBN through a pass gate, COL clamp in power-down
-bias           NMOS diode for IBIAS, 10 uA VBP leg into a PMOS diode, VBP held by an lvt transmission gate on BH,
-               sink diode of six sink devices fed 30 uA from the held VBP, power-down pulls
+bias           NMOS diode for IBIAS, 7.5 uA VBP leg into a PMOS diode, VBP held by an lvt transmission gate on BH,
+               sink diode of four sink devices fed 20 uA from the held VBP, power-down pulls
 drivers        two CMOS inverters a line (a third for PDB and BHB), RD ramped up and TX pulled down through long devices
 sample_hold    two nfet_01v8 switches, two 0.5 pF holds of four cap_mim_m3_1 units each, common-centroid
 buffer_pair    pfet_01v8_lvt followers W/L = 300/0.5 in 16 fingers, 20 uA pfet_01v8 sources W/L = 40/2
@@ -198,7 +202,7 @@ follower's current at every corner, and that share is in the operating point of 
 
 The readout noise is the sum of the kT/C of both holds, the thermal noise of the devices before the
 holds sampled twice through the column's first-order response, their flicker noise through the CDS
-weighting 4 sin^2(pi f T) with T = 0.9 us between the two samples, and the noise of the devices after
+weighting 4 sin^2(pi f T) with T = 0.4 us between the two samples, and the noise of the devices after
 the holds at the readout instant (thermal) and over the readout band (flicker). It is an estimate from
 .noise at the reset level, because ngspice has no periodic noise analysis.
 

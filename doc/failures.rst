@@ -499,3 +499,38 @@ step had met a control-line edge despite the odd start delay. A frame that stops
 once more with its noise steps shifted by a quarter step, and ``python3 -m model.noise_check
 --resume`` finishes a run from its folder. The record of doc/noise_check.rst was finished that way,
 and says so.
+
+Short sampling windows on the first pixel follower
+--------------------------------------------------
+
+To bring the first valid output within 1 us of the wake, the row was shortened ahead of its valid
+window. With the 0.42/0.35 pixel follower the column settled too slowly for the new windows. Its pole
+on 2 pF is 2.5 MHz at tt (model bench), and after a reset or a transfer COL crept to its level with a
+time constant of about 80 ns at ss, read from the settling bench's waveforms. The dark output then
+moved by the unsettled reset level and the full rows compressed. A wider follower raises the pole and
+lowers Vgs, and the remaining error came from the reset level still creeping as SHR opened, which
+also set the model against the transistors. SHR was given a cycle more and TX a cycle less.
+
+=============================================  ==========  ==========  =========  ==========
+attempt (LEAD, SHR, TX, SHS, follower W/L)     settling    linearity   wake       agreement
+                                               ss          ss          ss         tt
+=============================================  ==========  ==========  =========  ==========
+3, 2-5, 7-9, 2-13, 0.42/0.35                   4.17 mV     1.94 %      4.89 us
+2, 2-6, 8-10, 2-15, 0.42/0.35                  2.11 mV     1.46 %                 2.32 %
+2, 2-6, 8-10, 2-15, 1/0.35                     0.40 mV     0.71 %      0.94 us    1.46 %
+2, 2-6, 8-10, 2-15, 2/0.35                     0.22 mV     0.55 %      0.94 us    1.44 %
+2, 2-7, 9-10, 2-15, 1/0.35                     0.36 mV     0.60 %      0.94 us    0.72 %
+=============================================  ==========  ==========  =========  ==========
+
+Each figure is from ``signoff sim signoff/locds.toml BENCH --corner CORNER`` with the settling,
+linearity, wake and model benches. In the first attempt the first row after the wake missed 1 mV
+(2.14 mV at ss, 2.31 mV at tt), so the wake figure fell to row 2. The 2/0.35 follower settles faster but adds more
+FD capacitance, so 1/0.35 was kept. Its input noise is 3.3 e- rms at tt against 2.7 e- before.
+
+Supply margin from the sink diode
+---------------------------------
+
+The sixfold sink diode of the bias hold left the supply at 95.2 uA at tt, 21 % inside 120 uA. A
+threefold diode and feed read 79.8 uA, and the bias share of the readout noise rose to 68.9 uV of
+thermal noise at tt. A fourfold diode with the VBP leg at 7.5 uA instead of 10 uA reads 81.6 uA and
+59.6 uV (supply and model benches at tt), and was kept.

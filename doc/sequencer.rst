@@ -9,7 +9,7 @@ section. Two parameters set the frame:
 =========  =======  ==============================================
 parameter  default  meaning
 =========  =======  ==============================================
-LEAD       4        cycles of wake between PD falling and row 0
+LEAD       2        cycles of wake between PD falling and row 0
 ROWS       3        rows read in each frame
 =========  =======  ==============================================
 
@@ -38,7 +38,7 @@ structural error.
 ====  ====  =====================================
 LEAD  ROWS  case
 ====  ====  =====================================
-4     3     the design's values
+2     3     the design's values
 0     1     no wake, a single row with no flush
 1     5     a one-cycle wake, five rows
 90    2     a wake longer than a row
@@ -107,5 +107,5 @@ Planted fault
 
 ``tests/faults/sequencer_shs_late.patch`` decodes SHS from the present cycle count instead of the
 next one, so SHS opens and closes one clock late in every row. Applied to a copy of the tree, the
-testbench reads ``failures = 86`` (``python3 tb/run.py``), and the sign-off's fault check catches it
+testbench reads ``failures = 82`` (``python3 tb/run.py``), and the sign-off's fault check catches it
 on the ``logic_bench`` row.

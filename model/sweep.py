@@ -462,10 +462,11 @@ def bias_document(entry, bias_results):
         "Bias currents",
         "=============",
         "",
-        "The column sink (XMsink in column_load) mirrors the 5 uA of the sink diode in the bias cell (XMdn), "
-        "which is drawn the same as the sink and fed from VBP through XMsrc. Each follower source (XMcr1 to XMcr4 "
-        "on OUTR, XMcs1 to XMcs4 on OUTS, four fingers a side) mirrors the 10 uA VBP leg, set by the 5 uA bench "
-        "current, through the PMOS diode XMdp, which has half the width of a side, for 20 uA a side. Each current is swept on its own by scaling the width of "
+        "The column sink (XMsink in column_load) mirrors the sink diode in the bias cell (XMdn1 to XMdn4, four "
+        "devices drawn as the sink), which is fed 20 uA from VBP through XMsrc1 to XMsrc4. Each follower source "
+        "(XMcr1 to XMcr4 on OUTR, XMcs1 to XMcs4 on OUTS, four fingers a side) mirrors the 7.5 uA VBP leg, set "
+        "by the 5 uA bench current, through the PMOS diode XMdp, which has three eighths of the width of a side, "
+        "for 20 uA a side. Each current is swept on its own by scaling the width of "
         f"its devices from {SCALES[0]:g} to {SCALES[-1]:g} times the drawn width while the diode stays as drawn, "
         "so the current follows the width. The drain and source areas and perimeters scale with the width, and "
         "every other device is as drawn in the schematics.",

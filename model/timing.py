@@ -49,6 +49,8 @@ def spice_parameters(timing):
         f".param shr_first={timing['SHR_FIRST']} shr_end={timing['SHR_LAST'] + 1} tx_first={timing['TX_FIRST']}",
         f".param shs_first={timing['SHS_FIRST']} shs_end={timing['SHS_LAST'] + 1} valid={timing['SHS_LAST'] + 2}",
         f".param flush_first={timing['FLUSH_FIRST']}",
+        "* the benches load a row's photocharge onto the photodiode in the four cycles before TX",
+        f".param qon={timing['TX_FIRST'] - 5} qoff={timing['TX_FIRST'] - 1}",
         "",
     ])
 

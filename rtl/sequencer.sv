@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int LEAD = 4,
+    parameter int LEAD = 2,
     parameter int ROWS = 3
 ) (
     input  logic clk,
@@ -27,11 +27,11 @@ module sequencer #(
     // column still drives the reference hold, and after SHR opens it moves by the signal alone.
     localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(1);
     localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(2);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(11);
-    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(13);
-    localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(15);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(7);
+    localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(9);
+    localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(10);
     localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(2);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(29);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(15);
     localparam logic [CYCLE_WIDTH-1:0] FLUSH_FIRST = CYCLE_WIDTH'(60);
 
     localparam logic [1:0] IDLE = 2'd0;

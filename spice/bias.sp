@@ -5,10 +5,10 @@
 XMsw IBIAS PDB VBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input diode, the same device as the column sink
 XMdi VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBP leg, 10 uA, so VBP slews its source gates down soon after the wake
-XMleg VBPD VBI VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* PMOS diode, half a follower source
-XMdp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* VBP leg, 7.5 uA, which still slews VBP onto its source gates inside the wake's refresh
+XMleg VBPD VBI VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* PMOS diode, three eighths of a follower source
+XMdp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * VBP hold
 * The bias chain's noise reached the column through the follower sources and through the sink, about half of
@@ -24,22 +24,18 @@ XMhpp VBPD BH VBP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 * VBN stays on its diode, because a held sink gate follows the column through the sink's gate-drain
 * capacitance, which grows as the sink nears the edge of saturation at full swing: the held line took
 * transfer_nonlinearity at ss from 1.14 % to 1.55 %, and a hold large enough to cure it slowed the wake.
-* The diode and its PMOS feed run at six times the sink's current on the held VBP instead, so their noise
-* reaches the sink six times weaker in power. The flush's kick on the sink gate stays off VBP, as before.
-* 30 uA from the held VBP, six quarters of a follower source
+* The diode and its PMOS feed run at four times the sink's current on the held VBP instead, so their noise
+* reaches the sink four times weaker in power. The flush's kick on the sink gate stays off VBP, as before.
+* 20 uA from the held VBP, a follower source
 XMsrc1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsrc2 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsrc3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsrc4 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsrc5 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsrc6 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sink diode, six of the column sink's devices
+* sink diode, four of the column sink's devices
 XMdn1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMdn2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMdn3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMdn4 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMdn5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMdn6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * power-down: both NMOS gate lines to VSS, VBP to VDD through its hold switch, which is on
 XMoffi VBI PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

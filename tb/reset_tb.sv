@@ -2,7 +2,7 @@
 
 module reset_tb;
 
-    parameter int LEAD = 4;
+    parameter int LEAD = 2;
     parameter int ROWS = 3;
 
     localparam realtime PERIOD = 50ns;

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 
 # (LEAD, ROWS): the design's own, no wake, one row, and a wake longer than a row
-SETTINGS = [(4, 3), (0, 1), (1, 5), (90, 2)]
+SETTINGS = [(2, 3), (0, 1), (1, 5), (90, 2)]
 
 BENCHES = {
     "sequencer_tb": ("samples", "mismatches", "unknown", "structural"),
