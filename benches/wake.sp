@@ -27,7 +27,7 @@ Iq 0 Q PWL(0 0 {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} {qcur} {trow1+qoff*tclk} {
 * row 3 at the end of its window is the settled output
 .meas tran settled avg v(cds) from={tfirst+2*trow+78*tclk} to={tfirst+2*trow+79*tclk}
 
-* largest excursion of each row over its valid window, cycles 31 to 79
+* largest excursion of each row over its valid window, to cycle 79
 .meas tran high1 max v(cds) from={tfirst+valid*tclk} to={tfirst+79*tclk}
 .meas tran low1 min v(cds) from={tfirst+valid*tclk} to={tfirst+79*tclk}
 .meas tran high2 max v(cds) from={tfirst+trow+valid*tclk} to={tfirst+trow+79*tclk}
