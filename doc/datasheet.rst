@@ -48,8 +48,8 @@ SEL             0 to 79                           whole frame
 RST             0 to 1                            0 to 0.1 us
 SHR             2 to 7                            0.1 to 0.4 us
 TX              9 to 10                           0.45 to 0.55 us
-SHS             2 to 15                           0.1 to 0.8 us
-valid           17 to 79                          0.85 to 4 us
+SHS             2 to 16                           0.1 to 0.85 us
+valid           18 to 79                          0.9 to 4 us
 RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
 BH              2 to 79                           0.1 to 4 us
@@ -63,11 +63,12 @@ The sequencer takes the row timing above from its own parameters, and the benche
 it from ``rtl/sequencer.sv`` (``make rtl`` writes ``build/row_timing.inc``). After its asynchronous
 reset the sequencer is in power-down, with PD and RD high and every other line low. A frame request
 lowers PD and raises SEL, and the first row starts LEAD cycles later (LEAD = 2). PD rises again after
-the last row. The first valid output therefore comes 19 cycles (0.95 us) after PD falls.
+the last row. The first valid output therefore comes 20 cycles (1 us) after the clock edge that
+lowers PD, and PD itself falls a few nanoseconds after that edge.
 
 The samples are taken early in the row, so that the wake is short and the valid window is long. The
 column settles in its windows because the pixel follower is sized for it (a 3 MHz column pole on 2 pF at
-tt): SHR opens 300 ns after RST falls, and SHS 250 ns after TX falls. Its testbench, reset test and flow are described in ``doc/sequencer.rst``.
+tt): SHR opens 300 ns after RST falls, and SHS 300 ns after TX falls. Its testbench, reset test and flow are described in ``doc/sequencer.rst``.
 
 Operating conditions
 --------------------
@@ -202,7 +203,7 @@ follower's current at every corner, and that share is in the operating point of 
 
 The readout noise is the sum of the kT/C of both holds, the thermal noise of the devices before the
 holds sampled twice through the column's first-order response, their flicker noise through the CDS
-weighting 4 sin^2(pi f T) with T = 0.4 us between the two samples, and the noise of the devices after
+weighting 4 sin^2(pi f T) with T = 0.45 us between the two samples, and the noise of the devices after
 the holds at the readout instant (thermal) and over the readout band (flicker). It is an estimate from
 .noise at the reset level, because ngspice has no periodic noise analysis.
 

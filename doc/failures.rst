@@ -527,6 +527,15 @@ linearity, wake and model benches. In the first attempt the first row after the 
 (2.14 mV at ss, 2.31 mV at tt), so the wake figure fell to row 2. The 2/0.35 follower settles faster but adds more
 FD capacitance, so 1/0.35 was kept. Its input noise is 3.3 e- rms at tt against 2.7 e- before.
 
+The last row of the table read 0.70 mV at ff, 30 % inside the limit and no more. At ff the reset
+level and the kick that TX leaves on the column decay with a time constant of about 72 ns, because FD
+follows COL by about half through the wider follower's gate (waveforms of the settling bench at ff).
+A one-cycle wake with SHR a cycle longer left the bias unsettled for the first row (wake_time_dark
+4.94 us and a first-row error of 6.4 mV at ss, model_agreement 2.09 % at tt). SHS held a cycle
+longer reads 0.24 mV at ff, and a one-cycle TX with SHS as before reads 0.19 mV. The two-cycle TX
+was kept for the charge transfer, and SHS closes at the end of cycle 16, so the first valid output
+comes 20 cycles after the clock edge that lowers PD.
+
 Supply margin from the sink diode
 ---------------------------------
 

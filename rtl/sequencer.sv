@@ -31,7 +31,7 @@ module sequencer #(
     localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(9);
     localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(10);
     localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(2);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(15);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(16);
     localparam logic [CYCLE_WIDTH-1:0] FLUSH_FIRST = CYCLE_WIDTH'(60);
 
     localparam logic [1:0] IDLE = 2'd0;

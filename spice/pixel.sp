@@ -7,7 +7,7 @@
 XMrst RD RST FD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.5 pd=1.42 ps=3
 * transfer gate at minimum area for a small, steady pedestal; its source is the bench photodiode, so no junction there
 XMtx FD TX PHOTO VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.5 as=0 pd=3 ps=0
-* source follower sized for settling: SHS opens 250 ns after TX, and at 1/0.35 the column pole on 2 pF is
+* source follower sized for settling: SHS opens 300 ns after TX, and at 1/0.35 the column pole on 2 pF is
 * 3.0 MHz at tt (2.5 MHz at 0.42/0.35), with a Vgs low enough to leave the sink its headroom at full swing
 * at ss. The price is FD capacitance, which raises the input noise to 3.3 e- rms at tt (2.7 e- before).
 XMsf VDD FD SFS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
