@@ -86,6 +86,14 @@ full-scale photocharge     0.315 fC, 0.2 V on FD at tt, scaled by the linearity 
 trim code                  T4 to T0, 0 to 31, chosen at tt, 1.8 V and 27 C
 =========================  ===============================================================
 
+The bench current may lie anywhere from 4.5 uA to 5.5 uA, 10 % either side of nominal. The linearity
+bench and the dark wake run at both ends of that range at every corner, in the rows
+transfer_nonlinearity_bias_ends, wake_time_bias_ends and wake_first_row_bias_ends. The top of the
+range at ss is the hardest case, because more current raises the pixel follower's Vgs and the sink's
+saturation voltage. At a 0.2 V swing at ss and 5 uA, COL sits at 0.178 V at the signal sample, and the
+sink's saturation voltage from its operating point there is 0.073 V, so the sink is 105 mV above it
+(``sink_margin_mv``, printed by the linearity bench at every corner).
+
 Every row is judged at three corners:
 
 ======  =======  ======  ======  ========================

@@ -543,3 +543,15 @@ The sixfold sink diode of the bias hold left the supply at 95.2 uA at tt, 21 % i
 threefold diode and feed read 79.8 uA, and the bias share of the readout noise rose to 68.9 uV of
 thermal noise at tt. A fourfold diode with the VBP leg at 7.5 uA instead of 10 uA reads 81.6 uA and
 59.6 uV (supply and model benches at tt), and was kept.
+
+First row at the low end of the bench current
+---------------------------------------------
+
+With the bench current 10 % low, the first row after the wake read 0.70 mV off the settled row at
+ss (``signoff sim signoff/locds.toml wake_bias_ends --corner ss``, ibias=4.5u), inside 1 mV but not
+30 % inside it. In power-down VBP sits at VDD, and with the leg at 6.75 uA it had not slewed to its
+level on the follower sources' gates by the end of the four refresh cycles before the first hold. A
+second leg and PMOS of the same sizes now join VBPD while BH is low, which doubles the slew at the same
+level, and the row reads 0.030 mV. The first version gave the second PMOS its own diode behind the
+switch, whose level held VBP 4 mV low and raised the supply to 84.3 uA at tt. With its gate on VBPD
+the supply reads 82.0 uA.

@@ -5,10 +5,20 @@
 XMsw IBIAS PDB VBI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * input diode, the same device as the column sink
 XMdi VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* VBP leg, 7.5 uA, which still slews VBP onto its source gates inside the wake's refresh
+* VBP leg, 7.5 uA
 XMleg VBPD VBI VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * PMOS diode, three eighths of a follower source
 XMdp VBPD VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* refresh boost
+* While BH is low (the wake and each row's reset) a second leg and PMOS of the same sizes double the current
+* through VBPD at the same density, so VBP slews twice as fast from its power-down level to the same level.
+* At 4.5 uA and ss the first row after the wake read 0.70 mV off a settled row without it. The PMOS takes its
+* gate from VBPD itself, because a diode of its own behind the switch held VBP 4 mV low.
+XMleg2 VBPB VBI VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMbsn VBPD BHB VBPB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdp2 VBPE VBPD VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMbsp VBPD BHB VBPE VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBP hold
 * The bias chain's noise reached the column through the follower sources and through the sink, about half of
