@@ -11,6 +11,9 @@ TOP_CODE = 31
 TYPICAL_VDD = 1.8
 TYPICAL_TEMP = 27
 MEASURES = ("outr_late", "outs_late", "dark", "window_end", "fd_shr", "fd_shs")
+HOLDS = ("vr_end", "vs_end")
+# Only a priming run's hold levels are kept, and a millivolt on them moves the next dark row by less than a microvolt.
+PRIMING_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -48,11 +51,20 @@ def typical_header(header, mismatch):
     return "\n".join(["* typical conditions for the trim search", *models, *rest]) + "\n"
 
 
-def dark_row(name, header, netlist, code, folder):
+def dark_row(name, header, netlist, code, folder, holds=None, priming=False):
+    commands = [f"alterparam code={code}"]
+    if holds:
+        commands += [f"alterparam vr_start={holds[0]:.9g}", f"alterparam vs_start={holds[1]:.9g}"]
+    if priming:
+        # the options must follow the reset, which restores the header's own
+        commands += ["alterparam prime=1", "reset", f"option {PRIMING_OPTIONS}"]
+    else:
+        commands += ["reset"]
+
     # one process for each transient, because the Icarus co-simulation can't be
     # started twice in one process: after a reset the sequencer stays idle
     try:
-        deck = spice.bench_deck(DECK, folder, header, netlist, [f"alterparam code={code}", "reset", "run", "quit"])
+        deck = spice.bench_deck(DECK, folder, header, netlist, [*commands, "run", "quit"])
         text = spice.run(folder, name, deck)
     except spice.SimulationError as error:
         raise BenchError(str(error)) from None
@@ -60,7 +72,7 @@ def dark_row(name, header, netlist, code, folder):
 
     values = {}
     for line in text.split("\n"):
-        found = re.match(rf"\s*({'|'.join(MEASURES)})\s*=\s*(\S+)(.*)", line)
+        found = re.match(rf"\s*({'|'.join(MEASURES + HOLDS)})\s*=\s*(\S+)(.*)", line)
         if not found:
             continue
         if found[1] in values or not re.fullmatch(NUMBER, found[2]):
@@ -69,9 +81,17 @@ def dark_row(name, header, netlist, code, folder):
         if window and float(window[2]) <= float(window[1]):
             raise BenchError(f"the window of {found[1]} lies outside the run; see {log}")
         values[found[1]] = float(found[2])
-    if set(values) != set(MEASURES) or not all(map(math.isfinite, values.values())):
+    if not set(MEASURES) <= set(values) or not all(map(math.isfinite, values.values())):
         raise BenchError(f"the dark row at code {code} lacks a measure; see {log}")
     return values
+
+
+def held(row, name):
+    """the hold levels that a run ended on, to start the next run at the same conditions"""
+    missing = [measure for measure in HOLDS if measure not in row]
+    if missing:
+        raise BenchError(f"the {name} run printed no {', '.join(missing)}")
+    return tuple(row[measure] for measure in HOLDS)
 
 
 def choose(low, high):
@@ -94,12 +114,18 @@ def main():
     if not typical:
         search_header = folder / "typical_header.spice"
         search_header.write_text(typical_header(header.read_text(), os.environ.get("SIGNOFF_SEED", "") != ""))
-    low = dark_row("code_low", search_header, netlist, 0, folder)
-    high = dark_row("code_high", search_header, netlist, TOP_CODE, folder)
+    primed = dark_row("priming", search_header, netlist, 0, folder, priming=True)
+    low = dark_row("code_low", search_header, netlist, 0, folder, held(primed, "priming"))
+    high = dark_row("code_high", search_header, netlist, TOP_CODE, folder, held(low, "code_low"))
     step, code = choose(low["dark"], high["dark"])
 
     # chosen code at the corner
-    trimmed = dark_row("trimmed", header, netlist, code, folder)
+    if typical:
+        holds = held(high, "code_high")
+    else:
+        primed = dark_row("corner_priming", header, netlist, code, folder, priming=True)
+        holds = held(primed, "corner_priming")
+    trimmed = dark_row("trimmed", header, netlist, code, folder, holds)
 
     figures = {
         "code": code,
