@@ -9,6 +9,8 @@
 .param trow={row_cycles*tclk}
 .param twake={21*tclk} trow1={twake+lead*tclk}
 .param code=16 vpin=0.4 ibias=5u tibias=0
+* a bench can stop the current again from tbias_stop to tbias_back, here past any run
+.param tbias_stop=1 tbias_back=2
 * full-scale photocharge in fC, 0.2 V on FD at tt
 .param qfull=0.315
 * the clock slows eight times at tslow, and a second frame is requested just after
@@ -21,7 +23,8 @@ Vdd VDD 0 {vdd}
 Vddb VDDB 0 {vdd}
 
 * bench bias mirror with compliance to VDD; a positive tibias holds its current off until then
-Iref nref 0 PWL(0 {ibias*(tibias<=0)} {max(tibias,1n)} {ibias*(tibias<=0)} {max(tibias,1n)+10n} {ibias})
+Iref nref 0 PWL(0 {ibias*(tibias<=0)} {max(tibias,1n)} {ibias*(tibias<=0)} {max(tibias,1n)+10n} {ibias}
++ {tbias_stop} {ibias} {tbias_stop+10n} 0 {tbias_back} 0 {tbias_back+10n} {ibias})
 XMb1 nref nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMb2 ibm nref VDDB VDDB sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Vib ibm IBIAS 0

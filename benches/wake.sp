@@ -6,6 +6,12 @@ locds wake: rows 1 to 3 of a frame after a power-down that follows a frame endin
 .param tpd={tclk}
 .param tdown={trow1+3*trow} tnext={tdown+max(1,floor(tpd/tclk+0.5))*tclk} tfirst={tnext+lead*tclk}
 
+* late bias, off unless tbias_late is positive
+* The bench current stops as PD rises between the frames and comes back tbias_late after the measured
+* frame's PD falls. PD falls on the clock edge at tnext, the first after the request, where the wake begins.
+.param tbias_late=0
+.param tbias_stop={tbias_late > 0 ? tdown : 1} tbias_back={tbias_late > 0 ? tnext+tbias_late : 2}
+
 * photocharge qfull in every row but the last of the first frame
 .param qcur={qfull*1e-15/(4*tclk)}
 Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {trow1+8*tclk+1n} 0
@@ -22,6 +28,9 @@ Iq 0 Q PWL(0 0 {trow1+4*tclk} 0 {trow1+4*tclk+1n} {qcur} {trow1+8*tclk} {qcur} {
 .meas tran pd_rise when v(xdut.pd)='vdd/2' rise=1 td={tdown-tclk}
 .meas tran pd_fall when v(xdut.pd)='vdd/2' fall=1 td={tdown-tclk}
 .meas tran pd_length_us param='1e6*(pd_fall-pd_rise)'
+* current into IBIAS back at half its value after the power-down, and the delay from PD falling
+.meas tran bias_back when i(vib)='ibias/2' rise=last td={tdown}
+.meas tran bias_delay_ns param='1e9*(bias_back-pd_fall)'
 .meas tran col_wake find v(col) at={tnext}
 
 * row 3 at the end of its window is the settled output
