@@ -38,7 +38,7 @@ frame: rtl layout
 
 configs = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-tests = (status=0; for script in tests/noise_model.py tests/rawfile.py tests/operating_point.py tests/trim_choice.py tests/switch_ktc.py tests/trim_header.py tests/held_bias.py tests/noise_check.py; do $(PYTHON) $$script || status=1; done; exit $$status)
+tests = (status=0; for script in tests/noise_model.py tests/rawfile.py tests/operating_point.py tests/trim_choice.py tests/switch_ktc.py tests/trim_header.py tests/held_bias.py tests/noise_check.py tests/trim_holds.py tests/wake_bias.py; do $(PYTHON) $$script || status=1; done; exit $$status)
 
 test: rtl layout
 	$(tests)
