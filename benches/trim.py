@@ -12,7 +12,8 @@ TYPICAL_VDD = 1.8
 TYPICAL_TEMP = 27
 MEASURES = ("outr_late", "outs_late", "dark", "window_end", "fd_shr", "fd_shs")
 HOLDS = ("vr_end", "vs_end")
-# Only a priming run's hold levels are kept, and a millivolt on them moves the next dark row by less than a microvolt.
+# A priming run passes on its hold levels alone. Its looser tolerances move them by about 1 mV, which moves the
+# next dark row by about 1 uV.
 PRIMING_OPTIONS = "reltol=1e-3 abstol=1e-12 vntol=1e-6"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

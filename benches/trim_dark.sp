@@ -2,7 +2,7 @@ locds trim: the first dark row after wake, read late in the row
 
 .include column.inc
 
-* the wake two clocks after the reset; a longer idle before it moves no dark row
+* wake two clocks after the reset, as a longer idle before it moves no dark row
 .param twake={4*tclk}
 
 * hold starting levels
