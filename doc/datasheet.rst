@@ -86,7 +86,9 @@ full-scale photocharge     0.315 fC, 0.2 V on FD at tt, scaled by the linearity 
 trim code                  T4 to T0, 0 to 31, chosen at tt, 1.8 V and 27 C
 =========================  ===============================================================
 
-The bench current may lie anywhere from 4.5 uA to 5.5 uA, 10 % either side of nominal. The linearity
+The bench current may lie anywhere from 4.5 uA to 5.5 uA, 10 % either side of nominal, and must be on
+when PD falls. A current that returns 300 ns later moves the first valid row to row 3 (design review,
+case R4). The linearity
 bench and the dark wake run at both ends of that range at every corner, in the rows
 transfer_nonlinearity_bias_ends, wake_time_bias_ends and wake_first_row_bias_ends. The top of the
 range at ss is the hardest case, because more current raises the pixel follower's Vgs and the sink's

@@ -44,12 +44,16 @@ First review
    * - R4
      - The first row sampled before the bias had settled.
      - binding
-     - LEAD = 4 cycles, VBN gate area about 0.6 pF, the trim DAC on its own gate line. VBP was still
-       slewing for about 0.9 us at 5 uA by hand arithmetic, so its leg now runs at 10 uA and its gate
-       load is about 1 pF (doc/failures.rst).
-     - Wake bench at ss: 1.74 us, as at tt and ff. A wake with IBIAS arriving 300 ns after PD falls
-       (``signoff sim signoff/locds.toml wake --at tibias=1.35e-6``, run by hand at tt and ss) moves
-       the first valid row to row 2, 5.75 us.
+     - The trim DAC on its own gate line. VBP was still slewing for about 0.9 us at 5 uA by hand
+       arithmetic, so its leg was raised to 10 uA (doc/failures.rst). With the bias hold VBP is
+       refreshed in the wake (LEAD = 2 cycles) and in each row's two reset cycles, and a second leg and
+       PMOS double its current while BH is low, so the leg runs at 7.5 uA.
+     - Wake rows at every corner and at both ends of the bench current. A wake whose bench current
+       stops with the power-down and returns 300 ns after the measured frame's PD falls (``signoff
+       sim signoff/locds.toml wake --corner tt --at tbias_late=300n``, run by hand at tt and ss, the
+       bench's ``bias_delay_ns`` reading 329 and 326 ns) moves the first valid row to row 3, 8.99 us
+       at both corners, because row 1 is held before the current arrives and row 2's 100 ns refresh
+       does not bring VBP back from VDD. The datasheet requires IBIAS to be on when PD falls.
    * - R5
      - A settling figure read against a long hold cannot fail.
      - binding
