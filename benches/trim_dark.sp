@@ -1,4 +1,4 @@
-locds trim: the first dark row after wake, read late in the row
+locds trim: the first dark row after wake, read early in its valid window
 
 .include column.inc
 
@@ -12,9 +12,9 @@ locds trim: the first dark row after wake, read late in the row
 .param vr_start=0.5 vs_start=0.5
 .ic v(xdut.vr)={vr_start} v(xdut.vs)={vs_start}
 
-* offset window over the last cycles of row 1; a priming run (prime=1) ends as the samples close
+* offset window over cycles valid+2 to valid+11 of row 1; a priming run (prime=1) ends as the samples close
 .param prime=0
-.param tlast={trow1+(prime ? valid : row_cycles-1)*tclk} tread={tlast-9*tclk}
+.param tlast={trow1+(valid+(prime ? 0 : 11))*tclk} tread={tlast-9*tclk}
 
 * the 10 ns margin keeps the window's end inside the run when the stop time rounds down
 .tran 0.5n {tlast+10n} 0 5n

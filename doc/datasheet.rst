@@ -135,39 +135,47 @@ buffer_pair, trim_dac) as extracted from its layout, although signoff's table la
 "schematic". The model rows come from the model bench, on the same netlists. Where a
 row names one corner, the specification states it there.
 
-==========================  ===================  ======  ======  ======  ==========================
-row                         limit                tt      ss      ff      from
-==========================  ===================  ======  ======  ======  ==========================
-transfer_nonlinearity       at most 1.5 %        0.39    1.14    0.29    transistors, 0.2 V swing
-settling                    at most 1 mV         0.030   0.028   0.065   transistors
-supply_current              at most 120 uA       68.7                    transistors
-readout_noise               at most 600 uV rms   233     216     260     model, an estimate
-readout_noise_stretch       at most 400 uV rms   233     216     260     model, an estimate
-residual_offset             at most 1.5 mV       0.39    0.47    0.60    transistors, 40 samples
-untrimmed_offset_sigma      reported             1.18                    transistors, 40 samples
-powerdown_current           at most 100 nA                       0.28    transistors
-wake_time                   at most 2 us         1.74    1.74    1.74    transistors, full rows
-wake_time_stretch           at most 1 us         1.74    1.74    1.74    transistors, missed
-wake_time_trim_ends         at most 2 us         1.74    1.74    1.74    transistors, codes 0, 31
-wake_time_dark              at most 2 us         1.74    1.74    1.74    transistors, codes 0, 16, 31
-wake_time_long              at most 2 us         1.74    1.74    1.74    transistors, 30 us down
-readout_typical             0.70 to 0.95         0.818                   transistors
-readout                     at least 0.65        0.818   0.788   0.832   transistors
-model_agreement             at most 2 %          0.12    0.0004  0.045   model against transistors
-line_overshoot              at most 100 mV       67.8    69.4    65.6    transistors
-reset_history               at most 1 mV         0.048   0.032   0.047   transistors
-flush_step                  at most 50 uV        0.92    0.51    2.73    transistors, codes 0, 16, 31
-logic_bench                 0 failures           0                       Icarus
-logic_reset                 0 unknown outputs    0                       Icarus
-flow_setup_slack            at least 0 ns        37.6                    OpenROAD, worst corner
-flow_hold_slack             at least 0 ns        0.086                   OpenROAD, worst corner
-flow_violations             0                    0                       OpenROAD
-==========================  ===================  ======  ======  ======  ==========================
+==============================  ===================  ======  ======  ======  ==========================
+row                             limit                tt      ss      ff      from
+==============================  ===================  ======  ======  ======  ==========================
+transfer_nonlinearity           at most 1.5 %        0.45    0.58    0.36    transistors, 0.2 V swing
+transfer_nonlinearity_bias_ends at most 1.5 %        0.50    0.62    0.42    transistors, 4.5 and 5.5 uA
+settling                        at most 1 mV         0.17    0.15    0.24    transistors
+supply_current                  at most 120 uA       82.0                    transistors
+readout_noise                   at most 600 uV rms   229     208     259     model, an estimate
+readout_noise_stretch           at most 400 uV rms   229     208     259     model, an estimate
+residual_offset                 at most 1.5 mV       0.38    0.42    0.56    transistors, 40 samples
+untrimmed_offset_sigma          reported             1.32                    transistors, 40 samples
+powerdown_current               at most 100 nA                       0.45    transistors
+wake_time                       at most 2 us         0.993   0.991   0.995   transistors, full rows
+wake_time_stretch               at most 1 us         0.993   0.991   0.995   transistors, full rows
+wake_time_trim_ends             at most 2 us         0.993   0.991   0.995   transistors, codes 0, 31
+wake_time_dark                  at most 2 us         0.993   0.991   0.995   transistors, codes 0, 16, 31
+wake_time_long                  at most 2 us         0.993   0.991   0.995   transistors, 30 us down
+wake_time_bias_ends             at most 2 us         0.993   0.991   0.995   transistors, dark, 4.5 and 5.5 uA
+wake_first_row                  at most 1 mV         0.18    0.19    0.026   transistors, full rows
+wake_first_row_trim_ends        at most 1 mV         0.19    0.20    0.025   transistors, codes 0, 31
+wake_first_row_dark             at most 1 mV         0.033   0.039   0.060   transistors, codes 0, 16, 31
+wake_first_row_long             at most 1 mV         0.18    0.19    0.056   transistors, 30 us down
+wake_first_row_bias_ends        at most 1 mV         0.033   0.030   0.074   transistors, dark, 4.5 and 5.5 uA
+readout_typical                 0.70 to 0.95         0.837                   transistors
+readout                         at least 0.65        0.837   0.820   0.847   transistors
+model_agreement                 at most 2 %          0.75    0.79    0.72    model against transistors
+line_overshoot                  at most 100 mV       67.8    69.4    65.6    transistors
+reset_history                   at most 1 mV         0.30    0.24    0.38    transistors
+flush_step                      at most 50 uV        1.02    0.58    1.88    transistors, codes 0, 16, 31
+logic_bench                     0 failures           0                       Icarus
+logic_reset                     0 unknown outputs    0                       Icarus
+flow_setup_slack                at least 0 ns        37.6                    OpenROAD, worst corner
+flow_hold_slack                 at least 0 ns        0.095                   OpenROAD, worst corner
+flow_violations                 0                    0                       OpenROAD
+==============================  ===================  ======  ======  ======  ==========================
 
 Units: readout rows are CDS output per volt of FD swing, residual_offset is the worst sample at each
 corner, and the flow's slacks are the worse of its ss_100C_1v60 and ff_n40C_1v95 timing with a 5 %
-derate (setup 37.6 and 39.0 ns, hold 0.816 and 0.086 ns). wake_time_stretch is a stretch row and gates
-nothing. Every wake row follows a finished frame that ends on a dark row and a power-down, and
+derate (setup 37.6 and 39.0 ns, hold 0.828 and 0.095 ns). wake_time_stretch is a stretch row and gates
+nothing. The wake_first_row rows give the worst error of the first row after the wake against the
+settled row 3, over its valid window. Every wake row follows a finished frame that ends on a dark row and a power-down, and
 flush_step is the largest excursion of the output after the flush starts inside the valid window.
 The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
 errors, LVS matches and core_settling at most 0.093 mV.
@@ -263,7 +271,8 @@ The time-domain check (``make noise-check CORNER=tt``, doc/noise_check.rst) inje
 thermal noise as seeded sources into 21-row dark frames and reads 181.7 uV over 120 rows (95 %
 interval 161.3 to 208.1 uV) against the model's 187.7 uV of thermal noise without the hold share,
 and 46.4 uV (41.2 to 53.2) for the bias group alone against the model's 53.1 uV. The hold switches'
-kT/C and flicker noise are not injected.
+kT/C and flicker noise are not injected. That record was made on the column before the present row
+timing, pixel follower and bias sizes (T = 0.9 us, a sixfold sink diode) and was not run again.
 
 ``make test`` runs the model's own tests (``tests/``), among them kT/C from a switch's .noise, the
 doubling of thermal variance under CDS and the refusal of a garbled operating point. The kit's

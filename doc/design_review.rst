@@ -378,3 +378,63 @@ rows at tt. The two findings below came out of it. The check is now ``make noise
        at ff, readout_noise 233 / 216 / 260 uV. ``make noise-check CORNER=tt``, bias group alone: 46.4 uV (41.2 to 53.2) against the model's
        53.1 uV of thermal noise. The wake,
        settling, linearity, flush, supply and power-down rows hold in the sign-off run.
+
+Review of the first row in every case
+-------------------------------------
+
+The column with its dark first rows, frames back to back, the column clamp and the sink's own diode
+was read as netlists and waveforms and run at one corner per bench, with seventeen conditions inside
+the specification's ranges that no configuration names (among them ss at 1.98 V and 70 C, ff at
+1.62 V and 0 C, half-scale first rows, 1 us and 2 us power-downs, the bench current 10 % off). Every
+binding row held in each. The five findings below bear on margin, coverage and cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - At ss with the bench current 10 % high, transfer_nonlinearity read 1.477 % against 1.5 % (1.141 %
+       at 5 uA). At full swing COL sat at 0.126 V, a few millivolts above what the sink needs, and the
+       bench current's tolerance was stated nowhere.
+     - margin
+     - Pixel follower 1/0.35 instead of 0.42/0.35, whose lower Vgs lifts COL at full swing at ss to
+       0.178 V against a saturation voltage of 0.073 V in the sink's operating point (105 mV above it).
+       The datasheet accepts 4.5 uA to 5.5 uA.
+     - @@E1@@
+   * - E2
+     - wake_time could read only 1.74 us (row 1 within 1 mV) or 5.74 us (row 2), so a first-row error of
+       0.15 mV and one of 0.95 mV printed the same figure.
+     - coverage
+     - The first-row error of every wake bench is a row of its own, at most 1 mV: wake_first_row,
+       wake_first_row_trim_ends, wake_first_row_dark, wake_first_row_long and
+       wake_first_row_bias_ends.
+     - @@E2@@
+   * - E3
+     - The late-bias run of case R4 (``--at tibias=1.35e-6``) turned the bench current on during the
+       first frame of the two-frame wake bench, about 12 us before the measured wake.
+     - coverage
+     - The wake bench's ``tbias_late`` stops the bench current as PD rises between the frames and brings
+       it back that long after the measured frame's PD falls. The bench prints the delay it achieved
+       (``bias_delay_ns``), and ``tests/wake_bias.py`` checks its measures on a stand-in.
+     - Case R4 above, rerun at 300 ns: the first valid row is row 3, 8.99 us at tt and ss.
+   * - E4
+     - A clean ``.ci/run`` took 2209 s on 8 cores, of which the trim row's 120 searches took about
+       10,000 of 13,500 ngspice CPU seconds.
+     - cost
+     - The trim deck reads the first dark row after the wake and stops just past its window. Its holds
+       start at the levels of a short priming run at the same conditions, because from the operating
+       point they start near 0 V and their first step kicks the held VBP by 0.3 mV in row 1.
+       ``tests/trim_holds.py`` checks the hand-over of the hold levels.
+     - @@E4@@
+   * - E5
+     - The sink's own diode raised readout_noise from 253 to 305 uV at tt, and the column bias was
+       211 uV of it.
+     - estimate
+     - The quiet bias of case N2: VBP held through both samples, and the sink diode with its PMOS feed
+       on the held VBP at four times the sink's current (six before the supply was cut, doc/failures.rst).
+     - @@E5@@

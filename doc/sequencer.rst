@@ -86,9 +86,9 @@ lines are in the run's ``command.log``.
 ==============================  ==============  ==============
 figure                          ss_100C_1v60    ff_n40C_1v95
 ==============================  ==============  ==============
-setup slack                     37.576 ns       39.026 ns
-hold slack                      0.874 ns        0.105 ns
-timed endpoints                 49              49
+setup slack                     37.604 ns       39.039 ns
+hold slack                      0.828 ns        0.095 ns
+timed endpoints                 50              50
 ==============================  ==============  ==============
 
 ===============================================  ======================
@@ -96,8 +96,8 @@ figure                                           value
 ===============================================  ======================
 detailed-route DRC markers                       0
 antenna violations                               0
-cells besides fill and taps                      114
-flow to the final database, two cores            138 s
+cells besides fill and taps                      117
+flow to the final database, two cores            168 s
 ===============================================  ======================
 
 The worst hold path at the fast corner runs from one state register to another through two gates.

@@ -19,12 +19,15 @@ runs the readout and wakes the column from power-down.
    IBIAS -> bias -> VBN, VBP        sequencer -> drivers -> RST RD TX SEL SHR SHS PD PDB
 ```
 
-The pixel source follower is sized by the CDS output variance: each transistor's noise is taken from
-ngspice .op and .noise at the readout operating point, thermal noise is integrated through the first-order
-buffer response and flicker noise through the CDS weighting function (`model/`). The follower is sized
-on that noise referred to FD, in electrons, over its width and length (doc/noise_sweep.rst). The lowest
-point, the kit's smallest device, leaves the column too low at ss, so the follower is drawn at the
-shortest length that keeps the column sink saturated there.
+The row samples early: SHR opens at the end of cycle 7 and SHS at the end of cycle 16, so the first
+valid output comes 20 cycles (1 us) after the clock edge that ends the power-down, and the valid
+window runs from cycle 18 to 79. The pixel source follower is sized for that: at 1/0.35 it gives the
+2 pF column a 3 MHz pole at tt and leaves the column sink 105 mV above its saturation voltage at full
+swing at ss. The noise referred to FD in electrons is lowest at the kit's smallest follower
+(doc/noise_sweep.rst), which settles too slowly for these windows, so 1/0.35 costs 3.3 e- rms at tt
+against 2.7 e- before. The noise model takes each transistor's noise from ngspice .op and .noise at the
+readout operating point, integrates thermal noise through the first-order buffer response and flicker
+noise through the CDS weighting function (`model/`).
 
 The same model computes the CDS gain from the operating points of the blocks (the pixel follower into
 the column, the signal hold with the follower gate it drives, and the PMOS follower with its well on
@@ -41,9 +44,10 @@ drives from the end of each row's reset to the end of the row (the sequencer's B
 noise of the input diode, the VBP leg and the PMOS diode is the same at both samples and cancels in
 OUTR - OUTS. The sink's gate line VBN stays on its diode, because a held sink gate follows the column
 near the edge of saturation and compresses full-scale rows at ss. That diode and its PMOS feed run at
-six times the sink's current from the held VBP, so their noise reaches the sink six times weaker in
-power. `make noise-check` confirms the model's noise estimate by a seeded time-domain run
-(doc/noise_check.rst).
+four times the sink's current from the held VBP, so their noise reaches the sink four times weaker in
+power. While VBP is refreshed (the wake and each row's two reset cycles) a second leg and PMOS double
+the current through its diode node, so the first row after a wake finds it settled. `make
+noise-check` checks the model's noise estimate by a seeded time-domain run (doc/noise_check.rst).
 
 ## Use
 
