@@ -178,7 +178,7 @@ nothing. The wake_first_row rows give the worst error of the first row after the
 settled row 3, over its valid window. Every wake row follows a finished frame that ends on a dark row and a power-down, and
 flush_step is the largest excursion of the output after the flush starts inside the valid window.
 The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
-errors, LVS matches and core_settling at most 0.093 mV.
+errors, LVS matches and core_settling at most 0.27 mV.
 
 Model
 -----
@@ -198,25 +198,25 @@ The CDS gain is the product of four factors read from the sample deck's operatin
 =========  ======================================================  ======  ======  ======
 factor     equation                                                tt      ss      ff
 =========  ======================================================  ======  ======  ======
-A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.863   0.834   0.877
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.871   0.854   0.880
 A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9919  0.9929  0.9907
-A2         gm / (gm + gds + g_source)                              0.958   0.955   0.960
-A_s        (1 - (1 + g) r) / (1 - r)                               1.0014  1.0011  1.0017
-G model    A1 A_h A2 A_s                                           0.821   0.792   0.836
-G frame    readout frame on transistors                            0.822   0.792   0.836
+A2         gm / (gm + gds + g_source)                              0.960   0.958   0.962
+A_s        (1 - (1 + g) r) / (1 - r)                               1.0016  1.0013  1.0019
+G model    A1 A_h A2 A_s                                           0.831   0.813   0.841
+G frame    readout frame on transistors                            0.837   0.820   0.847
 =========  ======================================================  ======  ======  ======
 
 In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
 source carries the signal, and g_load = gds + a gm of the sink. While SHS is closed the held VBP
 follows OUTS through the source devices' gate-drain capacitance and moves VBN against the column
-through the sink diode's PMOS feed, by a = v(VBN)/v(COL) = -0.0021 at tt. In A_h, C_h is the signal
+through the sink diode's PMOS feed, by a = v(VBN)/v(COL) = -0.0024 at tt. In A_h, C_h is the signal
 hold with the follower gate it drives, its gate-source and gate-bulk parts bootstrapped by A2, C_ch
 is the switch's channel capacitance, half of whose charge is left on the hold, and C_c is the
 capacitance from the reference hold to the column and the signal hold, extracted inside the cells
 and estimated along the wires between them (4 fF in ``spice/locds.sp``). A2 holds no body term,
 because each follower's well is tied to its source. A_s is what the held VBP leaves of the pair's
-differential gain: OUTR moves by r = -0.0023 of OUTS through VBP, and the floating reference hold
-passes it on with 1 + g, g defined below. The trim DAC at code 16 sinks 8.6 % of the signal
+differential gain: OUTR moves by r = -0.0026 of OUTS through VBP, and the floating reference hold
+passes it on with 1 + g, g defined below. The trim DAC at code 16 sinks 8.7 % of the signal
 follower's current at every corner, and that share is in the operating point of A2.
 
 The readout noise is the sum of the kT/C of both holds, the thermal noise of the devices before the
@@ -235,7 +235,7 @@ S_r at OUTR and S_s at OUTS, taken with both holds driven, leaves
     sigma^2 = g^2 integral of [S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T)] df
 
 which is exact for a device that feeds one side and for one that feeds both in phase (``model/noise.py``).
-At tt k = 0.389 and g = 0.596, and this stored share is 48 uV of the total.
+At tt k = 0.388 and g = 0.596, and this stored share is 48 uV of the total.
 
 The shares, in uV rms at the output, grouped by the block whose devices make the noise. The bias
 group holds every device of the bias cell, through VBN into the sink and through VBP into the
@@ -244,27 +244,28 @@ followers and the trim DAC:
 =====================  ======  ======  ======
 share                  tt      ss      ff
 =====================  ======  ======  ======
-holds, kT/C            119.7   106.9   137.0
-pixel, thermal         74.6    67.2    84.9
-pixel, flicker         42.3    42.3    43.8
-sink, thermal          119.3   115.4   128.3
-sink, flicker          49.4    48.2    50.1
-bias, thermal          53.1    49.0    58.2
-bias, flicker          20.4    20.3    20.6
-followers, thermal     106.1   95.9    123.2
-followers, flicker     8.2     7.8     8.9
-trim, thermal          36.9    32.5    43.6
-trim, flicker          3.3     4.7     3.1
-of these, stored       48.2    38.7    63.0
-thermal only           222.6   204.7   250.8
-total                  233.0   215.7   260.5
+holds, kT/C            120.1   107.3   137.5
+pixel, thermal         85.1    76.7    96.7
+pixel, flicker         18.9    17.1    21.1
+sink, thermal          108.8   102.9   119.8
+sink, flicker          39.3    36.8    41.4
+bias, thermal          59.6    53.6    66.9
+bias, flicker          19.8    18.8    20.8
+followers, thermal     106.8   97.0    123.4
+followers, flicker     8.1     7.7     8.7
+trim, thermal          37.0    32.9    43.6
+trim, flicker          4.6     7.0     3.6
+of these, stored       48.2    38.9    62.9
+thermal only           223.2   203.3   253.3
+total                  228.5   208.5   258.6
 =====================  ======  ======  ======
 
-The bias share is 56.9 uV at tt (thermal and flicker together). Almost all of it is the sink diode and
-its PMOS feed, which are not held. What the held VBP passes to the outputs is about 0.1 uV.
+The bias share is 62.8 uV at tt (thermal and flicker together), 56.8 uV at ss and 70.0 uV at ff.
+Almost all of it is the sink diode and its PMOS feed, which are not held. The earlier sixfold diode gave 56.9 uV at tt
+with a supply of 95.2 uA (doc/failures.rst). What the held VBP passes to the outputs is about 0.1 uV.
 
-Referred to FD, the total is an input noise of 2.72 electrons rms at tt (85.8 uV per electron),
-2.95 at ss (73.0 uV per electron) and 2.58 at ff (101.1 uV per electron). The per-device shares are
+Referred to FD, the total is an input noise of 3.28 electrons rms at tt (69.6 uV per electron),
+3.42 at ss (61.0 uV per electron) and 3.26 at ff (79.3 uV per electron). The per-device shares are
 written to ``contributions.csv`` in each run folder.
 
 The time-domain check (``make noise-check CORNER=tt``, doc/noise_check.rst) injects each device's
@@ -297,11 +298,12 @@ settled output (``signoff sim signoff/locds.toml wake --corner tt``, rerun the s
 .. image:: wake.png
 
 The readout noise against the pixel follower's width at L = 0.35 um, at tt on the schematics
-(``make sweep``). The bias current sweeps are in ``doc/bias_sweep.rst``:
+(``make sweep``), made before the present row timing and bias, with the width of that time (0.42 um)
+dashed. The bias current sweeps are in ``doc/bias_sweep.rst``:
 
 .. image:: noise_width.png
 
-``make plots`` redraws these four. The drawn core (``make layout-plot`` redraws it from the GDS of
+``make plots`` redraws these four. The first three were redrawn from the sign-off run of the README. The drawn core (``make layout-plot`` redraws it from the GDS of
 ``make layout``), from left to right sample_hold, buffer_pair and trim_dac:
 
 .. image:: layout.png

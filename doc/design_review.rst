@@ -405,7 +405,10 @@ binding row held in each. The five findings below bear on margin, coverage and c
      - Pixel follower 1/0.35 instead of 0.42/0.35, whose lower Vgs lifts COL at full swing at ss to
        0.178 V against a saturation voltage of 0.073 V in the sink's operating point (105 mV above it).
        The datasheet accepts 4.5 uA to 5.5 uA.
-     - @@E1@@
+     - Sign-off run: transfer_nonlinearity 0.58 % at ss (0.45 % at tt, 0.36 % at ff), 61 % inside its
+       limit. transfer_nonlinearity_bias_ends at ss reads 0.62 % at 4.5 uA and 0.56 % at 5.5 uA. The
+       linearity bench prints the sink's margin, ``sink_margin_mv``: 105 mV at ss and 106 mV at the
+       ss_cap_low crossing.
    * - E2
      - wake_time could read only 1.74 us (row 1 within 1 mV) or 5.74 us (row 2), so a first-row error of
        0.15 mV and one of 0.95 mV printed the same figure.
@@ -413,7 +416,9 @@ binding row held in each. The five findings below bear on margin, coverage and c
      - The first-row error of every wake bench is a row of its own, at most 1 mV: wake_first_row,
        wake_first_row_trim_ends, wake_first_row_dark, wake_first_row_long and
        wake_first_row_bias_ends.
-     - @@E2@@
+     - Sign-off run: every first-row error is at most 0.20 mV at tt and ss and 0.074 mV at ff, and at
+       most 0.34 mV at the crossings (ff_cap_high). With the column clamp left out (planted fault) the
+       first row reads 1.9 to 3.8 mV at the three corners (fault check of the sign-off run).
    * - E3
      - The late-bias run of case R4 (``--at tibias=1.35e-6``) turned the bench current on during the
        first frame of the two-frame wake bench, about 12 us before the measured wake.
@@ -430,11 +435,15 @@ binding row held in each. The five findings below bear on margin, coverage and c
        start at the levels of a short priming run at the same conditions, because from the operating
        point they start near 0 V and their first step kicks the held VBP by 0.3 mV in row 1.
        ``tests/trim_holds.py`` checks the hand-over of the hold levels.
-     - @@E4@@
+     - One search at tt costs 0.54 of the CPU time of the deck at commit 8067933 (78 s against 145 s,
+       ``signoff sim signoff/locds.toml trim --corner tt --samples 2 --seed 5`` on both trees, side by
+       side). A clean ``.ci/run`` took 2188 s of wall time on 8 cores.
    * - E5
      - The sink's own diode raised readout_noise from 253 to 305 uV at tt, and the column bias was
        211 uV of it.
      - estimate
      - The quiet bias of case N2: VBP held through both samples, and the sink diode with its PMOS feed
        on the held VBP at four times the sink's current (six before the supply was cut, doc/failures.rst).
-     - @@E5@@
+     - Sign-off run, model bench: readout_noise 229 / 208 / 259 uV at tt / ss / ff. The bias share is
+       62.8 uV at tt (59.6 thermal, 19.8 flicker), 56.8 uV at ss and 70.0 uV at ff, against 56.9 uV at
+       tt with the sixfold diode, which held the supply at 95.2 uA.

@@ -555,3 +555,24 @@ second leg and PMOS of the same sizes now join VBPD while BH is low, which doubl
 level, and the row reads 0.030 mV. The first version gave the second PMOS its own diode behind the
 switch, whose level held VBP 4 mV low and raised the supply to 84.3 uA at tt. With its gate on VBPD
 the supply reads 82.0 uA.
+
+Core settling bench kept a three-cycle TX
+-----------------------------------------
+
+The core's own settling bench drives RST, RD and TX itself, and held TX for three cycles after the
+sequencer's TX was cut to two. SHS then opened four cycles after TX instead of six, and core_settling
+read 0.87 mV at ff in the sign-off run and 1.19 mV at ff_cap_high among the crossings. The row timing
+now gives the bench ``tx_end`` as well, and the bench takes the TX width from it: 0.27 mV at ff and
+0.43 mV at ff_cap_high (``signoff sim signoff/core.toml core_settling --corner ff``).
+
+Trim search cost
+----------------
+
+The trim deck first read the first dark row after the wake late in its valid window, with its holds
+started at the levels of a short priming run, because from the operating point they start near 0 V and
+their first step kicks the held VBP by 0.3 mV in row 1. With the cost dominated by each process's
+start and by the clock edges, that search cost 0.72 of the deck at commit 8067933 in CPU time
+(``signoff sim signoff/locds.toml trim --corner tt --samples 2 --seed 5`` on both, run together).
+Reading the row over cycles 20 to 29, early in its valid window, ends each run 50 cycles sooner, and
+the same pair of runs reads 0.54. Between the two windows the held output of one sample moves by
+0.3 to 1 uV.

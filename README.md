@@ -59,7 +59,7 @@ noise-check` checks the model's noise estimate by a seeded time-domain run (doc/
 | `make layout` | draws the core (sample_hold, buffer_pair, trim_dac) into build/gds with gdstk |
 | `make sweep` | the pixel follower length and width sweeps and the sink and follower source current sweeps of the model at tt, written to doc/noise_sweep.rst, doc/bias_sweep.rst and doc/sweep.csv |
 | `make noise-check CORNER=tt` | the readout noise in the time domain: dark rows with seeded thermal noise sources sized from .noise, sigma over 120 rows against the model, written to doc/noise_check.rst (about an hour on six cores, not run by CI; `GROUPS="pixel sink bias follower trim"` runs those groups alone too, the bias group by default) |
-| `make crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst (not run by CI) |
+| `make -j3 crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst, a corner a job (not run by CI) |
 | `make gmid` | the gm/ID tables of the four devices, written to sizing/gmid_tt.csv and doc/gmid.png |
 | `make plots`, `make layout-plot` | the datasheet's curves (transfer, settling, wake, noise against follower width) and the layout picture |
 
@@ -84,65 +84,80 @@ estimates from .noise. doc/datasheet.rst gives the same table with the model's g
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.39 | 1.14 | 0.29 | schematic, extracted core | met |
-| settling | at most 1 mV | 0.030 | 0.028 | 0.065 | schematic, extracted core | met |
-| supply_current | at most 120 uA at tt | 68.7 | | | schematic, extracted core | met |
-| readout_noise | at most 600 uV rms | 305 | 284 | 335 | model, extracted core | met |
-| readout_noise_stretch | at most 400 uV rms | 305 | 284 | 335 | model, extracted core | met |
-| residual_offset, worst of 40 samples | at most 1.5 mV | 0.39 | 0.47 | 0.60 | schematic, extracted core | met |
-| untrimmed_offset_sigma, 40 samples | reported | 1.18 | | | schematic, extracted core | reported |
-| powerdown_current | at most 100 nA at ff | | | 0.28 | schematic, extracted core | met |
-| wake_time, full rows | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
-| wake_time_stretch | at most 1 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | unmet, gates nothing |
-| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
-| wake_time_dark, dark rows at codes 0, 16 and 31 | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
-| wake_time_long, 30 us power-down, dark and full rows | at most 2 us | 1.74 | 1.74 | 1.74 | schematic, extracted core | met |
-| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.818 | | | schematic, extracted core | met |
-| readout (CDS gain) | at least 0.65 | 0.818 | 0.788 | 0.832 | schematic, extracted core | met |
-| model_agreement | at most 2 % | 0.12 | 0.0004 | 0.045 | model against schematic, extracted core | met |
+| transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.45 | 0.58 | 0.36 | schematic, extracted core | met |
+| transfer_nonlinearity_bias_ends, 4.5 and 5.5 uA | at most 1.5 % | 0.50 | 0.62 | 0.42 | schematic, extracted core | met |
+| settling | at most 1 mV | 0.17 | 0.15 | 0.24 | schematic, extracted core | met |
+| supply_current | at most 120 uA at tt | 82.0 | | | schematic, extracted core | met |
+| readout_noise | at most 600 uV rms | 229 | 208 | 259 | model, extracted core | met |
+| readout_noise_stretch | at most 400 uV rms | 229 | 208 | 259 | model, extracted core | met |
+| residual_offset, worst of 40 samples | at most 1.5 mV | 0.38 | 0.42 | 0.56 | schematic, extracted core | met |
+| untrimmed_offset_sigma, 40 samples | reported | 1.32 | | | schematic, extracted core | reported |
+| powerdown_current | at most 100 nA at ff | | | 0.45 | schematic, extracted core | met |
+| wake_time, full rows | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_time_stretch | at most 1 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_time_dark, dark rows at codes 0, 16 and 31 | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_time_long, 30 us power-down, dark and full rows | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_time_bias_ends, dark rows at 4.5 and 5.5 uA | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
+| wake_first_row, full rows | at most 1 mV | 0.18 | 0.19 | 0.026 | schematic, extracted core | met |
+| wake_first_row_trim_ends | at most 1 mV | 0.19 | 0.20 | 0.025 | schematic, extracted core | met |
+| wake_first_row_dark | at most 1 mV | 0.033 | 0.039 | 0.060 | schematic, extracted core | met |
+| wake_first_row_long | at most 1 mV | 0.18 | 0.19 | 0.056 | schematic, extracted core | met |
+| wake_first_row_bias_ends | at most 1 mV | 0.033 | 0.030 | 0.074 | schematic, extracted core | met |
+| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.837 | | | schematic, extracted core | met |
+| readout (CDS gain) | at least 0.65 | 0.837 | 0.820 | 0.847 | schematic, extracted core | met |
+| model_agreement | at most 2 % | 0.75 | 0.79 | 0.72 | model against schematic, extracted core | met |
 | line_overshoot | at most 100 mV | 67.8 | 69.4 | 65.6 | schematic, extracted core | met |
-| reset_history | at most 1 mV | 0.048 | 0.032 | 0.047 | schematic, extracted core | met |
-| flush_step, codes 0, 16 and 31 | at most 50 uV | 0.92 | 0.51 | 2.73 | schematic, extracted core | met |
+| reset_history | at most 1 mV | 0.30 | 0.24 | 0.38 | schematic, extracted core | met |
+| flush_step, codes 0, 16 and 31 | at most 50 uV | 1.02 | 0.58 | 1.88 | schematic, extracted core | met |
 | logic_bench (failures) | 0 | 0 | | | Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus | met |
 | flow_setup_slack, worse of ss and ff Liberty | at least 0 ns | 37.6 | | | OpenROAD, routed | met |
-| flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.086 | | | OpenROAD, routed | met |
+| flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.095 | | | OpenROAD, routed | met |
 | flow_violations | 0 | 0 | | | OpenROAD, routed | met |
 
-Every wake row follows a finished frame of full, full and dark rows and a power-down of one clock
-(30 us for wake_time_long), so the measured frame starts from the state a camera leaves between
-frames. flush_step is the largest excursion of the output over the part of the valid window after
-the flush starts, in a flushed dark row and a flushed full row. The linearity bench calibrates its
-photocharge on a full first row, so the sweep reaches a 0.2 V swing on FD at every corner (0.315 fC
-at tt, 0.360 fC at ss and 0.271 fC at ff), and a run that misses 0.2 V by more than 2 % fails. The
-other benches use 0.315 fC.
+Every row that the specification binds is at least 30 % inside its limit at every corner. The closest are the supply
+(82.0 uA, 32 % inside 120 uA) and the wake rows, whose 20 cycles (1 us less the few nanoseconds by
+which PD falls after its clock edge) meet the 1 us stretch as well. Every wake row follows a finished
+frame of full, full and dark rows and a power-down of one clock (30 us for wake_time_long), so the
+measured frame starts from the state a camera leaves between frames. The first-row rows give the worst
+error of row 1 over its valid window against the settled row 3. flush_step is the largest excursion of
+the output over the part of the valid window after the flush starts, in a flushed dark row and a
+flushed full row. The linearity bench calibrates its photocharge on a full first row, so the sweep
+reaches a 0.2 V swing on FD at every corner, and a run that misses 0.2 V by more than 2 % fails. The
+other benches use 0.315 fC. The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
+rows run both ends at every corner.
 
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the three core cells are DRC-clean in KLayout's
 and Magic's decks and match their schematics, and core_settling, the extracted core fed from the column's
-own pixel, column sink and drivers (the subcircuits of spice/), reads at most 0.093 mV against 1 mV (ff).
+own pixel, column sink and drivers (the subcircuits of spice/), reads at most 0.27 mV against 1 mV (ff).
 The core's cells cover 3228 um2 (sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac),
 7729 um2 in all (bounding boxes).
 
 Six planted faults under `tests/faults/` are caught in the same run: the follower current sources
-drawn four times too wide (supply_current, 185 uA), the column sink drawn an eighth of its width
-(settling, 36.1 mV), the pixel follower's drain on the reset drain line (model_agreement, 72 %), the
-column's power-down clamp left out (wake_time, 5.74 us at ff), SHS decoded one cycle late
-(logic_bench, 86 failures), and the follower well taps contacted to VSS in the layout (LVS of
+drawn four times too wide (supply_current, 196 uA), the column sink drawn an eighth of its width
+(settling, 55.7 mV at ff), the pixel follower's drain on the reset drain line (model_agreement, 79 %
+at ss), the column's power-down clamp left out (wake_time, 4.99 us at ff), SHS decoded one cycle late
+(logic_bench, 82 failures), and the follower well taps contacted to VSS in the layout (LVS of
 buffer_pair, in `signoff/core.toml`).
 
-The tests of `make test` run 195 cases and the trim header test, of which two cases are listed misses: the kit's switch gives 0.862 of
-kT/C from .noise against the 1 % of the test, for the single sample and under CDS. That case stays in
-signoff/pending with its attempts in doc/failures.rst. The crossings of the corners are in
-doc/crossings.rst, from a tree before the present row timing, column clamp, sink diode and bias hold,
-and were not run again on this tree. The sweep pages (doc/noise_sweep.rst, doc/bias_sweep.rst) were
-also made before the bias hold and were not run again, so their noise shares are the older circuit's.
-signoff/pending lists every open row and every part not built yet, among them the parts of the
-whole-column macro of `signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
+The tests of `make test` run 220 cases and the trim header test, of which two cases are listed
+misses: the kit's switch gives 0.862 of kT/C from .noise against the 1 % of the test, for the single
+sample and under CDS. That case stays in signoff/pending with its attempts in doc/failures.rst. The
+crossings of the corners (doc/crossings.rst) were run with `make -j3 crossings` on this tree and meet
+every row. The sweep pages (doc/noise_sweep.rst, doc/bias_sweep.rst) and the time-domain noise record
+(doc/noise_check.rst) were made on earlier circuits, before the bias hold or before the present row
+timing, and were not run again, so their figures are the older circuits'. signoff/pending lists every
+open row and every part not built yet, among them the parts of the whole-column macro of
+`signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1936 s of wall time on 8 cores
-on this tree, with the sign-off ending SIGNOFF PASS on both configurations. Earlier clean runs on the previous circuit took 834 s to 942 s and gave the same
-figures, except core_settling, which moved by at most 0.4 uV when its bench took the column's own
-subcircuits in place of copies of their devices.
+The trim search reads the first dark row after the wake early in its valid window. One search at tt
+costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
+tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 2188 s of wall time on 8 cores
+on commit dcd4322, whose successors change documents and plots only, with the sign-off ending SIGNOFF
+PASS on both configurations.
 
 ## Files
 
