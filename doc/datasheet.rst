@@ -262,7 +262,7 @@ total                  228.5   208.5   258.6
 
 The bias share is 62.8 uV at tt (thermal and flicker together), 56.8 uV at ss and 70.0 uV at ff.
 Almost all of it is the sink diode and its PMOS feed, which are not held. The earlier sixfold diode gave 56.9 uV at tt
-with a supply of 95.2 uA (doc/failures.rst). What the held VBP passes to the outputs is about 0.1 uV.
+with a supply of 95.2 uA (doc/failures.rst).
 
 Referred to FD, the total is an input noise of 3.28 electrons rms at tt (69.6 uV per electron),
 3.42 at ss (61.0 uV per electron) and 3.26 at ff (79.3 uV per electron). The per-device shares are
