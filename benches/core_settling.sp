@@ -49,7 +49,7 @@ Iq 0 Q PWL(0 0 {row1+qon*tclk} 0 {row1+qon*tclk+1n} {qfast} {row1+qoff*tclk} {qf
 * FD flushed from cycle 60 (RST high, RD low) and before the first row, reset in cycles 0 and 1
 * RST and TX keep their fast widths in the slow rows, since a longer soft reset ends at another FD level.
 * The flush is stretched with the rest of the row.
-.param trst={2*tclk} ttx={(tx_end-tx_first)*tclk}
+.param trst={reset_end*tclk} ttx={(tx_end-tx_first)*tclk}
 Vrst rsts 0 PWL(0 {vdd} {row1+trst} {vdd} {row1+trst+1n} 0
 + {row1+flush_first*tclk} 0 {row1+flush_first*tclk+1n} {vdd} {row2+trst} {vdd} {row2+trst+1n} 0
 + {row2+flush_first*tclk} 0 {row2+flush_first*tclk+1n} {vdd} {row3+trst} {vdd} {row3+trst+1n} 0

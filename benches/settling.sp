@@ -14,11 +14,12 @@ Iq 0 Q PWL(0 0 {trow1+qon*tclk} 0 {trow1+qon*tclk+1n} {qcur} {trow1+qoff*tclk} {
 
 * RST and TX keep their fast widths in the slow frame
 * Held eight times longer, they would reset FD to another level and change the transfer. RST is pulled low
-* 2 fast cycles after RD is released at the row start, TX 3 fast cycles after it rose, on the timing and 1 ns
+* its fast width after RD is released at the row start, TX its fast width after it rose, on the timing and 1 ns
 * ramp of a sequencer edge, and each is let go once the sequencer has dropped it. The flush before the row
 * is stretched with the rest, since FD sits at the drain level all through it.
 * lag: from the clock edge to the sequencer's output edge
-.param lag=0.6n rstcut={2*tclk+lag} rstrelease={2*tslowclk+20n} txcut={13*tslowclk+3*tclk+lag} txrelease={16*tslowclk+20n}
+.param lag=0.6n rstcut={reset_end*tclk+lag} rstrelease={reset_end*tslowclk+20n}
+.param txcut={tx_first*tslowclk+(tx_end-tx_first)*tclk+lag} txrelease={tx_end*tslowclk+20n}
 Vrstgate rstgate 0 PWL(0 0
 + {srow1+rstcut} 0 {srow1+rstcut+1n} 1 {srow1+rstrelease} 1 {srow1+rstrelease+1n} 0
 + {srow1+srow+rstcut} 0 {srow1+srow+rstcut+1n} 1 {srow1+srow+rstrelease} 1 {srow1+srow+rstrelease+1n} 0

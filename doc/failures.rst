@@ -563,7 +563,11 @@ The core's own settling bench drives RST, RD and TX itself, and held TX for thre
 sequencer's TX was cut to two. SHS then opened four cycles after TX instead of six, and core_settling
 read 0.87 mV at ff in the sign-off run and 1.19 mV at ff_cap_high among the crossings. The row timing
 now gives the bench ``tx_end`` as well, and the bench takes the TX width from it: 0.27 mV at ff and
-0.43 mV at ff_cap_high (``signoff sim signoff/core.toml core_settling --corner ff``).
+0.43 mV at ff_cap_high (``signoff sim signoff/core.toml core_settling --corner ff``). The settling
+bench's stretched frame had the twin of that slip: it cut TX at a fixed cycle 13 plus three fast
+cycles, so after the timing moved its slow-frame TX was 800 ns wide instead of the fast width. It now
+takes RST and TX from ``reset_end``, ``tx_first`` and ``tx_end`` as well, and its TX reads 103 ns in
+both frames. The settling figures did not move in the third digit.
 
 Trim search cost
 ----------------
