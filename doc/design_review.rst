@@ -437,7 +437,7 @@ binding row held in each. The five findings below bear on margin, coverage and c
        ``tests/trim_holds.py`` checks the hand-over of the hold levels.
      - One search at tt costs 0.54 of the CPU time of the deck at commit 8067933 (78 s against 145 s,
        ``signoff sim signoff/locds.toml trim --corner tt --samples 2 --seed 5`` on both trees, side by
-       side). A clean ``.ci/run`` took 2188 s of wall time on 8 cores.
+       side). A clean ``.ci/run`` took 2301 s of wall time on 8 cores.
    * - E5
      - The sink's own diode raised readout_noise from 253 to 305 uV at tt, and the column bias was
        211 uV of it.

@@ -155,8 +155,8 @@ The trim search reads the first dark row after the wake early in its valid windo
 costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
 tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 2188 s of wall time on 8 cores
-on commit dcd4322, whose successors change documents and plots only, with the sign-off ending SIGNOFF
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 2301 s of wall time on 8 cores
+on commit 5223bdc, with the sign-off ending SIGNOFF
 PASS on both configurations.
 
 ## Files
