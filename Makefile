@@ -5,7 +5,7 @@ CORNER ?= tt
 
 vvp = build/sequencer.vvp build/sequencer_rows11.vvp build/row_timing.inc
 
-.PHONY: all rtl layout layout-plot frame test check crossings sweep gmid plots plotting clean noise-check
+.PHONY: all rtl layout lef layout-plot frame test check crossings sweep gmid plots plotting clean noise-check
 
 all: rtl layout frame
 
@@ -30,6 +30,12 @@ build/row_timing.inc: rtl/sequencer.sv model/timing.py
 layout:
 	$(PYTHON) layout/core.py build/gds
 
+# the macro's abstract, written by Magic from its GDS
+lef: layout
+	mkdir -p build/lef
+	cd build/lef && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lef.tcl > magic.log 2>&1
+	test -s build/lef/locds.lef
+
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py --gds build/gds --output doc/layout.png
 
@@ -43,7 +49,7 @@ tests = (status=0; for script in tests/noise_model.py tests/rawfile.py tests/ope
 test: rtl layout
 	$(tests)
 
-check: rtl layout
+check: rtl layout lef
 	status=0; $(tests) || status=1; \
 	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 

@@ -78,7 +78,7 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     check_level(buffer, "vr", reset["vr"])
     check_level(buffer, "vbp", reset["vbp"])
 
-    # VR's wire between the drawn cells is in no extraction, so its estimated load comes from the top level (Cwvr)
+    # the blocks are extracted one by one, so VR's wire between them is the top level's wiring load (Cwvr)
     c_wire = decks.capacitance(loads.get("vr", "0"))
     spectra = {name: read_spectra(directory / f"{name}.raw") for name in ("pixel", "buffer", "driven_outr", "driven_outs")}
     result, rows = figures.noise_figures(temp_c, reset, pixel, buffer, c_wire, spectra)
@@ -92,9 +92,9 @@ def run_corner(header, netlist_path, directory, temp_c, compare=True):
     check_level(sample, "fd", fd_middle)
     check_level(sample, "vr", reset["vr"])
     check_level(sample, "vbp", reset["vbp"])
-    # VR's coupling inside the drawn cells and along its estimated wire in the top level
+    # VR's coupling inside the extracted blocks and along its wire between them
     c_coupled = sum(decks.coupling(netlist, HOLD_CELLS, "vr", SIGNAL_NETS).values())
-    c_coupled += sum(decks.coupling(top_level, ("locds",), "vr", SIGNAL_NETS).values())
+    c_coupled += sum(decks.coupling(top_level, ("locds_wiring",), "vr", SIGNAL_NETS).values())
     result.update(figures.gain_figures(sample, c_coupled, c_wire))
 
     if compare:
