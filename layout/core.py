@@ -460,10 +460,159 @@ def trim_dac():
     return cell
 
 
+# pixel and column load
+
+# the floating diffusion is the 0.42 um strip between the reset and transfer gates, 2.38 um long for 1 um2
+FD_LENGTH = 2.38
+
+
+def poly_contact(cell, x, y, half, met1=True):
+    rect(cell, "poly", x - half, y - 0.165, x + half, y + 0.165)
+    rect(cell, "npc", x - half - 0.1, y - 0.265, x + half + 0.1, y + 0.265)
+    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    if met1:
+        rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        rect(cell, "met1", x - 0.115, y - 0.195, x + 0.115, y + 0.195)
+
+
+def port_tracks(cell, width, tracks, vias):
+    for net, y in tracks.items():
+        track(cell, net, y, vias[net])
+        wire(cell, "met2", 0.0, y, width, y, 0.32)
+        label(cell, "met2", net, 0.3, y)
+
+
+def pixel():
+    cell = gdstk.Cell("pixel")
+    width = 10.0
+    low = {"RD": 0.35, "RST": 1.05, "TX": 1.75, "PHOTO": 2.45}
+    x, y = 1.0, 3.4
+    follower_y = y + 1.1
+    select_y0, select_y1 = y - 0.5, y + 3.5
+    high = {"COL": select_y1 + 1.1, "SEL": select_y1 + 1.8, "VDD": select_y1 + 2.5, "VSS": select_y1 + 3.2}
+    vias = {}
+
+    # reset, floating diffusion and transfer in one strip
+    reset = (x + 0.4, x + 0.9)
+    transfer = (reset[1] + FD_LENGTH, reset[1] + FD_LENGTH + 0.15)
+    photo_x = transfer[1] + 0.145
+    rect(cell, "diff", x, y, transfer[1] + 0.29, y + 0.42)
+    contact_strip(cell, x + 0.2, y, y + 0.42)
+    strap(cell, x + 0.2, y, low["RD"])
+    vias["RD"] = [x + 0.2]
+    fd_x = snap(reset[1] + FD_LENGTH / 2)
+    contact_strip(cell, fd_x, y, y + 0.42, met1=False)
+    for net, (left, right) in (("RST", reset), ("TX", transfer)):
+        centre = snap((left + right) / 2)
+        rect(cell, "poly", left, y - 0.47, right, y + 0.55)
+        poly_contact(cell, centre, y - 0.47, max((right - left) / 2, 0.135))
+        strap(cell, centre, y - 0.47, low[net])
+        vias[net] = [centre]
+
+    # the photodiode node leaves in li, clear of the transfer gate's strap
+    contact_strip(cell, photo_x, y, y + 0.42, met1=False)
+    photo_strap = snap(transfer[1] + 0.45)
+    rect(cell, "li", photo_x - 0.085, y - 0.02, photo_strap + 0.085, y + 0.44)
+    rect(cell, "mcon", photo_strap - 0.085, y + 0.125, photo_strap + 0.085, y + 0.295)
+    rect(cell, "met1", photo_strap - 0.115, y + 0.065, photo_strap + 0.115, y + 0.355)
+    strap(cell, photo_strap, y + 0.21, low["PHOTO"])
+    vias["PHOTO"] = [photo_strap]
+
+    # follower over the floating diffusion, its gate reached in li alone
+    follower = (fd_x - 0.175, fd_x + 0.175)
+    tall_x = snap(transfer[1] + 0.29 + 0.33)
+    select = (tall_x + 0.3, tall_x + 0.45)
+    rect(cell, "diff", follower[0] - 0.4, follower_y, select[0], follower_y + 1.0)
+    rect(cell, "poly", follower[0], follower_y - 0.37, follower[1], follower_y + 1.13)
+    poly_contact(cell, fd_x, follower_y - 0.37, 0.175, met1=False)
+    rect(cell, "li", fd_x - 0.085, y + 0.21, fd_x + 0.085, follower_y - 0.37)
+    vdd_x = follower[0] - 0.2
+    contact_strip(cell, vdd_x, follower_y, follower_y + 1.0)
+    strap(cell, vdd_x, follower_y + 1.0, high["VDD"])
+    vias["VDD"] = [vdd_x]
+
+    # row select beside the reset strip, sharing the follower source
+    rect(cell, "diff", tall_x, select_y0, select[1] + 0.9, select_y1)
+    select_x = snap((select[0] + select[1]) / 2)
+    rect(cell, "poly", select[0], select_y0 - 0.13, select[1], select_y1 + 0.47)
+    poly_contact(cell, select_x, select_y1 + 0.47, 0.135)
+    strap(cell, select_x, select_y1 + 0.47, high["SEL"])
+    vias["SEL"] = [select_x]
+    col_x = select[1] + 0.45
+    contact_strip(cell, col_x, select_y0, select_y1)
+    strap(cell, col_x, select_y1, high["COL"])
+    vias["COL"] = [col_x]
+
+    # implants, with lvtn over the reset and follower gates only
+    rect(cell, "nsdm", x - 0.125, select_y0 - 0.125, select[1] + 1.025, select_y1 + 0.125)
+    rect(cell, "lvtn", x - 0.18, y - 0.18, follower[1] + 0.18, follower_y + 1.18)
+
+    # substrate tie
+    tap_x = 8.1
+    tap_bar(cell, 7.2, 9.0, 5.0, "p", [tap_x])
+    strap(cell, tap_x, 5.2, high["VSS"])
+    vias["VSS"] = [tap_x]
+
+    port_tracks(cell, width, dict(low, **high), vias)
+    return cell
+
+
+def column_load():
+    cell = gdstk.Cell("column_load")
+    width = 16.5
+    tracks = {"VBN": 0.35, "PDB": 1.05, "PD": 1.75, "VSS": 2.45, "COL": 3.15}
+    vias = {net: [] for net in tracks}
+
+    # sink: 4/2 fingers with vertical gates and sources at both ends, the unit and orientation of the
+    # bias block's diodes, so that the mirror matches
+    sink = Mos(cell, 1.0, 3.6, 4.0, 2.0, 4, "n")
+    bar = sink.gates(cell, range(4), 1)
+    for number, strip in enumerate(sink.sd):
+        net = "VSS" if number % 2 == 0 else "COL"
+        strap(cell, strip, sink.y0, tracks[net])
+        vias[net].append(strip)
+
+    # clamp with the gate pull-down above it, on one PD gate
+    left = sink.x1 + 0.5
+    clamp = Mos(cell, left, 4.1, 1.0, 0.15, 1, "n", sd=0.9)
+    off = Mos(cell, left, 5.5, 0.42, 0.15, 1, "n", sd=0.9)
+    gate_x = clamp.gate[0]
+    rect(cell, "poly", gate_x - 0.075, clamp.y1, gate_x + 0.075, off.y0)
+    clamp.gates(cell, [0], -1, met1_to=tracks["PD"])
+    vias["PD"].append(gate_x)
+    strap(cell, off.sd[0], off.y1, bar)
+
+    # the clamp empties the 2 pF column, so its drain reaches COL through a wide strap and two vias
+    column = clamp.sd[0]
+    rect(cell, "met1", column - 0.48, tracks["COL"], column + 0.115, clamp.y1)
+    vias["COL"] += [column - 0.32, column]
+
+    # substrate tie above the pull-down
+    tap_bar(cell, off.sd[1] - 0.3, off.x1, off.y1 + 0.5, "p", [off.sd[1]])
+    strap(cell, off.sd[1], off.y1 + 0.7, tracks["VSS"])
+    vias["VSS"].append(off.sd[1])
+
+    # bias pass gate
+    switch = Mos(cell, off.x1 + 0.4, 4.1, 2.0, 0.15, 1, "n", sd=0.9)
+    switch.gates(cell, [0], -1, met1_to=tracks["PDB"])
+    vias["PDB"].append(switch.gate[0])
+    strap(cell, switch.sd[0], switch.y1, bar)
+    strap(cell, switch.sd[1], switch.y0, tracks["VBN"])
+    vias["VBN"].append(switch.sd[1])
+    wire(cell, "met1", sink.gate[-1], bar, switch.sd[0], bar, 0.23)
+
+    # one nsdm over the small devices, because their own would leave gaps under 0.38 um
+    rect(cell, "nsdm", sink.x1 - 0.2, clamp.y0 - 0.125, switch.x1 + 0.125, off.y1 + 0.125)
+
+    port_tracks(cell, width, tracks, vias)
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for build in (sample_hold, buffer_pair, trim_dac):
+    for build in (sample_hold, buffer_pair, trim_dac, pixel, column_load):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
