@@ -460,10 +460,136 @@ def trim_dac():
     return cell
 
 
+# line drivers
+
+def poly_contact(cell, x, y, met1=True):
+    rect(cell, "poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    rect(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    if met1:
+        rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        rect(cell, "met1", x - 0.115, y - 0.195, x + 0.115, y + 0.195)
+
+
+def drivers():
+    cell = gdstk.Cell("drivers")
+    width, pitch, left = 50.2, 6.0, 1.3
+    # TX and RD at the two ends, so that their long devices lie in one row under the other slices
+    lines = (("TX", "fall"), ("RST", "plain"), ("SEL", "plain"), ("SHR", "plain"), ("SHS", "plain"),
+             ("PD", "pair"), ("BH", "pair"), ("RD", "rise"))
+    inputs = ["RSTI", "RDI", "TXI", "SELI", "SHRI", "SHSI", "PDI", "BHI", "VDD", "VSS"]
+    # the complementary pairs in the middle of their band, so that each of their tracks has two neighbours
+    outputs = ["RST", "RD", "TX", "PD", "PDB", "BH", "BHB", "SEL", "SHR", "SHS"]
+    tracks = {net: snap(0.4 + 0.7 * i) for i, net in enumerate(inputs)}
+    tracks.update({net: snap(17.96 + 0.7 * i) for i, net in enumerate(outputs)})
+    vias = {net: [] for net in tracks}
+
+    # rows, bottom to top
+    p_tap, lane, contact_row = 7.3, 8.1, 9.05
+    first_n, second_n, gap = 9.52, 10.6, 12.1
+    second_p, first_p, n_tap = 12.6, 15.66, 16.9
+    vss_taps, vdd_lanes, ends = [], [], {}
+
+    # each first-stage p source takes VDD from the lane on its left, so the first slice gets a lane of its own
+    strap(cell, left - 0.4, tracks["VDD"], n_tap + 0.35)
+    vias["VDD"].append(left - 0.4)
+    vdd_lanes.append(left - 0.4)
+
+    for index, (line, kind) in enumerate(lines):
+        x = left + index * pitch
+
+        # first inverter, gates contacted on a lane clear of the later stages
+        first = [Mos(cell, x, first_n, 0.42, 4.0, 1, "n"), Mos(cell, x, first_p, 0.84, 4.0, 1, "p")]
+        gate_x = x + 1.2
+        for device in first:
+            rect(cell, "poly", gate_x - 0.165, device.y0 - 0.47, gate_x + 0.165, device.y0)
+            poly_contact(cell, gate_x, device.y0 - 0.47)
+        strap(cell, gate_x, tracks[line + "I"], first_p - 0.47)
+        vias[line + "I"].append(gate_x)
+        strap(cell, first[0].sd[0], tracks["VSS"], first_n + 0.42)
+        vias["VSS"].append(first[0].sd[0])
+        vss_taps.append(first[0].sd[0])
+        wire(cell, "met1", x - 0.4, first_p + 0.7, first[1].sd[0], first_p + 0.7, 0.28)
+
+        # second stage, n and p on one gate contacted between them
+        stages = [x + 3.95]
+        if kind == "pair":
+            stages.append(x + 1.95)
+        for number, stage_x in enumerate(stages):
+            if kind == "fall":
+                low = Mos(cell, stage_x, gap - 0.92, 0.42, 0.5, 1, "n")
+            else:
+                low = Mos(cell, stage_x, second_n, 1.0, 0.5, 1, "n")
+            high = Mos(cell, stage_x, second_p, 0.42 if kind == "rise" else 2.0, 0.5, 1, "p")
+            gate = low.gate[0]
+            rect(cell, "poly", gate - 0.25, low.y1, gate + 0.25, high.y0)
+            output = line if number == 0 else line + "B"
+            strap(cell, low.sd[0], low.y0, tracks[output])
+            vias[output].append(low.sd[0])
+            lane_x = stage_x + 1.65
+            if kind == "fall":
+                strap(cell, low.sd[1], lane, low.y1)
+                ends["TXD"] = low.sd[1]
+            else:
+                strap(cell, low.sd[1], tracks["VSS"], low.y1)
+                vias["VSS"].append(low.sd[1])
+                vss_taps.append(low.sd[1])
+            if kind == "rise":
+                wire(cell, "met1", high.sd[1], high.y0 + 0.21, lane_x, high.y0 + 0.21, 0.3)
+                strap(cell, lane_x, lane, high.y1)
+                ends["RDU"] = lane_x
+            else:
+                wire(cell, "met1", high.sd[1], high.y1 - 0.14, lane_x, high.y1 - 0.14, 0.28)
+                strap(cell, lane_x, tracks["VDD"], n_tap + 0.35)
+                vias["VDD"].append(lane_x)
+                vdd_lanes.append(lane_x)
+            if number == 0:
+                poly_contact(cell, gate, gap)
+                strap(cell, first[0].sd[1], first_n, first_p + 0.84)
+                output_x = low.sd[0]
+            else:
+                # the complement's gate crosses its VDD lane in li
+                poly_contact(cell, gate, gap, met1=False)
+                rect(cell, "li", gate - 0.165, gap - 0.085, output_x + 0.085, gap + 0.085)
+                rect(cell, "mcon", output_x - 0.085, gap - 0.085, output_x + 0.085, gap + 0.085)
+
+    # long pull-down and pull-up, gates on the nearest rail lane
+    pull_down = Mos(cell, ends["TXD"] - 0.5, lane, 0.42, 16.0, 1, "n", sd=1.0)
+    pull_up = Mos(cell, ends["RDU"] - 13.5, lane, 0.42, 12.0, 1, "p", sd=1.0)
+    for device, lanes in ((pull_down, vdd_lanes), (pull_up, vss_taps)):
+        tab_x = min(lanes, key=lambda value: abs(value - device.gate[0]))
+        rect(cell, "poly", tab_x - 0.165, device.y1, tab_x + 0.165, contact_row)
+        poly_contact(cell, tab_x, contact_row)
+    far = pull_down.sd[1]
+    strap(cell, far, tracks["VSS"], lane + 0.42)
+    vias["VSS"].append(far)
+    vss_taps.append(far)
+
+    # the pull-up has its own n-well, tied under the PD slice's second VDD lane
+    tie_x = pull_up.sd[0] - 1.0
+    tap_bar(cell, tie_x - 0.205, tie_x + 0.205, lane + 0.005, "n", [tie_x])
+    wire(cell, "met1", tie_x, lane + 0.21, pull_up.sd[0], lane + 0.21, 0.3)
+    rect(cell, "nwell", tie_x - 0.385, lane - 0.21, pull_up.x1 + 0.18, lane + 0.63)
+    rect(cell, "psdm", pull_up.x0 - 0.125, p_tap + 0.41, pull_up.x1 + 0.125, lane)
+
+    # ties and the n-well of the p rows
+    tap_bar(cell, 0.7, width - 0.7, p_tap, "p", vss_taps)
+    tap_bar(cell, 0.7, width - 0.7, n_tap, "n", vdd_lanes)
+    rect(cell, "nwell", 0.52, gap, width - 0.52, n_tap + 0.59)
+
+    # tracks
+    for net, y in tracks.items():
+        track(cell, net, y, vias[net])
+        wire(cell, "met2", 0, y, width, y, 0.32)
+        label(cell, "met2", net, 0.3, y)
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for build in (sample_hold, buffer_pair, trim_dac):
+    for build in (sample_hold, buffer_pair, trim_dac, drivers):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
