@@ -460,10 +460,167 @@ def trim_dac():
     return cell
 
 
+# bias block
+
+def bias():
+    cell = gdstk.Cell("bias")
+    width = 54.0
+    left = 4.4
+    gap = 0.8
+    pitch = 2.4
+
+    # switching lines at the bottom, VBP alone with VDD at the top
+    # VBP floats for most of each row, so no switching line runs beside or across it.
+    low = ("BH", "BHB", "PD", "PDB", "IBIAS", "VBN", "VSS")
+    tracks = {net: 0.16 + 0.7 * index for index, net in enumerate(low)}
+    sink_y = tracks["VSS"] + 1.05
+    rail_y = sink_y + 4.5
+    leg_y = rail_y + 0.9
+    vbpb_y, vbpd_y, vbpe_y = leg_y + 5.0, leg_y + 5.5, leg_y + 6.0
+    pmos_y = leg_y + 7.0
+    tracks.update(VBP=pmos_y + 6.8, VDD=pmos_y + 7.5)
+    vias = {net: [] for net in tracks}
+    rail_xs = []
+
+    def reach(x, y, net):
+        strap(cell, x, y, tracks[net])
+        vias[net].append(x)
+
+    # sink diodes XMdn1..4, gate bars below, the first gap under the input diode's
+    sinks = []
+    for index in range(4):
+        device = Mos(cell, left + index * (4 * pitch + 0.4 + gap), sink_y, 4.0, 2.0, 4, "n")
+        device.gates(cell, range(4), -1, met1_to=tracks["VBN"])
+        vias["VBN"] += device.gate
+        for number, strip in enumerate(device.sd):
+            if number % 2:
+                reach(strip, sink_y, "VBN")
+            else:
+                reach(strip, sink_y, "VSS")
+                strap(cell, strip, sink_y + 4.0, rail_y + 0.2)
+                rail_xs.append(strip)
+        sinks.append(device)
+
+    # input diode and the two legs on one VBI gate bar above
+    # The bench current reaches the diode's drains in met1 and the legs take VBI from the li bar,
+    # which carries no current, so the mirror sees no IR drop.
+    diode = Mos(cell, left, leg_y, 4.0, 2.0, 4, "n")
+    leg = Mos(cell, diode.x1 + gap, leg_y, 4.0, 2.0, 6, "n")
+    leg2 = Mos(cell, leg.x1 + gap, leg_y, 4.0, 2.0, 6, "n")
+    for device in (diode, leg, leg2):
+        vbi_y = device.gates(cell, range(len(device.gate)), 1)
+        for strip in device.sd[::2]:
+            strap(cell, strip, leg_y, rail_y + 0.2)
+            rail_xs.append(strip)
+    rect(cell, "li", diode.gate[0], vbi_y - 0.085, leg2.gate[-1], vbi_y + 0.085)
+    for strip in diode.sd[1::2]:
+        strap(cell, strip, leg_y + 4.0, vbi_y)
+    for strip in leg.sd[1::2]:
+        strap(cell, strip, leg_y + 4.0, vbpd_y)
+    for strip in leg2.sd[1::2]:
+        strap(cell, strip, leg_y + 4.0, vbpb_y)
+
+    # substrate tie between the NMOS rows, its met1 split where VBN drops through
+    # the tap runs on under the gate lanes on the right, to stay within 15 um of the hold switch
+    rail_xs = sorted(set(rail_xs))
+    tap_bar(cell, left, width - 0.7, rail_y, "p", rail_xs)
+    rect(cell, "met1", diode.sd[0] - 0.115, rail_y + 0.06, diode.sd[-1] + 0.115, rail_y + 0.35)
+    rect(cell, "met1", leg.sd[0] - 0.115, rail_y + 0.06, sinks[-1].sd[-1] + 0.115, rail_y + 0.35)
+
+    # bench current switch above the pull-downs XMoffi and XMoffn
+    switch = Mos(cell, 0.8, leg_y + 2.0, 2.0, 0.15, 1, "n", sd=0.7)
+    switch.gates(cell, [0], -1, met1_to=tracks["PDB"])
+    vias["PDB"].append(switch.gate[0])
+    reach(switch.sd[0], switch.y0, "IBIAS")
+    strap(cell, switch.sd[1], switch.y1, vbi_y)
+    wire(cell, "met1", switch.sd[1] - 0.115, vbi_y, diode.sd[3] + 0.115, vbi_y, 0.23)
+    off = Mos(cell, switch.sd[1] - 0.35, sink_y + 1.4, 0.42, 0.15, 2, "n", sd=0.7)
+    pd_y = off.gates(cell, [0, 1], -1)
+    reach(off.gate[0], pd_y, "PD")
+    strap(cell, off.sd[0], off.y1, switch.y0)
+    reach(off.sd[1], off.y0, "VSS")
+    reach(off.sd[2], off.y0, "VBN")
+    rect(cell, "nsdm", off.x1, off.y0 - 0.125, left, off.y1 + 0.125)
+
+    # follower sources XMsrc1..4 under VBP
+    top = pmos_y + 5.0
+    ntap_y = top + 0.9
+    vdd_xs = []
+    sources = []
+    for index in range(4):
+        device = Mos(cell, left + index * (2 * pitch + 0.4 + gap), pmos_y, 5.0, 2.0, 2, "p")
+        device.gates(cell, [0, 1], 1, met1_to=tracks["VBP"])
+        vias["VBP"] += device.gate
+        strap(cell, device.sd[1], pmos_y, vbpe_y)
+        vdd_xs += [device.sd[0], device.sd[2]]
+        sources.append(device)
+    wire(cell, "met1", sources[0].sd[1] - 0.115, vbpe_y, sources[-1].sd[1] + 0.115, vbpe_y, 0.23)
+    drop = snap((diode.x1 + leg.x0) / 2)
+    strap(cell, drop, vbpe_y, tracks["VBN"])
+    vias["VBN"].append(drop)
+
+    # PMOS diode and its boost twin on one VBPD gate bar below
+    diode_p = Mos(cell, sources[-1].x1 + gap, pmos_y, 5.0, 2.0, 3, "p")
+    boost_p = Mos(cell, diode_p.x1 + gap, pmos_y, 5.0, 2.0, 3, "p")
+    vbpd_bar = diode_p.gates(cell, range(3), -1, met1_to=vbpd_y)
+    boost_p.gates(cell, range(3), -1)
+    rect(cell, "li", diode_p.gate[-1], vbpd_bar - 0.085, boost_p.gate[0], vbpd_bar + 0.085)
+    for device in (diode_p, boost_p):
+        vdd_xs += device.sd[::2]
+    for strip in diode_p.sd[1::2]:
+        strap(cell, strip, pmos_y, vbpd_y)
+    for strip in boost_p.sd[1::2]:
+        strap(cell, strip, pmos_y, vbpe_y)
+
+    # boost switches XMbsn and XMbsp, sharing their VBPD drain
+    boost = Mos(cell, sinks[-1].x1 - 0.2, leg_y + 2.0, 2.0, 0.15, 2, "n")
+    boost_y = boost.gates(cell, [0, 1], -1)
+    reach(boost.gate[0], boost_y, "BHB")
+    for strip, bus in zip(boost.sd, (vbpb_y, vbpd_y, vbpe_y)):
+        strap(cell, strip, boost.y1, bus)
+    wire(cell, "met1", leg2.sd[1] - 0.115, vbpb_y, boost.sd[0] + 0.115, vbpb_y, 0.23)
+    wire(cell, "met1", leg.sd[1] - 0.115, vbpd_y, boost.sd[1] + 0.115, vbpd_y, 0.23)
+    wire(cell, "met1", boost_p.sd[1] - 0.115, vbpe_y, boost.sd[2] + 0.115, vbpe_y, 0.23)
+
+    # hold switch and the VBPD pull-up, at the top so that the VBP straps stay short
+    # Their drains reach VBPD in li, on the diode pair's gate bar carried out under the VBPE bus,
+    # which is safe because no DC current flows there.
+    pullup = Mos(cell, boost.x1 - 0.5, top - 0.84, 0.84, 0.15, 1, "p", sd=0.7)
+    hold_p = Mos(cell, pullup.x1 + 0.3, top - 2.0, 2.0, 0.35, 1, "p", lvt=True, sd=0.7)
+    hold_n = Mos(cell, hold_p.x1 + 0.55, top - 2.0, 2.0, 0.15, 1, "n", lvt=True, sd=0.7)
+    rect(cell, "lvtn", hold_p.x1, hold_p.y0 - 0.18, hold_n.x0, hold_p.y1 + 0.18)
+    rect(cell, "psdm", pullup.x1, pullup.y0 - 0.125, hold_p.x0, pullup.y1 + 0.125)
+    for device, net in ((pullup, "PDB"), (hold_p, "BH"), (hold_n, "BHB")):
+        device.gates(cell, [0], -1, met1_to=tracks[net])
+        vias[net].append(device.gate[0])
+    drains = [pullup.sd[1], hold_p.sd[0], hold_n.sd[1]]
+    rect(cell, "li", boost_p.gate[-1], vbpd_bar - 0.165, drains[-1] + 0.165, vbpd_bar + 0.165)
+    for x, device in zip(drains, (pullup, hold_p, hold_n)):
+        strap(cell, x, device.y0, vbpd_bar)
+        rect(cell, "mcon", x - 0.085, vbpd_bar - 0.085, x + 0.085, vbpd_bar + 0.085)
+        rect(cell, "met1", x - 0.115, vbpd_bar - 0.195, x + 0.115, vbpd_bar + 0.195)
+    reach(hold_p.sd[1], hold_p.y1, "VBP")
+    reach(hold_n.sd[0], hold_n.y1, "VBP")
+    vdd_xs.append(pullup.sd[0])
+
+    # one n-well on VDD, tapped above the PMOS row
+    tap_bar(cell, left, hold_p.x1, ntap_y, "n", vdd_xs)
+    for x in vdd_xs:
+        reach(x, top, "VDD")
+    rect(cell, "nwell", left - 0.3, pmos_y - 0.4, hold_p.x1 + 0.18, ntap_y + 0.59)
+
+    # port tracks across the block
+    for net, y in tracks.items():
+        track(cell, net, y, vias[net])
+        wire(cell, "met2", 0.0, y, width, y, 0.32)
+        label(cell, "met2", net, 0.3, y)
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for build in (sample_hold, buffer_pair, trim_dac):
+    for build in (sample_hold, buffer_pair, trim_dac, bias):
         cell = build()
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(cell)
