@@ -22,6 +22,11 @@ Veighths eighths 0 PWL(0 0
 Vscale scale 0 1
 Bq 0 Q I = {qunit}*V(eighths)*V(scale)
 
+* a copy of the column sink at the sink's own gate and drain voltages, for its saturation voltage, because
+* the extracted column load's devices carry no schematic names
+Ecol colcopy 0 COL 0 1
+XMsinkcopy colcopy xdut.xload.gate 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 .tran 0.5n {trow1+11*trow} 0 5n
 
 * row timing for the control block
@@ -34,7 +39,7 @@ Bq 0 Q I = {qunit}*V(eighths)*V(scale)
 set num_threads=1
 
 * calibration row
-save all @m.xdut.xload.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xmsinkcopy.msky130_fd_pr__nfet_01v8[vdsat]
 stop when time > $&tcalibrate
 run
 delete all
@@ -71,7 +76,7 @@ print swing_mv
 
 * the sink's drain against its saturation voltage at the full-scale signal sample
 meas tran col8 find v(col) at=$&tshs
-meas tran vdsat8 find @m.xdut.xload.xmsink.msky130_fd_pr__nfet_01v8[vdsat] at=$&tshs
+meas tran vdsat8 find @m.xmsinkcopy.msky130_fd_pr__nfet_01v8[vdsat] at=$&tshs
 let sink_margin_mv = 1e3*(col8-vdsat8)
 print sink_margin_mv
 * a swing more than 2 % from 0.2 V divides the figures below by zero, which fails the run

@@ -9,6 +9,7 @@ LAYER = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "prbnd": (235, 4),
 }
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -892,13 +893,190 @@ def bias():
     return cell
 
 
+# column macro
+
+# lanes past the sample-and-hold run in a band each side of it; the strip is the column pitch
+BAND = 5.125
+PITCH = 76.0
+GAP = 1.5
+
+
+class Block:
+
+    def __init__(self, top, cell, x, y, mirror=False):
+        self.cell, self.x, self.y, self.mirror = cell, x, y, mirror
+        self.reference = gdstk.Reference(cell, (x, y), x_reflection=mirror)
+        top.add(self.reference)
+
+    def point(self, x, y):
+        return snap(self.x + x), snap(self.y - y if self.mirror else self.y + y)
+
+    def bottom(self):
+        return self.reference.bounding_box()[0][1]
+
+    def top(self):
+        return self.reference.bounding_box()[1][1]
+
+    def tracks(self):
+        """{net: (y, x0, x1)} of the labelled met2 tracks in the top cell's frame"""
+        shapes = [p.bounding_box() for p in self.cell.polygons if (p.layer, p.datatype) == LAYER["met2"]]
+        found = {}
+        for text in self.cell.labels:
+            if (text.layer, text.texttype) != LABEL["met2"]:
+                continue
+            x, y = text.origin
+            inside = [b for b in shapes if b[0][0] - 1e-6 <= x <= b[1][0] + 1e-6 and b[0][1] - 1e-6 <= y <= b[1][1] + 1e-6]
+            (x0, _), (x1, _) = max(inside, key=lambda b: b[1][0] - b[0][0])
+            left, y_top = self.point(x0, y)
+            found[text.text] = (y_top, left, self.point(x1, y)[0])
+        return found
+
+
+def reach(cell, track, x):
+    """a track extended from its nearer end to x, with a via2 there; returns the via's y"""
+    y, x0, x1 = track
+    if x < x0:
+        wire(cell, "met2", x - 0.19, y, x0 + 0.3, y, 0.32)
+    elif x > x1:
+        wire(cell, "met2", x1 - 0.3, y, x + 0.19, y, 0.32)
+    via2(cell, x, y)
+    return y
+
+
+def lane(cell, x, ys, layer="met3", width=0.3):
+    wire(cell, layer, x, min(ys) - 0.19, x, max(ys) + 0.19, width)
+
+
+def locds(cells):
+    top = gdstk.Cell("locds")
+    sh_x = BAND + 4.4
+
+    def at(x):
+        # x in the frame of the sample-and-hold, buffer and trim cells, whose origins share one line
+        return snap(sh_x + x)
+
+    # blocks from the lower edge up
+    trim = Block(top, cells["trim_dac"], sh_x, 3.52)
+    buffer = Block(top, cells["buffer_pair"], sh_x, trim.top() + GAP + 36.56, mirror=True)
+    hold = Block(top, cells["sample_hold"], sh_x, buffer.top() + GAP + 40.3, mirror=True)
+    centre = at(28.475)
+    load = Block(top, cells["column_load"], centre - 8.0, hold.top() + GAP)
+    pixel = Block(top, cells["pixel"], centre + 1.0, load.top() + GAP)
+    bias_cell = cells["bias"]
+    bias_width = bias_cell.bounding_box()[1][0]
+    bias = Block(top, bias_cell, snap(centre - bias_width / 2), pixel.top() + GAP)
+    drivers = Block(top, cells["drivers"], centre - 25.1, bias.top() + GAP + 24.42, mirror=True)
+    height = snap(drivers.top() + 1.0)
+    rect(top, "prbnd", 0, 0, PITCH, height)
+
+    # lines shared by every column, edge to edge
+    shared = drivers.tracks()
+    for net in ("RSTI", "RDI", "TXI", "SELI", "SHRI", "SHSI", "PDI", "BHI", "VDD", "VSS"):
+        y = shared[net][0]
+        wire(top, "met2", 0, y, PITCH, y, 0.32)
+        label(top, "met2", net, 0.3, y)
+    y = bias.tracks()["IBIAS"][0]
+    wire(top, "met2", 0, y, PITCH, y, 0.32)
+    label(top, "met2", "IBIAS", 0.3, y)
+
+    # vertical lanes in met3, each with a via2 on every track of its net
+    lanes = {
+        "SHR": at(-8.25), "VDD": at(-7.45), "PDB": at(-6.65), "PD": at(-5.85), "VSS": at(-5.05),
+        "VSS_R": at(62.0), "VBP": at(62.8), "VSS_S": at(63.6), "SHS": at(64.4),
+        "BH": centre - 12.0, "BHB": centre - 11.2, "VBN": centre - 9.0,
+        "PHOTO": centre + 12.0, "RST": centre + 12.8, "RD": centre + 13.6, "TX": centre + 14.4,
+        "SEL": centre + 15.2, "OUTR": at(43.0), "OUTS": at(44.6),
+    }
+    blocks = (drivers, bias, pixel, load, buffer, trim)
+    points = {name: [] for name in lanes}
+    for block in blocks:
+        for net, track in block.tracks().items():
+            if net in ("COL", "VR", "VS") or net.startswith("T") and net != "TX":
+                continue
+            names = [net]
+            if net == "VSS" and block in (drivers, buffer):
+                names += ["VSS_R", "VSS_S"]
+            for name in names:
+                if name in lanes:
+                    points[name].append(reach(top, track, lanes[name]))
+
+    # the sample-and-hold's plate on the inner VSS lanes, and its switch gates out sideways in met2
+    plate = (hold.y - 8.8, hold.y - 4.75)
+    rect(top, "met3", lanes["VSS"] - 0.15, plate[0], at(-4.1), plate[1])
+    rect(top, "met3", at(61.05), plate[0], lanes["VSS_R"] + 0.15, plate[1])
+    for net, x in (("SHR", -3.225), ("SHS", 60.175)):
+        gate_x, gate_y = hold.point(x, -6.47)
+        rect(top, "met1", gate_x - 0.16, gate_y - 0.195, gate_x + 0.16, gate_y + 0.195)
+        via1(top, gate_x, gate_y)
+        wire(top, "met2", min(gate_x, lanes[net]) - 0.19, gate_y, max(gate_x, lanes[net]) + 0.19, gate_y, 0.32)
+        via2(top, lanes[net], gate_y)
+        points[net].append(gate_y)
+
+    for name, x in lanes.items():
+        if name in ("OUTR", "OUTS"):
+            points[name].append(0.19)
+        lane(top, x, points[name])
+
+    # holds: VR down the left side and VS down the right, each in met4 from the cell's edge lane to the buffer
+    for net, x in (("VR", -3.0), ("VS", 59.95)):
+        track_y = reach(top, buffer.tracks()[net], at(x))
+        via3(top, at(x), track_y)
+        rect(top, "met3", at(x) - 0.25, track_y - 0.25, at(x) + 0.25, track_y + 0.25)
+        start = hold.point(x, 40.3 if net == "VR" else -2.0)[1]
+        wire(top, "met4", at(x), track_y - 0.5, at(x), start, 1.0)
+
+    # column line from the centre of the hold switches' COL track to the top edge
+    col_y = hold.point(28.475, -8.2)[1]
+    via_y = snap(hold.top() + 0.7)
+    wire(top, "met2", centre, col_y - 0.16, centre, via_y + 0.19, 0.32)
+    via2(top, centre, via_y)
+    col = [via_y, height - 0.19]
+    for block in (load, pixel):
+        col.append(reach(top, block.tracks()["COL"], centre))
+    lane(top, centre, col)
+    label(top, "met3", "COL", centre, height - 0.3)
+    wire(top, "met3", lanes["PHOTO"], points["PHOTO"][0], lanes["PHOTO"], height, 0.3)
+    label(top, "met3", "PHOTO", lanes["PHOTO"], height - 0.3)
+
+    # outputs and trim code at the lower edge
+    for net in ("OUTR", "OUTS"):
+        label(top, "met3", net, lanes[net], 0.3)
+    for net, (y, x0, x1) in trim.tracks().items():
+        if net.startswith("T") and net != "TX":
+            x = snap((x0 + x1) / 2)
+            via2(top, x, y)
+            lane(top, x, [y, 0.19])
+            label(top, "met3", net, x, 0.3)
+    return top
+
+
+def locds_pair(column):
+    cell = gdstk.Cell("locds_pair")
+    for index in range(2):
+        cell.add(gdstk.Reference(column, (index * PITCH, 0)))
+    height = column.bounding_box()[1][1]
+    for text in column.labels:
+        x, y = text.origin
+        if y < 1.0 or y > height - 1.0:
+            for index in range(2):
+                cell.add(gdstk.Label(f"{text.text}_{index}", (x + index * PITCH, y), layer=text.layer,
+                                     texttype=text.texttype))
+        else:
+            cell.add(gdstk.Label(text.text, (x, y), layer=text.layer, texttype=text.texttype))
+    return cell
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
+    cells = {}
     for build in (sample_hold, buffer_pair, trim_dac, pixel, column_load, bias, drivers):
         cell = build()
+        cells[cell.name] = cell
+    column = locds(cells)
+    for cell in [*cells.values(), column, locds_pair(column)]:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(os.path.join(out, cell.name + ".gds"))
 
 
