@@ -54,7 +54,7 @@ Rt4 t4s T4 1k
 
 xdut VDD 0 IBIAS PDI RSTI RDI TXI SELI SHRI SHSI BHI T0 T1 T2 T3 T4 PHOTO COL OUTR OUTS locds
 xwire xdut.rst xdut.rd xdut.tx xdut.sel xdut.shr xdut.shs xdut.pd xdut.pdb xdut.bh xdut.bhb xdut.vbn xdut.vbp
-+ xdut.vr xdut.vs OUTR OUTS 0 locds_wiring
++ xdut.vr xdut.vs OUTR OUTS COL 0 locds_wiring
 xpd PHOTO xdut.tx xdut.xpix.fd Q 0 photodiode vpin={vpin}
 
 * CDS output probe
