@@ -28,7 +28,7 @@ build/row_timing.inc: rtl/sequencer.sv model/timing.py
 	$(PYTHON) -m model.timing $@
 
 layout:
-	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/locds.py build/gds
 
 # the macro's abstract, written by Magic from its GDS
 lef: layout
@@ -49,9 +49,18 @@ tests = (status=0; for script in tests/noise_model.py tests/rawfile.py tests/ope
 test: rtl layout
 	$(tests)
 
+# the configurations run side by side, each into its own log, printed in turn when all have ended
 check: rtl layout lef
 	status=0; $(tests) || status=1; \
-	for config in $(configs); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/check; \
+	for config in $(configs); do \
+		name=$$(basename $$config .toml); rm -f build/check/$$name.status; \
+		( $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; wait; \
+	for config in $(configs); do \
+		name=$$(basename $$config .toml); cat build/check/$$name.log; \
+		test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossing_corners = ff_low_supply ff_cap_high ss_cap_low
