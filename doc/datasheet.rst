@@ -125,6 +125,53 @@ trim_dac       2 uA reference into a 22-unit diode, 31 units of 91 nA, steered b
 The reason for each size is given beside the device in ``spice/``. The device tables that the sizes
 come from are made by ``make gmid`` (``sizing/gmid.py``).
 
+Layout
+------
+
+The macro is one column strip, 76.0 um wide and 227.1 um tall (17,258 um2), drawn by
+``layout/locds.py`` (``make layout``). From the lower edge up it holds trim_dac, buffer_pair,
+sample_hold, column_load, pixel, bias and drivers. The buffer pair and the sample-and-hold are
+mirrored, so the hold tracks of the buffer pair face the hold switches' cell. Every device is drawn as
+the netlist splits it, and the column sink, the bias block's input diode and its four sink diodes are
+drawn on one finger unit (4/2 um, vertical gates). The bias block's PMOS devices are drawn on
+a 5/2 um finger.
+
+Columns abut at a pitch of 76.0 um. The lines that every column shares run in met2 from edge to edge
+at the same height on both sides, and ``signoff/macro.toml`` checks a two-column cell, locds_pair, for
+DRC and LVS. Because IBIAS is one of those lines, an array of N columns takes N times 5 uA into IBIAS,
+shared among the columns' input diodes.
+
+The wiring between the blocks is straight. VR and VS run in met4 down the two sides of the
+sample-and-hold, each from its switch to the buffer pair, with the cell's VSS plate between them and
+the buffer pair's VSS tracks beside them. COL leaves the hold switches' track at its centre, so it
+reaches both switches alike. The lanes past the sample-and-hold run in met3 in a band each side of it,
+VBP on the right between two VSS lanes and away from the outputs, which reach the lower edge in met3
+beside the trim DAC. The column ADC will sit at the lower edge.
+
+=========  ================  =====  ===============================
+pin        edge              layer  position
+=========  ================  =====  ===============================
+RSTI       left and right    met2   y = 225.92 um
+RDI        left and right    met2   y = 225.22 um
+TXI        left and right    met2   y = 224.52 um
+SELI       left and right    met2   y = 223.82 um
+SHRI       left and right    met2   y = 223.12 um
+SHSI       left and right    met2   y = 222.42 um
+PDI        left and right    met2   y = 221.72 um
+BHI        left and right    met2   y = 221.02 um
+VDD        left and right    met2   y = 220.32 um
+VSS        left and right    met2   y = 219.62 um
+IBIAS      left and right    met2   y = 177.89 um
+COL        top               met3   x = 38.00 um
+PHOTO      top               met3   x = 50.00 um
+T0 to T4   bottom            met3   x = 25.32, 30.82, 36.33, 41.83, 47.33 um
+OUTR       bottom            met3   x = 52.52 um
+OUTS       bottom            met3   x = 54.12 um
+=========  ================  =====  ===============================
+
+Positions are the track or lane centres from the lower-left corner. The met2 tracks are 0.32 um wide,
+the met3 lanes 0.3 um. ``make lef`` writes the abstract, build/lef/locds.lef, from the GDS with Magic.
+
 Specification
 -------------
 

@@ -580,3 +580,38 @@ start and by the clock edges, that search cost 0.72 of the deck at commit 806793
 Reading the row over cycles 20 to 29, early in its valid window, ends each run 50 cycles sooner, and
 the same pair of runs reads 0.54. Between the two windows the held output of one sample moves by
 0.3 to 1 uV.
+
+Planted faults that stopped reaching the benches
+------------------------------------------------
+
+Three planted faults (the column sink's width, the column clamp, the pixel follower's drain) edited
+only the block netlists under ``spice/``. Once pixel and column_load were drawn, every bench simulated
+their extraction, so those edits no longer changed what ran. Each patch now makes the same slip in
+``layout/locds.py`` and in the netlist, the patched blocks still match in LVS
+(``signoff run signoff/macro.toml --only lvs`` on a patched copy), and the rows that guard them judge a
+consistent but faulty column.
+
+Sink probe of the linearity bench
+---------------------------------
+
+The linearity bench read the sink's saturation voltage from ``@m.xdut.xload.xmsink...[vdsat]``. The
+extracted column load renumbers its devices, so the measure found nothing and voided the run at tt. A
+bench copy of the sink now sits at the sink's own gate and drain voltages (a unit-gain copy of COL), and
+the bench reads its saturation voltage instead.
+
+Wiring loads switched by the configuration
+------------------------------------------
+
+The wiring loads between blocks must be in the decks where the blocks are extracted one by one and out
+of them where the top cell is extracted whole. An ``.if (wiring == 1)`` block in ``column.inc`` made
+ngspice lose the kit's own parameters (``Undefined parameter [rrdl]`` and others) and stop. The loads
+now carry ``m={wiring}``, and each configuration sets ``wiring`` in a file of ``[spice] include``.
+
+First top cell
+--------------
+
+The first drawing of the top cell failed DRC at two places. The COL via2 above the sample-and-hold sat
+0.31 um from the cell's VSS plate, under the 0.4 um that met3 wider than 3 um needs, and the met4 to
+met2 stacks on the hold tracks left met3 pads of 0.16 um2, under the 0.24 um2 minimum. The via moved
+0.2 um up and the stacks got 0.5 um met3 pads. The LVS of the top cell also reads the port order from
+the abstract, so ``make check`` now builds the LEF first.

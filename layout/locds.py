@@ -487,8 +487,10 @@ def port_tracks(cell, width, tracks, vias):
 def pixel():
     cell = gdstk.Cell("pixel")
     width = 10.0
-    low = {"RD": 0.35, "RST": 1.05, "TX": 1.75, "PHOTO": 2.45}
-    x, y = 1.0, 3.4
+    # RD and TX are held at their rails through long driver devices, so VSS shields lie between the row lines
+    low = {"RD": 0.35, "RST": 1.75, "TX": 3.15, "PHOTO": 4.55}
+    shields = (1.05, 2.45, 3.85)
+    x, y = 1.0, 5.5
     follower_y = y + 1.1
     select_y0, select_y1 = y - 0.5, y + 3.5
     high = {"COL": select_y1 + 1.1, "SEL": select_y1 + 1.8, "VDD": select_y1 + 2.5, "VSS": select_y1 + 3.2}
@@ -500,8 +502,10 @@ def pixel():
     photo_x = transfer[1] + 0.145
     rect(cell, "diff", x, y, transfer[1] + 0.29, y + 0.42)
     contact_strip(cell, x + 0.2, y, y + 0.42)
-    strap(cell, x + 0.2, y, low["RD"])
-    vias["RD"] = [x + 0.2]
+    # the RD strap steps out to the cell's edge, clear of the RST strap beside the reset gate
+    wire(cell, "met1", x - 0.415, y + 0.21, x + 0.2, y + 0.21, 0.23)
+    strap(cell, x - 0.3, y + 0.21, low["RD"])
+    vias["RD"] = [x - 0.3]
     fd_x = snap(reset[1] + FD_LENGTH / 2)
     contact_strip(cell, fd_x, y, y + 0.42, met1=False)
     for net, (left, right) in (("RST", reset), ("TX", transfer)):
@@ -551,9 +555,12 @@ def pixel():
 
     # substrate tie
     tap_x = 8.1
-    tap_bar(cell, 7.2, 9.0, 5.0, "p", [tap_x])
-    strap(cell, tap_x, 5.2, high["VSS"])
+    tap_bar(cell, 7.2, 9.0, 7.1, "p", [tap_x])
+    strap(cell, tap_x, shields[0], high["VSS"])
     vias["VSS"] = [tap_x]
+    for shield_y in shields:
+        track(cell, "VSS", shield_y, [tap_x])
+        wire(cell, "met2", 0.0, shield_y, width, shield_y, 0.32)
 
     port_tracks(cell, width, dict(low, **high), vias)
     return cell
@@ -562,7 +569,8 @@ def pixel():
 def column_load():
     cell = gdstk.Cell("column_load")
     width = 16.5
-    tracks = {"VBN": 0.35, "PDB": 1.05, "PD": 1.75, "VSS": 2.45, "COL": 3.15}
+    # PD and PDB switch together in opposite directions, so they are not neighbours
+    tracks = {"PDB": 0.35, "VBN": 1.05, "PD": 1.75, "VSS": 2.45, "COL": 3.15}
     vias = {net: [] for net in tracks}
 
     # sink: 4/2 fingers with vertical gates and sources at both ends, the unit and orientation of the
@@ -629,8 +637,11 @@ def drivers():
     lines = (("TX", "fall"), ("RST", "plain"), ("SEL", "plain"), ("SHR", "plain"), ("SHS", "plain"),
              ("PD", "pair"), ("BH", "pair"), ("RD", "rise"))
     inputs = ["RSTI", "RDI", "TXI", "SELI", "SHRI", "SHSI", "PDI", "BHI", "VDD", "VSS"]
-    # the complementary pairs in the middle of their band, so that each of their tracks has two neighbours
-    outputs = ["RST", "RD", "TX", "PD", "PDB", "BH", "BHB", "SEL", "SHR", "SHS"]
+    # TX and RD are held at their rails through long devices, so a neighbour's edge would kick them past the
+    # rail: each sits at one end of the band with a VDD shield on its inner side. The complementary pairs
+    # are in the middle, so that each of their tracks has two neighbours, and interleaved, because each
+    # pair switches together in opposite directions.
+    outputs = ["TX", "shield_low", "RST", "PD", "BH", "PDB", "BHB", "SEL", "SHR", "SHS", "shield_high", "RD"]
     tracks = {net: snap(0.4 + 0.7 * i) for i, net in enumerate(inputs)}
     tracks.update({net: snap(17.96 + 0.7 * i) for i, net in enumerate(outputs)})
     vias = {net: [] for net in tracks}
@@ -728,11 +739,18 @@ def drivers():
     tap_bar(cell, 0.7, width - 0.7, n_tap, "n", vdd_lanes)
     rect(cell, "nwell", 0.52, gap, width - 0.52, n_tap + 0.59)
 
+    # shields on VDD, strapped up from the n-well tap on every lane
+    for shield in ("shield_low", "shield_high"):
+        for x in vdd_lanes:
+            strap(cell, x, n_tap + 0.35, tracks[shield])
+        vias[shield] = list(vdd_lanes)
+
     # tracks
     for net, y in tracks.items():
         track(cell, net, y, vias[net])
         wire(cell, "met2", 0, y, width, y, 0.32)
-        label(cell, "met2", net, 0.3, y)
+        if not net.startswith("shield"):
+            label(cell, "met2", net, 0.3, y)
     return cell
 
 
@@ -747,7 +765,8 @@ def bias():
 
     # switching lines at the bottom, VBP alone with VDD at the top
     # VBP floats for most of each row, so no switching line runs beside or across it.
-    low = ("BH", "BHB", "PD", "PDB", "IBIAS", "VBN", "VSS")
+    # the complementary lines apart, because they switch together in opposite directions
+    low = ("BH", "PD", "BHB", "PDB", "IBIAS", "VBN", "VSS")
     tracks = {net: 0.16 + 0.7 * index for index, net in enumerate(low)}
     sink_y = tracks["VSS"] + 1.05
     rail_y = sink_y + 4.5
@@ -965,7 +984,8 @@ def locds(cells):
     bias_cell = cells["bias"]
     bias_width = bias_cell.bounding_box()[1][0]
     bias = Block(top, bias_cell, snap(centre - bias_width / 2), pixel.top() + GAP)
-    drivers = Block(top, cells["drivers"], centre - 25.1, bias.top() + GAP + 24.42, mirror=True)
+    drivers_top = cells["drivers"].bounding_box()[1][1]
+    drivers = Block(top, cells["drivers"], centre - 25.1, snap(bias.top() + GAP + drivers_top), mirror=True)
     height = snap(drivers.top() + 1.0)
     rect(top, "prbnd", 0, 0, PITCH, height)
 
@@ -979,13 +999,16 @@ def locds(cells):
     wire(top, "met2", 0, y, PITCH, y, 0.32)
     label(top, "met2", "IBIAS", 0.3, y)
 
-    # vertical lanes in met3, each with a via2 on every track of its net
+    # vertical lanes in met3, each with a via2 on every track of its net. The pixel's lanes lie in the
+    # order of its tracks, the highest track's nearest, so no lane crosses another row line's track, and
+    # grounded lanes run between them down to the pixel's lower edge, because RD and TX are held weakly.
     lanes = {
-        "SHR": at(-8.25), "VDD": at(-7.45), "PDB": at(-6.65), "PD": at(-5.85), "VSS": at(-5.05),
+        "SHR": at(-8.25), "PDB": at(-7.45), "VDD": at(-6.65), "PD": at(-5.85), "VSS": at(-5.05),
         "VSS_R": at(62.0), "VBP": at(62.8), "VSS_S": at(63.6), "SHS": at(64.4),
         "BH": centre - 12.0, "BHB": centre - 11.2, "VBN": centre - 9.0,
-        "PHOTO": centre + 12.0, "RST": centre + 12.8, "RD": centre + 13.6, "TX": centre + 14.4,
-        "SEL": centre + 15.2, "OUTR": at(43.0), "OUTS": at(44.6),
+        "SEL": centre + 12.0, "VSS_1": centre + 12.8, "PHOTO": centre + 13.6, "VSS_2": centre + 14.4,
+        "TX": centre + 15.2, "VSS_3": centre + 16.0, "RST": centre + 16.8, "VSS_4": centre + 17.6,
+        "RD": centre + 18.4, "OUTR": at(43.0), "OUTS": at(44.6),
     }
     blocks = (drivers, bias, pixel, load, buffer, trim)
     points = {name: [] for name in lanes}
@@ -996,6 +1019,8 @@ def locds(cells):
             names = [net]
             if net == "VSS" and block in (drivers, buffer):
                 names += ["VSS_R", "VSS_S"]
+            if net == "VSS" and block in (drivers, pixel):
+                names += ["VSS_1", "VSS_2", "VSS_3", "VSS_4"]
             for name in names:
                 if name in lanes:
                     points[name].append(reach(top, track, lanes[name]))
@@ -1015,6 +1040,8 @@ def locds(cells):
     for name, x in lanes.items():
         if name in ("OUTR", "OUTS"):
             points[name].append(0.19)
+        if name.startswith("VSS_") and name[4:].isdigit():
+            points[name].append(pixel.bottom() + 0.2)
         lane(top, x, points[name])
 
     # holds: VR down the left side and VS down the right, each in met4 from the cell's edge lane to the buffer

@@ -38,13 +38,21 @@ REFERENCE_FOLLOWER = ("buffer_pair", "sky130_fd_pr__pfet_01v8_lvt", 1, "vr")
 SIGNAL_FOLLOWER = ("buffer_pair", "sky130_fd_pr__pfet_01v8_lvt", 1, "vs")
 SIGNAL_SOURCE = ("buffer_pair", "sky130_fd_pr__pfet_01v8", (0, 2), "outs")
 SIGNAL_SWITCH = ("sample_hold", "sky130_fd_pr__nfet_01v8", (0, 2), "vs")
+COLUMN_SINK = ("column_load", "sky130_fd_pr__nfet_01v8", 1, "gate")
+# Every block is extracted, so the pixel's devices are found by their gates too. Their gate capacitances
+# follow the device's operating mode, but a junction belongs to its terminal, so the junction on FD is read
+# from whichever terminal the extraction put on FD (the fifth field).
+PIXEL_FOLLOWER = ("pixel", "sky130_fd_pr__nfet_01v8_lvt", 1, "fd")
+PIXEL_RESET = ("pixel", "sky130_fd_pr__nfet_01v8_lvt", 1, "rst", "fd")
+PIXEL_TRANSFER = ("pixel", "sky130_fd_pr__nfet_01v8", 1, "tx", "fd")
+PIXEL_SELECT = ("pixel", "sky130_fd_pr__nfet_01v8", 1, "sel")
 
 # what each deck reads back: (prefix, cell, instance or net rule, instance path, parameters)
 PIXEL_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vbp", "v(vbp)")]
 PIXEL_DEVICES = [
-    ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
-    ("rst", "pixel", "XMrst", "xpix", ["capbs", "cgs", "cgso"]),
-    ("tx", "pixel", "XMtx", "xpix", ["capbd", "cgd", "cgdo"]),
+    ("sf", "pixel", PIXEL_FOLLOWER, "xpix", ["gm", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
+    ("rst", "pixel", PIXEL_RESET, "xpix", ["capbs", "cgs", "cgso"]),
+    ("tx", "pixel", PIXEL_TRANSFER, "xpix", ["capbd", "cgd", "cgdo"]),
 ]
 PIXEL_RESULTS = ["a1", "a1s", "leak_fd"]
 BUFFER_PROBES = [("vr", "v(vr)"), ("outr", "v(outr)"), ("outs", "v(outs)"), ("vbp", "v(vbp)")]
@@ -55,9 +63,9 @@ BUFFER_RESULTS = ["a2", "leak_vr"]
 SAMPLE_PROBES = [("fd", "v(xpix.fd)"), ("col", "v(col)"), ("vr", "v(vr)"), ("vs", "v(vs)"), ("outs", "v(outs)"),
                  ("vbp", "v(vbp)")]
 SAMPLE_DEVICES = [
-    ("sf", "pixel", "XMsf", "xpix", ["gm", "gmbs", "gds"]),
-    ("sel", "pixel", "XMsel", "xpix", ["gm", "gmbs", "gds"]),
-    ("sink", "column_load", "XMsink", "xload", ["gm", "gds"]),
+    ("sf", "pixel", PIXEL_FOLLOWER, "xpix", ["gm", "gmbs", "gds"]),
+    ("sel", "pixel", PIXEL_SELECT, "xpix", ["gm", "gmbs", "gds"]),
+    ("sink", "column_load", COLUMN_SINK, "xload", ["gm", "gds"]),
     ("sw", "sample_hold", SIGNAL_SWITCH, "xsh", ["cgs", "cgd"]),
     ("fs", "buffer_pair", SIGNAL_FOLLOWER, "xbuf", ["id", "gm", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]),
     ("src", "buffer_pair", SIGNAL_SOURCE, "xbuf", ["id", "gds"]),
@@ -254,13 +262,22 @@ def probe_expressions(models, probes, devices):
     expressions = list(probes)
     for prefix, cell, instance, path, parameters in devices:
         if isinstance(instance, tuple):
-            in_parallel = [transistor(models, cell, unit, path) for unit in units(models, *instance)]
+            found = units(models, *instance[:4])
         else:
-            in_parallel = [transistor(models, cell, instance, path)]
-        # a unit drawn with drain and source swapped gives its current with the other sign
-        expressions += [(f"{prefix}_{parameter}", " + ".join(
-            f"abs(@{device}[id])" if parameter == "id" else f"@{device}[{parameter}]" for device in in_parallel))
-            for parameter in parameters]
+            found = [instance]
+        junction = instance[4] if isinstance(instance, tuple) and len(instance) > 4 else None
+
+        def name(unit, parameter):
+            # a unit drawn with drain and source swapped gives its current with the other sign
+            if parameter == "id":
+                return f"abs(@{transistor(models, cell, unit, path)}[id])"
+            if junction and parameter in ("capbs", "capbd"):
+                drain = models[(cell, unit.lower())][1][0]
+                parameter = "capbd" if drain == junction else "capbs"
+            return f"@{transistor(models, cell, unit, path)}[{parameter}]"
+
+        expressions += [(f"{prefix}_{parameter}", " + ".join(name(unit, parameter) for unit in found))
+                        for parameter in parameters]
     return expressions
 
 

@@ -16,21 +16,21 @@ xtrim VDD VBP PD OUTR OUTS T0 T1 T2 T3 T4 VSS trim_dac
 * `signoff extract signoff/macro.toml locds` less its capacitance in the blocks' own extractions, coupling
 * to other nets included, rounded up.
 .subckt locds_wiring RST RD TX SEL SHR SHS PD PDB BH BHB VBN VBP VR VS OUTR OUTS COL VSS
-Cwrst RST VSS 10f m={wiring}
-Cwrd RD VSS 10f m={wiring}
-Cwtx TX VSS 9f m={wiring}
+Cwrst RST VSS 11f m={wiring}
+Cwrd RD VSS 8f m={wiring}
+Cwtx TX VSS 11f m={wiring}
 Cwsel SEL VSS 7f m={wiring}
-Cwshr SHR VSS 10f m={wiring}
+Cwshr SHR VSS 11f m={wiring}
 Cwshs SHS VSS 10f m={wiring}
-Cwpd PD VSS 50f m={wiring}
-Cwpdb PDB VSS 32f m={wiring}
-Cwbh BH VSS 6f m={wiring}
-Cwbhb BHB VSS 6f m={wiring}
-Cwvbn VBN VSS 6f m={wiring}
-Cwvbp VBP VSS 33f m={wiring}
+Cwpd PD VSS 52f m={wiring}
+Cwpdb PDB VSS 28f m={wiring}
+Cwbh BH VSS 7f m={wiring}
+Cwbhb BHB VSS 7f m={wiring}
+Cwvbn VBN VSS 7f m={wiring}
+Cwvbp VBP VSS 34f m={wiring}
 Cwvr VR VSS 2f m={wiring}
 Cwvs VS VSS 8f m={wiring}
 Cwoutr OUTR VSS 9f m={wiring}
 Cwouts OUTS VSS 9f m={wiring}
-Cwcol COL VSS 10f m={wiring}
+Cwcol COL VSS 11f m={wiring}
 .ends locds_wiring

@@ -53,10 +53,11 @@ noise-check` checks the model's noise estimate by a seeded time-domain run (doc/
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and the drawn core, and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
-| `make check` | the tests of `make test`, then `signoff run` on every configuration in `signoff/` |
+| `make` | builds the sequencer and the layout, and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
+| `make check` | the tests of `make test`, then `signoff run` on every configuration in `signoff/`, the three side by side, each log printed when all have ended |
 | `make test` | the tests of the model's measurements (`tests/`), with the trim header test |
-| `make layout` | draws the core (sample_hold, buffer_pair, trim_dac) into build/gds with gdstk |
+| `make layout` | draws the seven blocks, the column macro locds and its two-column array locds_pair into build/gds with gdstk |
+| `make lef` | writes the macro's abstract, build/lef/locds.lef, from its GDS with Magic |
 | `make sweep` | the pixel follower length and width sweeps and the sink and follower source current sweeps of the model at tt, written to doc/noise_sweep.rst, doc/bias_sweep.rst and doc/sweep.csv |
 | `make noise-check CORNER=tt` | the readout noise in the time domain: dark rows with seeded thermal noise sources sized from .noise, sigma over 120 rows against the model, written to doc/noise_check.rst (about an hour on six cores, not run by CI; `GROUPS="pixel sink bias follower trim"` runs those groups alone too, the bias group by default) |
 | `make -j3 crossings` | each block's shortest bench at the crossing corners of doc/crossings.rst, a corner a job (not run by CI) |
@@ -163,15 +164,15 @@ PASS on both configurations.
 
 | folder | contents |
 |---|---|
-| spice/ | one block a file, and `locds.sp`, which wires them with estimated wire loads of the nets not drawn |
+| spice/ | one block a file, `locds.sp`, which wires them and holds the wiring loads between blocks read from the extracted macro, and `locds_pair.sp`, two columns side by side |
 | benches/ | ngspice decks, the photodiode bench model, the sequencer co-simulation and the trim search |
 | rtl/ | the sequencer, whose parameters also give the benches and the model their row timing |
 | tb/ | the sequencer's testbench with its reference model, and the reset test |
 | flow/ | the sequencer's OpenROAD flow configuration, constraints, timing script and runner |
 | model/ | the model's block decks, gain and noise figures, its bench, the ngspice runner and the sweeps |
 | sizing/ | the gm/ID table maker and its table |
-| signoff/ | the configurations (locds and its drawn core), the copied limits and the pending list |
-| layout/ | the gdstk script that draws the core |
+| signoff/ | the configurations (locds, its drawn core, and the drawn macro), the copied limits and the pending list |
+| layout/ | the gdstk script that draws every block, the macro and its two-column array, and the Magic script of the abstract |
 | crossings/ | configurations that add the crossing corners to the sign-off ones |
 | tests/ | the tests of the model's measurements and the trim header test, their cases, and planted faults |
 | doc/ | datasheet, design review, design failures, noise sweep, crossings, plots |
