@@ -465,6 +465,8 @@ def trim_dac():
 
 # the floating diffusion is the 0.42 um strip between the reset and transfer gates, 2.38 um long for 1 um2
 FD_LENGTH = 2.38
+# VSS shields between the pixel's row line tracks
+PIXEL_SHIELDS = (1.05, 2.45, 3.85)
 
 
 def poly_contact(cell, x, y, half, met1=True):
@@ -489,7 +491,7 @@ def pixel():
     width = 10.0
     # RD and TX are held at their rails through long driver devices, so VSS shields lie between the row lines
     low = {"RD": 0.35, "RST": 1.75, "TX": 3.15, "PHOTO": 4.55}
-    shields = (1.05, 2.45, 3.85)
+    shields = PIXEL_SHIELDS
     x, y = 1.0, 5.5
     follower_y = y + 1.1
     select_y0, select_y1 = y - 0.5, y + 3.5
@@ -989,15 +991,14 @@ def locds(cells):
     height = snap(drivers.top() + 1.0)
     rect(top, "prbnd", 0, 0, PITCH, height)
 
-    # lines shared by every column, edge to edge
+    # lines shared by every column, edge to edge and labelled at both edges
     shared = drivers.tracks()
-    for net in ("RSTI", "RDI", "TXI", "SELI", "SHRI", "SHSI", "PDI", "BHI", "VDD", "VSS"):
-        y = shared[net][0]
+    edges = [(net, shared[net][0]) for net in ("RSTI", "RDI", "TXI", "SELI", "SHRI", "SHSI", "PDI", "BHI", "VDD", "VSS")]
+    edges.append(("IBIAS", bias.tracks()["IBIAS"][0]))
+    for net, y in edges:
         wire(top, "met2", 0, y, PITCH, y, 0.32)
         label(top, "met2", net, 0.3, y)
-    y = bias.tracks()["IBIAS"][0]
-    wire(top, "met2", 0, y, PITCH, y, 0.32)
-    label(top, "met2", "IBIAS", 0.3, y)
+        label(top, "met2", net, PITCH - 0.3, y)
 
     # vertical lanes in met3, each with a via2 on every track of its net. The pixel's lanes lie in the
     # order of its tracks, the highest track's nearest, so no lane crosses another row line's track, and
@@ -1051,6 +1052,13 @@ def locds(cells):
         rect(top, "met3", at(x) - 0.25, track_y - 0.25, at(x) + 0.25, track_y + 0.25)
         start = hold.point(x, 40.3 if net == "VR" else -2.0)[1]
         wire(top, "met4", at(x), track_y - 0.5, at(x), start, 1.0)
+
+    # the pixel's VSS shields carried out beside its tracks' extensions to the farthest row line lane
+    for shield_y in PIXEL_SHIELDS:
+        y = pixel.point(0, shield_y)[1]
+        wire(top, "met2", pixel.x + 9.7, y, lanes["RD"] + 0.3, y, 0.32)
+        for name in ("VSS_1", "VSS_2", "VSS_3", "VSS_4"):
+            via2(top, lanes[name], y)
 
     # column line from the centre of the hold switches' COL track to the top edge
     col_y = hold.point(28.475, -8.2)[1]
