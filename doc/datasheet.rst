@@ -128,7 +128,7 @@ come from are made by ``make gmid`` (``sizing/gmid.py``).
 Layout
 ------
 
-The macro is one column strip, 76.0 um wide and 227.1 um tall (17,258 um2), drawn by
+The macro is one column strip, 76.0 um wide and 230.6 um tall (17,524 um2), drawn by
 ``layout/locds.py`` (``make layout``). From the lower edge up it holds trim_dac, buffer_pair,
 sample_hold, column_load, pixel, bias and drivers. The buffer pair and the sample-and-hold are
 mirrored, so the hold tracks of the buffer pair face the hold switches' cell. Every device is drawn as
@@ -146,24 +146,27 @@ sample-and-hold, each from its switch to the buffer pair, with the cell's VSS pl
 the buffer pair's VSS tracks beside them. COL leaves the hold switches' track at its centre, so it
 reaches both switches alike. The lanes past the sample-and-hold run in met3 in a band each side of it,
 VBP on the right between two VSS lanes and away from the outputs, which reach the lower edge in met3
-beside the trim DAC. The column ADC will sit at the lower edge.
+beside the trim DAC. PD and PDB have the VDD lane between them, and the row lines' lanes have
+grounded lanes between them. RD and TX are held at their rails through long driver devices, so in the
+drivers and the pixel their tracks have a supply track or shield beside them, and the complementary
+lines never lie next to each other. The column ADC will sit at the lower edge.
 
 =========  ================  =====  ===============================
 pin        edge              layer  position
 =========  ================  =====  ===============================
-RSTI       left and right    met2   y = 225.92 um
-RDI        left and right    met2   y = 225.22 um
-TXI        left and right    met2   y = 224.52 um
-SELI       left and right    met2   y = 223.82 um
-SHRI       left and right    met2   y = 223.12 um
-SHSI       left and right    met2   y = 222.42 um
-PDI        left and right    met2   y = 221.72 um
-BHI        left and right    met2   y = 221.02 um
-VDD        left and right    met2   y = 220.32 um
-VSS        left and right    met2   y = 219.62 um
-IBIAS      left and right    met2   y = 177.89 um
+RSTI       left and right    met2   y = 229.42 um
+RDI        left and right    met2   y = 228.72 um
+TXI        left and right    met2   y = 228.02 um
+SELI       left and right    met2   y = 227.32 um
+SHRI       left and right    met2   y = 226.62 um
+SHSI       left and right    met2   y = 225.92 um
+PDI        left and right    met2   y = 225.22 um
+BHI        left and right    met2   y = 224.52 um
+VDD        left and right    met2   y = 223.82 um
+VSS        left and right    met2   y = 223.12 um
+IBIAS      left and right    met2   y = 179.99 um
 COL        top               met3   x = 38.00 um
-PHOTO      top               met3   x = 50.00 um
+PHOTO      top               met3   x = 51.60 um
 T0 to T4   bottom            met3   x = 25.32, 30.82, 36.33, 41.83, 47.33 um
 OUTR       bottom            met3   x = 52.52 um
 OUTS       bottom            met3   x = 54.12 um
@@ -175,42 +178,41 @@ the met3 lanes 0.3 um. ``make lef`` writes the abstract, build/lef/locds.lef, fr
 Specification
 -------------
 
-The figures are from the sign-off run of ``.ci/run`` on a clean clone on 2026-12-23 (``signoff run
-signoff/locds.toml``). The transistor rows simulate the pixel, column_load, bias and drivers as
-schematics with junction areas and estimated wire loads, and the drawn core (sample_hold,
-buffer_pair, trim_dac) as extracted from its layout, although signoff's table labels these figures
-"schematic". The model rows come from the model bench, on the same netlists. Where a
+The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 8d5003b on
+2026-12-23 (``signoff run signoff/locds.toml``). The transistor rows simulate every block as extracted
+from its own layout, with the wiring between blocks as one load a net from the flat extraction of the
+macro (``spice/locds.sp``). The model rows come from the model bench, on the same netlists. Where a
 row names one corner, the specification states it there.
 
 ==============================  ===================  ======  ======  ======  ==========================
 row                             limit                tt      ss      ff      from
 ==============================  ===================  ======  ======  ======  ==========================
-transfer_nonlinearity           at most 1.5 %        0.45    0.58    0.36    transistors, 0.2 V swing
-transfer_nonlinearity_bias_ends at most 1.5 %        0.50    0.62    0.42    transistors, 4.5 and 5.5 uA
-settling                        at most 1 mV         0.17    0.15    0.24    transistors
-supply_current                  at most 120 uA       82.0                    transistors
-readout_noise                   at most 600 uV rms   229     208     259     model, an estimate
-readout_noise_stretch           at most 400 uV rms   229     208     259     model, an estimate
-residual_offset                 at most 1.5 mV       0.38    0.42    0.56    transistors, 40 samples
-untrimmed_offset_sigma          reported             1.32                    transistors, 40 samples
-powerdown_current               at most 100 nA                       0.45    transistors
-wake_time                       at most 2 us         0.993   0.991   0.995   transistors, full rows
-wake_time_stretch               at most 1 us         0.993   0.991   0.995   transistors, full rows
-wake_time_trim_ends             at most 2 us         0.993   0.991   0.995   transistors, codes 0, 31
-wake_time_dark                  at most 2 us         0.993   0.991   0.995   transistors, codes 0, 16, 31
-wake_time_long                  at most 2 us         0.993   0.991   0.995   transistors, 30 us down
-wake_time_bias_ends             at most 2 us         0.993   0.991   0.995   transistors, dark, 4.5 and 5.5 uA
-wake_first_row                  at most 1 mV         0.18    0.19    0.026   transistors, full rows
-wake_first_row_trim_ends        at most 1 mV         0.19    0.20    0.025   transistors, codes 0, 31
-wake_first_row_dark             at most 1 mV         0.033   0.039   0.060   transistors, codes 0, 16, 31
-wake_first_row_long             at most 1 mV         0.18    0.19    0.056   transistors, 30 us down
-wake_first_row_bias_ends        at most 1 mV         0.033   0.030   0.074   transistors, dark, 4.5 and 5.5 uA
-readout_typical                 0.70 to 0.95         0.837                   transistors
-readout                         at least 0.65        0.837   0.820   0.847   transistors
-model_agreement                 at most 2 %          0.75    0.79    0.72    model against transistors
-line_overshoot                  at most 100 mV       67.8    69.4    65.6    transistors
-reset_history                   at most 1 mV         0.30    0.24    0.38    transistors
-flush_step                      at most 50 uV        1.02    0.58    1.88    transistors, codes 0, 16, 31
+transfer_nonlinearity           at most 1.5 %        0.40    0.53    0.32    transistors, 0.2 V swing
+transfer_nonlinearity_bias_ends at most 1.5 %        0.44    0.56    0.36    transistors, 4.5 and 5.5 uA
+settling                        at most 1 mV         0.19    0.19    0.28    transistors
+supply_current                  at most 120 uA       76.5                    transistors
+readout_noise                   at most 600 uV rms   225     206     254     model, an estimate
+readout_noise_stretch           at most 400 uV rms   225     206     254     model, an estimate
+residual_offset                 at most 1.5 mV       0.35    0.47    0.61    transistors, 40 samples
+untrimmed_offset_sigma          reported             1.37                    transistors, 40 samples
+powerdown_current               at most 100 nA                       0.44    transistors
+wake_time                       at most 2 us         0.992   0.989   0.994   transistors, full rows
+wake_time_stretch               at most 1 us         0.992   0.989   0.994   transistors, full rows
+wake_time_trim_ends             at most 2 us         0.992   0.989   0.994   transistors, codes 0, 31
+wake_time_dark                  at most 2 us         0.992   0.989   0.994   transistors, codes 0, 16, 31
+wake_time_long                  at most 2 us         0.992   0.989   0.994   transistors, 30 us down
+wake_time_bias_ends             at most 2 us         0.992   0.989   0.994   transistors, dark, 4.5 and 5.5 uA
+wake_first_row                  at most 1 mV         0.16    0.20    0.039   transistors, full rows
+wake_first_row_trim_ends        at most 1 mV         0.18    0.24    0.046   transistors, codes 0, 31
+wake_first_row_dark             at most 1 mV         0.041   0.14    0.008   transistors, codes 0, 16, 31
+wake_first_row_long             at most 1 mV         0.16    0.20    0.031   transistors, 30 us down
+wake_first_row_bias_ends        at most 1 mV         0.051   0.13    0.022   transistors, dark, 4.5 and 5.5 uA
+readout_typical                 0.70 to 0.95         0.843                   transistors
+readout                         at least 0.65        0.843   0.826   0.853   transistors
+model_agreement                 at most 2 %          0.75    0.87    0.67    model against transistors
+line_overshoot                  at most 100 mV       66.8    69.9    66.1    transistors
+reset_history                   at most 1 mV         0.23    0.18    0.27    transistors
+flush_step                      at most 50 uV        2.93    2.19    3.33    transistors, codes 0, 16, 31
 logic_bench                     0 failures           0                       Icarus
 logic_reset                     0 unknown outputs    0                       Icarus
 flow_setup_slack                at least 0 ns        37.6                    OpenROAD, worst corner
@@ -225,7 +227,10 @@ nothing. The wake_first_row rows give the worst error of the first row after the
 settled row 3, over its valid window. Every wake row follows a finished frame that ends on a dark row and a power-down, and
 flush_step is the largest excursion of the output after the flush starts inside the valid window.
 The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
-errors, LVS matches and core_settling at most 0.27 mV.
+errors, LVS matches and core_settling at most 0.27 mV. The whole macro passes ``signoff run
+signoff/macro.toml`` on its flat extraction: macro_settling 0.20, 0.19 and 0.28 mV, the dark wake at
+codes 0 and 31 at most 0.994 us with a first-row error of at most 0.16 mV, and macro_line_overshoot
+69.5, 84.9 and 72.3 mV (tt, ss, ff).
 
 Model
 -----
@@ -245,12 +250,12 @@ The CDS gain is the product of four factors read from the sample deck's operatin
 =========  ======================================================  ======  ======  ======
 factor     equation                                                tt      ss      ff
 =========  ======================================================  ======  ======  ======
-A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.871   0.854   0.880
-A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9919  0.9929  0.9907
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.870   0.854   0.880
+A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9994  0.9995  0.9993
 A2         gm / (gm + gds + g_source)                              0.960   0.958   0.962
 A_s        (1 - (1 + g) r) / (1 - r)                               1.0016  1.0013  1.0019
-G model    A1 A_h A2 A_s                                           0.831   0.813   0.841
-G frame    readout frame on transistors                            0.837   0.820   0.847
+G model    A1 A_h A2 A_s                                           0.836   0.819   0.848
+G frame    readout frame on transistors                            0.843   0.826   0.853
 =========  ======================================================  ======  ======  ======
 
 In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
@@ -260,7 +265,7 @@ through the sink diode's PMOS feed, by a = v(VBN)/v(COL) = -0.0024 at tt. In A_h
 hold with the follower gate it drives, its gate-source and gate-bulk parts bootstrapped by A2, C_ch
 is the switch's channel capacitance, half of whose charge is left on the hold, and C_c is the
 capacitance from the reference hold to the column and the signal hold, extracted inside the cells
-and estimated along the wires between them (4 fF in ``spice/locds.sp``). A2 holds no body term,
+and along the wires between them (the wiring subcircuit of ``spice/locds.sp``, which holds loads only). A2 holds no body term,
 because each follower's well is tied to its source. A_s is what the held VBP leaves of the pair's
 differential gain: OUTR moves by r = -0.0026 of OUTS through VBP, and the floating reference hold
 passes it on with 1 + g, g defined below. The trim DAC at code 16 sinks 8.7 % of the signal
@@ -282,7 +287,7 @@ S_r at OUTR and S_s at OUTS, taken with both holds driven, leaves
     sigma^2 = g^2 integral of [S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T)] df
 
 which is exact for a device that feeds one side and for one that feeds both in phase (``model/noise.py``).
-At tt k = 0.388 and g = 0.596, and this stored share is 48 uV of the total.
+At tt k = 0.388 and g = 0.596, and this stored share is 49 uV of the total.
 
 The shares, in uV rms at the output, grouped by the block whose devices make the noise. The bias
 group holds every device of the bias cell, through VBN into the sink and through VBP into the
@@ -291,28 +296,28 @@ followers and the trim DAC:
 =====================  ======  ======  ======
 share                  tt      ss      ff
 =====================  ======  ======  ======
-holds, kT/C            120.1   107.3   137.5
-pixel, thermal         85.1    76.7    96.7
-pixel, flicker         18.9    17.1    21.1
-sink, thermal          108.8   102.9   119.8
-sink, flicker          39.3    36.8    41.4
-bias, thermal          59.6    53.6    66.9
-bias, flicker          19.8    18.8    20.8
-followers, thermal     106.8   97.0    123.4
-followers, flicker     8.1     7.7     8.7
-trim, thermal          37.0    32.9    43.6
-trim, flicker          4.6     7.0     3.6
-of these, stored       48.2    38.9    62.9
-thermal only           223.2   203.3   253.3
-total                  228.5   208.5   258.6
+holds, kT/C            120.4   107.5   137.8
+pixel, thermal         82.9    75.1    93.8
+pixel, flicker         17.8    16.4    19.8
+sink, thermal          105.2   100.2   115.0
+sink, flicker          37.2    35.2    38.9
+bias, thermal          57.4    51.9    63.9
+bias, flicker          18.8    17.9    19.5
+followers, thermal     107.0   97.4    123.8
+followers, flicker     8.0     7.6     8.7
+trim, thermal          37.5    33.3    44.2
+trim, flicker          4.1     6.7     3.3
+of these, stored       48.6    39.3    63.3
+thermal only           220.4   201.3   249.7
+total                  225.2   206.0   254.4
 =====================  ======  ======  ======
 
-The bias share is 62.8 uV at tt (thermal and flicker together), 56.8 uV at ss and 70.0 uV at ff.
+The bias share is 60.4 uV at tt (thermal and flicker together), 54.9 uV at ss and 66.8 uV at ff.
 Almost all of it is the sink diode and its PMOS feed, which are not held. The earlier sixfold diode gave 56.9 uV at tt
 with a supply of 95.2 uA (doc/failures.rst).
 
-Referred to FD, the total is an input noise of 3.28 electrons rms at tt (69.6 uV per electron),
-3.42 at ss (61.0 uV per electron) and 3.26 at ff (79.3 uV per electron). The per-device shares are
+Referred to FD, the total is an input noise of 3.24 electrons rms at tt (69.6 uV per electron),
+3.37 at ss (61.2 uV per electron) and 3.21 at ff (79.2 uV per electron). The per-device shares are
 written to ``contributions.csv`` in each run folder.
 
 The time-domain check (``make noise-check CORNER=tt``, doc/noise_check.rst) injects each device's
@@ -350,8 +355,9 @@ dashed. The bias current sweeps are in ``doc/bias_sweep.rst``:
 
 .. image:: noise_width.png
 
-``make plots`` redraws these four. The first three were redrawn from the sign-off run of the README. The drawn core (``make layout-plot`` redraws it from the GDS of
-``make layout``), from left to right sample_hold, buffer_pair and trim_dac:
+``make plots`` redraws these four. The first three were redrawn from the sign-off run of the README. The column macro (``make layout-plot`` redraws it from the GDS of
+``make layout``), from the lower edge up trim_dac, buffer_pair, sample_hold, column_load, pixel, bias
+and drivers:
 
 .. image:: layout.png
 

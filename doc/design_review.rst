@@ -301,7 +301,8 @@ runs of ``signoff sim signoff/locds.toml BENCH --corner C`` on the final tree.
        The model counts the top-level coupling in its hold gain factor.
      - With D1's timing the wake row at ff, code 31, moved by less than 0.03 mV for up to 50 fF of
        coupling (deck of ``signoff sim signoff/locds.toml wake --corner ff --at code=31`` rerun with
-       the capacitor added). Every wake row is met with the estimate in place.
+       the capacitor added). Every wake row is met with the estimate in place. Closed since by the
+       whole extraction (see the review of the drawn column below).
    * - D4
      - The linearity bench swept a fixed 0.315 fC, which gives 0.2 V on FD at tt only. At ss the swing
        was 0.175 V, and the 0.78 % shown became 1.14 % at a true 0.2 V.
@@ -332,6 +333,60 @@ runs of ``signoff sim signoff/locds.toml BENCH --corner C`` on the final tree.
        filtered or held the VBP leg's gate instead delayed VBP at the wake and failed the wake row at
        ss (doc/failures.rst).
 
+
+Review of the drawn column
+--------------------------
+
+The whole column was drawn as one cell and extracted flat, and each block was extracted on its own.
+The cases below were found in the first sign-off run with every block drawn, and in single runs of
+``signoff sim signoff/macro.toml macro_readout --corner ss``. The figures after the fix are from the
+sign-off run of ``.ci/run`` given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D3
+     - The estimated VR to VS coupling of the top level stood in for wires that were drawn nowhere.
+     - binding
+     - The top cell draws VR and VS in met4 down the two sides of the sample-and-hold, with its VSS
+       plate between them. The flat extraction gives 0.77 fF between VR and VS, of which 0.62 fF lie
+       inside the cells, so the drawn wires add 0.15 fF. The estimate left ``spice/locds.sp``.
+     - Project rows ``macro_wake_first_row_dark`` and ``macro_wake_time_dark`` on the flat
+       extraction, dark rows after a finished dark frame at codes 0 and 31: at most 0.16 mV (ss, code
+       31) and 0.994 us (ff).
+   * - L1
+     - In the drawn drivers RD lay between RST and TX. RD is held high through its long pull-up, and the
+       RST edge at the start of each row kicked it 266 mV above VDD at ss (line_overshoot).
+     - binding
+     - TX and RD sit at the two ends of the drivers' output band, each with a VDD shield beside it.
+       The pixel has VSS shields between its row lines, and its RD strap steps clear of the RST strap.
+       The row lines' lanes have grounded lanes between them, in an order in which none crosses another
+       row line's track.
+     - Locked row ``line_overshoot`` and project row ``macro_line_overshoot`` (flat extraction):
+       69.9 mV and 84.9 mV at ss against 69.4 mV on the schematic. What remains is the RST edge
+       coupling onto RD through the reset device and the pixel's own wiring (0.55 fF RD to RST
+       in the flat extraction) before RD's pull-down takes over.
+   * - L2
+     - The PD and PDB lanes ran side by side over the strip's height, and their tracks lay side by side
+       in four blocks: 24 fF between them. At the wake PDB went 215 mV below VSS.
+     - binding
+     - The VDD lane runs between the PD and PDB lanes, and no block puts a complementary pair side by
+       side. The flat extraction gives 2.3 fF.
+     - ``macro_line_overshoot``: PDB is no longer the worst line.
+   * - L3
+     - The model found the pixel's and the sink's devices by instance name, which the extraction
+       renumbers, and its bench stopped (``no device XMsf in cell pixel``).
+     - binding
+     - The devices are found by their gate nets. Gate capacitances follow the device's operating mode,
+       but junctions belong to their terminals, so the junction on FD is read from the terminal that
+       the extraction puts on FD.
+     - Locked rows ``readout_noise`` and ``model_agreement`` on the extracted blocks.
 
 Time-domain check of the noise estimate
 ---------------------------------------

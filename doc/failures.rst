@@ -615,3 +615,23 @@ The first drawing of the top cell failed DRC at two places. The COL via2 above t
 met2 stacks on the hold tracks left met3 pads of 0.16 um2, under the 0.24 um2 minimum. The via moved
 0.2 um up and the stacks got 0.5 um met3 pads. The LVS of the top cell also reads the port order from
 the abstract, so ``make check`` now builds the LEF first.
+
+Row lines kicked past the rails in the drawn column
+---------------------------------------------------
+
+The first sign-off run with every block drawn read line_overshoot at 266 mV at ss. The drivers' output
+band had RD between RST and TX, and RD is held high only through its long pull-up, so the RST edge at
+the start of each row lifted it above VDD before its pull-down took over. In the flat extraction the PD
+and PDB lanes also ran side by side over the strip's height (24 fF between them), and PDB went 215 mV
+below VSS at the wake. TX and RD now sit at the ends of the drivers' band with VDD shields beside
+them, the pixel has VSS shields between its row lines, no band or lane puts a complementary pair side
+by side, and grounded lanes run between the row lines' lanes. line_overshoot reads 69.9 mV at ss and
+macro_line_overshoot 84.9 mV (design review, cases L1 and L2).
+
+Model lost the pixel's devices
+------------------------------
+
+The model bench found the pixel follower, the reset and transfer gates, the row select and the sink by
+instance name. The extraction renumbers them, so the bench stopped with ``no device XMsf in cell
+pixel``. They are now found by their gate nets, as the core's devices are, and the junction on FD is
+read from the terminal that the extraction puts on FD.

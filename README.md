@@ -75,42 +75,43 @@ needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under
 
 ## Results
 
-Figures are from the sign-off run of `.ci/run` on a clean clone of this tree (2026-12-23),
-`signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. The drawn core
-(sample_hold, buffer_pair and trim_dac) is simulated as extracted from its layout, and the other
-blocks (pixel, column_load, bias, drivers) as schematics with junction areas and estimated wire loads,
-which signoff labels "schematic". The wires between the drawn cells are estimated too (5 fF on VR and
-on VS, 4 fF between them, in `spice/locds.sp`). The noise figures come from the model and are
-estimates from .noise. doc/datasheet.rst gives the same table with the model's gain factors.
+Figures are from the sign-off run of `.ci/run` on a clean clone of commit 8d5003b (2026-12-23),
+`signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. Every block is drawn and
+simulated as extracted from its own layout, which signoff's table labels "layout" (the model bench,
+which builds its own decks from the same netlists, "configured netlists"). The wiring between the
+blocks is added as one load a net in `spice/locds.sp`, set at or above the net's capacitance in the
+flat extraction of the whole macro less its capacitance inside the blocks. The noise figures come from
+the model and are estimates from .noise. doc/datasheet.rst gives the same table with the model's gain
+factors.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.45 | 0.58 | 0.36 | schematic, extracted core | met |
-| transfer_nonlinearity_bias_ends, 4.5 and 5.5 uA | at most 1.5 % | 0.50 | 0.62 | 0.42 | schematic, extracted core | met |
-| settling | at most 1 mV | 0.17 | 0.15 | 0.24 | schematic, extracted core | met |
-| supply_current | at most 120 uA at tt | 82.0 | | | schematic, extracted core | met |
-| readout_noise | at most 600 uV rms | 229 | 208 | 259 | model, extracted core | met |
-| readout_noise_stretch | at most 400 uV rms | 229 | 208 | 259 | model, extracted core | met |
-| residual_offset, worst of 40 samples | at most 1.5 mV | 0.38 | 0.42 | 0.56 | schematic, extracted core | met |
-| untrimmed_offset_sigma, 40 samples | reported | 1.32 | | | schematic, extracted core | reported |
-| powerdown_current | at most 100 nA at ff | | | 0.45 | schematic, extracted core | met |
-| wake_time, full rows | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_time_stretch | at most 1 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_time_dark, dark rows at codes 0, 16 and 31 | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_time_long, 30 us power-down, dark and full rows | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_time_bias_ends, dark rows at 4.5 and 5.5 uA | at most 2 us | 0.993 | 0.991 | 0.995 | schematic, extracted core | met |
-| wake_first_row, full rows | at most 1 mV | 0.18 | 0.19 | 0.026 | schematic, extracted core | met |
-| wake_first_row_trim_ends | at most 1 mV | 0.19 | 0.20 | 0.025 | schematic, extracted core | met |
-| wake_first_row_dark | at most 1 mV | 0.033 | 0.039 | 0.060 | schematic, extracted core | met |
-| wake_first_row_long | at most 1 mV | 0.18 | 0.19 | 0.056 | schematic, extracted core | met |
-| wake_first_row_bias_ends | at most 1 mV | 0.033 | 0.030 | 0.074 | schematic, extracted core | met |
-| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.837 | | | schematic, extracted core | met |
-| readout (CDS gain) | at least 0.65 | 0.837 | 0.820 | 0.847 | schematic, extracted core | met |
-| model_agreement | at most 2 % | 0.75 | 0.79 | 0.72 | model against schematic, extracted core | met |
-| line_overshoot | at most 100 mV | 67.8 | 69.4 | 65.6 | schematic, extracted core | met |
-| reset_history | at most 1 mV | 0.30 | 0.24 | 0.38 | schematic, extracted core | met |
-| flush_step, codes 0, 16 and 31 | at most 50 uV | 1.02 | 0.58 | 1.88 | schematic, extracted core | met |
+| transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.40 | 0.53 | 0.32 | extracted blocks | met |
+| transfer_nonlinearity_bias_ends, 4.5 and 5.5 uA | at most 1.5 % | 0.44 | 0.56 | 0.36 | extracted blocks | met |
+| settling | at most 1 mV | 0.19 | 0.19 | 0.28 | extracted blocks | met |
+| supply_current | at most 120 uA at tt | 76.5 |  |  | extracted blocks | met |
+| readout_noise | at most 600 uV rms | 225 | 206 | 254 | model, extracted blocks | met |
+| readout_noise_stretch | at most 400 uV rms | 225 | 206 | 254 | model, extracted blocks | met |
+| residual_offset, worst of 40 samples | at most 1.5 mV | 0.35 | 0.47 | 0.61 | extracted blocks | met |
+| untrimmed_offset_sigma, 40 samples | reported | 1.37 |  |  | extracted blocks | reported |
+| powerdown_current | at most 100 nA at ff |  |  | 0.44 | extracted blocks | met |
+| wake_time, full rows | at most 2 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_time_stretch | at most 1 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_time_trim_ends, codes 0 and 31 | at most 2 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_time_dark, dark rows at codes 0, 16 and 31 | at most 2 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_time_long, 30 us power-down, dark and full rows | at most 2 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_time_bias_ends, dark rows at 4.5 and 5.5 uA | at most 2 us | 0.992 | 0.989 | 0.994 | extracted blocks | met |
+| wake_first_row, full rows | at most 1 mV | 0.16 | 0.20 | 0.039 | extracted blocks | met |
+| wake_first_row_trim_ends | at most 1 mV | 0.18 | 0.24 | 0.046 | extracted blocks | met |
+| wake_first_row_dark | at most 1 mV | 0.041 | 0.14 | 0.008 | extracted blocks | met |
+| wake_first_row_long | at most 1 mV | 0.16 | 0.20 | 0.031 | extracted blocks | met |
+| wake_first_row_bias_ends | at most 1 mV | 0.051 | 0.13 | 0.022 | extracted blocks | met |
+| readout_typical (CDS gain) | 0.70 to 0.95 at tt | 0.843 |  |  | extracted blocks | met |
+| readout (CDS gain) | at least 0.65 | 0.843 | 0.826 | 0.853 | extracted blocks | met |
+| model_agreement | at most 2 % | 0.75 | 0.87 | 0.67 | model against extracted blocks | met |
+| line_overshoot | at most 100 mV | 66.8 | 69.9 | 66.1 | extracted blocks | met |
+| reset_history | at most 1 mV | 0.23 | 0.18 | 0.27 | extracted blocks | met |
+| flush_step, codes 0, 16 and 31 | at most 50 uV | 2.93 | 2.19 | 3.33 | extracted blocks | met |
 | logic_bench (failures) | 0 | 0 | | | Icarus | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | Icarus | met |
 | flow_setup_slack, worse of ss and ff Liberty | at least 0 ns | 37.6 | | | OpenROAD, routed | met |
@@ -118,7 +119,7 @@ estimates from .noise. doc/datasheet.rst gives the same table with the model's g
 | flow_violations | 0 | 0 | | | OpenROAD, routed | met |
 
 Every row that the specification binds is at least 30 % inside its limit at every corner. The closest are the supply
-(82.0 uA, 32 % inside 120 uA) and the wake rows, whose 20 cycles (1 us less the few nanoseconds by
+(76.5 uA, 36 % inside 120 uA), line_overshoot (69.9 mV at ss, 30 % inside 100 mV) and the wake rows, whose 20 cycles (1 us less the few nanoseconds by
 which PD falls after its clock edge) meet the 1 us stretch as well. Every wake row follows a finished
 frame of full, full and dark rows and a power-down of one clock (30 us for wake_time_long), so the
 measured frame starts from the state a camera leaves between frames. The first-row rows give the worst
@@ -129,36 +130,56 @@ reaches a 0.2 V swing on FD at every corner, and a run that misses 0.2 V by more
 other benches use 0.315 fC. The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
 rows run both ends at every corner.
 
+The whole column is one drawn cell, locds, 76.0 um wide and 230.6 um tall (17,524 um2), which tiles
+at a pitch of 76.0 um (doc/datasheet.rst gives its pins). `signoff run signoff/macro.toml` ends SIGNOFF
+PASS in the same run: the four blocks drawn beside the core, the top cell and a two-column array
+(locds_pair) are DRC-clean in KLayout's and Magic's decks and match their schematics, the LEF that
+`make lef` writes with Magic is true of the GDS, and the benches simulate the flat extraction of the
+whole macro, the wiring between blocks included:
+
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| macro_settling | at most 1 mV | 0.20 | 0.19 | 0.28 | met |
+| macro_line_overshoot (project) | at most 100 mV | 69.5 | 84.9 | 72.3 | met |
+| macro_wake_time_dark, codes 0 and 31 (project) | at most 2 us | 0.992 | 0.989 | 0.994 | met |
+| macro_wake_first_row_dark, codes 0 and 31 (project) | at most 1 mV | 0.058 | 0.16 | 0.026 | met |
+| macro_wake_time_stretch (project) | at most 1 us | 0.992 | 0.989 | 0.994 | met (stretch) |
+
+macro_line_overshoot is 15 % inside its limit at ss, where the RST edge at the start of each row
+couples onto RD, which its driver holds high only through a long pull-up, before RD falls (design
+review, case L1).
+
 `signoff run signoff/core.toml` ends SIGNOFF PASS: the three core cells are DRC-clean in KLayout's
 and Magic's decks and match their schematics, and core_settling, the extracted core fed from the column's
 own pixel, column sink and drivers (the subcircuits of spice/), reads at most 0.27 mV against 1 mV (ff).
 The core's cells cover 3228 um2 (sample_hold), 2159 um2 (buffer_pair) and 2342 um2 (trim_dac),
 7729 um2 in all (bounding boxes).
 
-Six planted faults under `tests/faults/` are caught in the same run: the follower current sources
-drawn four times too wide (supply_current, 196 uA), the column sink drawn an eighth of its width
-(settling, 55.7 mV at ff), the pixel follower's drain on the reset drain line (model_agreement, 79 %
-at ss), the column's power-down clamp left out (wake_time, 4.99 us at ff), SHS decoded one cycle late
-(logic_bench, 82 failures), and the follower well taps contacted to VSS in the layout (LVS of
-buffer_pair, in `signoff/core.toml`).
+Seven planted faults under `tests/faults/` are caught in the same run: the follower current sources
+drawn four times too wide (supply_current, 177 uA), the column sink drawn an eighth of its width
+(settling, 45.6 mV at ss), the pixel follower's drain on the reset drain line (model_agreement, 82 %
+at ss), the column's power-down clamp left unstrapped (wake_time, 4.99 us at ff), SHS decoded one
+cycle late (logic_bench, 82 failures), the follower well taps contacted to VSS in the layout (LVS of
+buffer_pair, in `signoff/core.toml`), and the VS wire between the sample-and-hold and the buffer pair
+left out of the top cell (LVS of locds, in `signoff/macro.toml`). The faults of drawn blocks patch the
+layout and the schematic alike, so the benches see them in the extraction.
 
 The tests of `make test` run 220 cases and the trim header test, of which two cases are listed
 misses: the kit's switch gives 0.862 of kT/C from .noise against the 1 % of the test, for the single
 sample and under CDS. That case stays in signoff/pending with its attempts in doc/failures.rst. The
-crossings of the corners (doc/crossings.rst) were run with `make -j3 crossings` on this tree and meet
-every row. The sweep pages (doc/noise_sweep.rst, doc/bias_sweep.rst) and the time-domain noise record
+crossings of the corners (doc/crossings.rst) were run with `make -j3 crossings` on commit 8d5003b, with
+every block extracted, and meet every row. The sweep pages (doc/noise_sweep.rst, doc/bias_sweep.rst) and the time-domain noise record
 (doc/noise_check.rst) were made on earlier circuits, before the bias hold or before the present row
-timing, and were not run again, so their figures are the older circuits'. signoff/pending lists every
-open row and every part not built yet, among them the parts of the whole-column macro of
-`signoff/macro.limits.toml`, and `.ci/run` prints it at the end.
+timing, and were not run again, so their figures are the older circuits'. signoff/pending holds only the kT/C
+listed miss, and `.ci/run` prints it at the end.
 
 The trim search reads the first dark row after the wake early in its valid window. One search at tt
 costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
 tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 2301 s of wall time on 8 cores
-on commit 5223bdc, with the sign-off ending SIGNOFF
-PASS on both configurations.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1396 s of wall time on 8 cores
+on commit 8d5003b, with the sign-off ending SIGNOFF PASS on all three configurations, which
+`make check` runs side by side.
 
 ## Files
 
