@@ -178,7 +178,7 @@ the met3 lanes 0.3 um. ``make lef`` writes the abstract, build/lef/locds.lef, fr
 Specification
 -------------
 
-The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 8d5003b on
+The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 12f420c on
 2026-12-23 (``signoff run signoff/locds.toml``). The transistor rows simulate every block as extracted
 from its own layout, with the wiring between blocks as one load a net from the flat extraction of the
 macro (``spice/locds.sp``). The model rows come from the model bench, on the same netlists. Where a
@@ -230,7 +230,7 @@ The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``)
 errors, LVS matches and core_settling at most 0.27 mV. The whole macro passes ``signoff run
 signoff/macro.toml`` on its flat extraction: macro_settling 0.20, 0.19 and 0.28 mV, the dark wake at
 codes 0 and 31 at most 0.994 us with a first-row error of at most 0.16 mV, and macro_line_overshoot
-69.5, 84.9 and 72.3 mV (tt, ss, ff).
+67.9, 72.3 and 72.3 mV (tt, ss, ff).
 
 Model
 -----

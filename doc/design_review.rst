@@ -369,8 +369,8 @@ sign-off run of ``.ci/run`` given in the README.
        The row lines' lanes have grounded lanes between them, in an order in which none crosses another
        row line's track.
      - Locked row ``line_overshoot`` and project row ``macro_line_overshoot`` (flat extraction):
-       69.9 mV and 84.9 mV at ss against 69.4 mV on the schematic. What remains is the RST edge
-       coupling onto RD through the reset device and the pixel's own wiring (0.55 fF RD to RST
+       69.9 mV and 72.3 mV at ss against 69.4 mV on the schematic. What remains is the RST edge
+       coupling onto RD through the reset device and the pixel's own wiring (0.33 fF RD to RST
        in the flat extraction) before RD's pull-down takes over.
    * - L2
      - The PD and PDB lanes ran side by side over the strip's height, and their tracks lay side by side
@@ -378,7 +378,9 @@ sign-off run of ``.ci/run`` given in the README.
      - binding
      - The VDD lane runs between the PD and PDB lanes, and no block puts a complementary pair side by
        side. The flat extraction gives 2.3 fF.
-     - ``macro_line_overshoot``: PDB is no longer the worst line.
+     - ``macro_line_overshoot``: PDB goes 58 mV above VDD and 35 mV below VSS at ss, and RD (72 mV)
+       is the worst line (the deck of ``signoff sim signoff/macro.toml macro_readout --corner ss`` run
+       again with a measure on each line).
    * - L3
      - The model found the pixel's and the sink's devices by instance name, which the extraction
        renumbers, and its bench stopped (``no device XMsf in cell pixel``).

@@ -626,7 +626,7 @@ and PDB lanes also ran side by side over the strip's height (24 fF between them)
 below VSS at the wake. TX and RD now sit at the ends of the drivers' band with VDD shields beside
 them, the pixel has VSS shields between its row lines, no band or lane puts a complementary pair side
 by side, and grounded lanes run between the row lines' lanes. line_overshoot reads 69.9 mV at ss and
-macro_line_overshoot 84.9 mV (design review, cases L1 and L2).
+macro_line_overshoot 72.3 mV (design review, cases L1 and L2).
 
 Model lost the pixel's devices
 ------------------------------

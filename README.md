@@ -75,7 +75,7 @@ needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under
 
 ## Results
 
-Figures are from the sign-off run of `.ci/run` on a clean clone of commit 8d5003b (2026-12-23),
+Figures are from the sign-off run of `.ci/run` on a clean clone of commit 12f420c (2026-12-23),
 `signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. Every block is drawn and
 simulated as extracted from its own layout, which signoff's table labels "layout" (the model bench,
 which builds its own decks from the same netlists, "configured netlists"). The wiring between the
@@ -140,12 +140,12 @@ whole macro, the wiring between blocks included:
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | macro_settling | at most 1 mV | 0.20 | 0.19 | 0.28 | met |
-| macro_line_overshoot (project) | at most 100 mV | 69.5 | 84.9 | 72.3 | met |
+| macro_line_overshoot (project) | at most 100 mV | 67.9 | 72.3 | 72.3 | met |
 | macro_wake_time_dark, codes 0 and 31 (project) | at most 2 us | 0.992 | 0.989 | 0.994 | met |
-| macro_wake_first_row_dark, codes 0 and 31 (project) | at most 1 mV | 0.058 | 0.16 | 0.026 | met |
+| macro_wake_first_row_dark, codes 0 and 31 (project) | at most 1 mV | 0.059 | 0.16 | 0.028 | met |
 | macro_wake_time_stretch (project) | at most 1 us | 0.992 | 0.989 | 0.994 | met (stretch) |
 
-macro_line_overshoot is 15 % inside its limit at ss, where the RST edge at the start of each row
+macro_line_overshoot is 28 % inside its limit at ss and ff, where the RST edge at the start of each row
 couples onto RD, which its driver holds high only through a long pull-up, before RD falls (design
 review, case L1).
 
@@ -177,8 +177,8 @@ The trim search reads the first dark row after the wake early in its valid windo
 costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
 tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1396 s of wall time on 8 cores
-on commit 8d5003b, with the sign-off ending SIGNOFF PASS on all three configurations, which
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1253 s of wall time on 8 cores
+on commit 12f420c, with the sign-off ending SIGNOFF PASS on all three configurations, which
 `make check` runs side by side.
 
 ## Files
