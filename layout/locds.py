@@ -743,16 +743,13 @@ def drivers():
 
     # shields on VDD, strapped up from the n-well tap on every lane
     for shield in ("shield_low", "shield_high"):
+        y = tracks.pop(shield)
         for x in vdd_lanes:
-            strap(cell, x, n_tap + 0.35, tracks[shield])
-        vias[shield] = list(vdd_lanes)
+            strap(cell, x, n_tap + 0.35, y)
+        track(cell, "VDD", y, vdd_lanes)
+        wire(cell, "met2", 0.0, y, width, y, 0.32)
 
-    # tracks
-    for net, y in tracks.items():
-        track(cell, net, y, vias[net])
-        wire(cell, "met2", 0, y, width, y, 0.32)
-        if not net.startswith("shield"):
-            label(cell, "met2", net, 0.3, y)
+    port_tracks(cell, width, tracks, vias)
     return cell
 
 
@@ -906,11 +903,7 @@ def bias():
         reach(x, top, "VDD")
     rect(cell, "nwell", left - 0.3, pmos_y - 0.4, hold_p.x1 + 0.18, ntap_y + 0.59)
 
-    # port tracks across the block
-    for net, y in tracks.items():
-        track(cell, net, y, vias[net])
-        wire(cell, "met2", 0.0, y, width, y, 0.32)
-        label(cell, "met2", net, 0.3, y)
+    port_tracks(cell, width, tracks, vias)
     return cell
 
 
@@ -964,8 +957,8 @@ def reach(cell, track, x):
     return y
 
 
-def lane(cell, x, ys, layer="met3", width=0.3):
-    wire(cell, layer, x, min(ys) - 0.19, x, max(ys) + 0.19, width)
+def lane(cell, x, ys):
+    wire(cell, "met3", x, min(ys) - 0.19, x, max(ys) + 0.19, 0.3)
 
 
 def locds(cells):
