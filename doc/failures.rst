@@ -635,3 +635,13 @@ The model bench found the pixel follower, the reset and transfer gates, the row 
 instance name. The extraction renumbers them, so the bench stopped with ``no device XMsf in cell
 pixel``. They are now found by their gate nets, as the core's devices are, and the junction on FD is
 read from the terminal that the extraction puts on FD.
+
+Hold plate joined to VSS only through the substrate
+---------------------------------------------------
+
+The top cell's met3 stubs from the inner VSS lanes to the sample-and-hold's VSS plate took the plate's
+place in the cell's own frame, not the mirrored one, and ended 13.5 um below it. The plate then met
+the column's VSS only through the substrate under the cell's p-tap, which LVS counts as a connection,
+so every check passed. Found by reading the top cell's code, and checked on the GDS (the stubs' overlap
+with the plate was 0 um2). The stubs now take the plate's place from the placed cell and overlap it by
+1.2 um2 each.

@@ -1020,7 +1020,7 @@ def locds(cells):
                     points[name].append(reach(top, track, lanes[name]))
 
     # the sample-and-hold's plate on the inner VSS lanes, and its switch gates out sideways in met2
-    plate = (hold.y - 8.8, hold.y - 4.75)
+    plate = hold.point(0, -4.75)[1], hold.point(0, -8.8)[1]
     rect(top, "met3", lanes["VSS"] - 0.15, plate[0], at(-4.1), plate[1])
     rect(top, "met3", at(61.05), plate[0], lanes["VSS_R"] + 0.15, plate[1])
     for net, x in (("SHR", -3.225), ("SHS", 60.175)):
