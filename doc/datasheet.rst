@@ -178,7 +178,7 @@ the met3 lanes 0.3 um. ``make lef`` writes the abstract, build/lef/locds.lef, fr
 Specification
 -------------
 
-The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit 12f420c on
+The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit ceed74f on
 2026-12-23 (``signoff run signoff/locds.toml``). The transistor rows simulate every block as extracted
 from its own layout, with the wiring between blocks as one load a net from the flat extraction of the
 macro (``spice/locds.sp``). The model rows come from the model bench, on the same netlists. Where a

@@ -75,7 +75,7 @@ needs the klayout module of `$PYTHON_EXE`. Everything needs the SKY130 kit under
 
 ## Results
 
-Figures are from the sign-off run of `.ci/run` on a clean clone of commit 12f420c (2026-12-23),
+Figures are from the sign-off run of `.ci/run` on a clean clone of commit ceed74f (2026-12-23),
 `signoff run signoff/locds.toml` at tt, ss and ff, which ends SIGNOFF PASS. Every block is drawn and
 simulated as extracted from its own layout, which signoff's table labels "layout" (the model bench,
 which builds its own decks from the same netlists, "configured netlists"). The wiring between the
@@ -177,9 +177,10 @@ The trim search reads the first dark row after the wake early in its valid windo
 costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
 tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1253 s of wall time on 8 cores
-on commit 12f420c, with the sign-off ending SIGNOFF PASS on all three configurations, which
-`make check` runs side by side.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1055 s of wall time on 8 cores
+on commit ceed74f, with the sign-off ending SIGNOFF PASS on all three configurations, which
+`make check` runs side by side. In that run the macro's benches on the flat extraction took 218 s of
+its spec check and ran beside the locds configuration (816 s of spec, 202 s of faults).
 
 ## Files
 
