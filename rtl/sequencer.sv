@@ -23,14 +23,15 @@ module sequencer #(
     localparam int ROW_WIDTH   = $clog2(ROWS + 1);
 
     // row timing in clock cycles
-    // SHS closes with SHR, so the signal hold makes its large step from the power-down level while the
-    // column still drives the reference hold, and after SHR opens it moves by the signal alone.
+    // SHR and SHS close together in the reset's second cycle. The holds take their charge from the column
+    // while RST still drives FD, however far they have leaked in power-down, and the followers settle
+    // before BH freezes VBP. Closed after RST fell, a discharged hold dragged FD down with the column.
     localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(1);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(2);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(1);
     localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(7);
     localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(9);
     localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(10);
-    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(2);
+    localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(1);
     localparam logic [CYCLE_WIDTH-1:0] SHS_LAST    = CYCLE_WIDTH'(16);
     localparam logic [CYCLE_WIDTH-1:0] FLUSH_FIRST = CYCLE_WIDTH'(60);
 

@@ -12,9 +12,9 @@ module sequencer_tb;
 
     // row windows, first and last cycle of each
     localparam int RESET_FROM = 0,  RESET_TO = 1;
-    localparam int SHR_FROM   = 2,  SHR_TO   = 7;
+    localparam int SHR_FROM   = 1,  SHR_TO   = 7;
     localparam int TX_FROM    = 9,  TX_TO    = 10;
-    localparam int SHS_FROM   = 2,  SHS_TO   = 16;
+    localparam int SHS_FROM   = 1,  SHS_TO   = 16;
     localparam int FLUSH_FROM = 60;
 
     typedef struct packed {
