@@ -338,7 +338,7 @@ def reset_deck(header, netlist, loads):
     row = timing.row_timing()
     start = 0.5e-6
     reset_end = start + row["reset_end"]
-    shr_first = start + row["SHR_FIRST"] * timing.CLOCK_PERIOD
+    shr_first = start + row["shr_close"]
     shr_end = start + row["shr_end"]
 
     lines = deck_start("locds model: reset level of the pixel", header, netlist)

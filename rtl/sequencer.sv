@@ -23,12 +23,13 @@ module sequencer #(
     localparam int ROW_WIDTH   = $clog2(ROWS + 1);
 
     // row timing in clock cycles
-    // SHR and SHS close together in the reset's second cycle. The holds take their charge from the column
-    // while RST still drives FD, however far they have leaked in power-down, and the followers settle
-    // before BH freezes VBP. Closed after RST fell, a discharged hold dragged FD down with the column.
-    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(1);
+    // SHR, SHS and TX rise on the falling edge in their first cycle, half a cycle late. The holds close
+    // a cycle and a half before RST falls, so RST absorbs their step onto the column however far they
+    // leaked in power-down, and late enough that the followers have risen from their power-down clamp
+    // at a wake. TX rises half a cycle after SHR opens, so its feedthrough misses the reference sample.
+    localparam logic [CYCLE_WIDTH-1:0] RESET_LAST  = CYCLE_WIDTH'(2);
     localparam logic [CYCLE_WIDTH-1:0] SHR_FIRST   = CYCLE_WIDTH'(1);
-    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(7);
+    localparam logic [CYCLE_WIDTH-1:0] SHR_LAST    = CYCLE_WIDTH'(8);
     localparam logic [CYCLE_WIDTH-1:0] TX_FIRST    = CYCLE_WIDTH'(9);
     localparam logic [CYCLE_WIDTH-1:0] TX_LAST     = CYCLE_WIDTH'(10);
     localparam logic [CYCLE_WIDTH-1:0] SHS_FIRST   = CYCLE_WIDTH'(1);
@@ -43,6 +44,8 @@ module sequencer #(
     logic [CYCLE_WIDTH-1:0] cycle, cycle_next;
     logic [ROW_WIDTH-1:0]   row, row_next;
     logic                   flush_next;
+    logic                   shr_window, shs_window, tx_window;
+    logic                   shr_late, shs_late, tx_late;
 
     // next state
     always_comb begin
@@ -91,8 +94,9 @@ module sequencer #(
     // both samples and the valid window see one frozen bias and its noise cancels under CDS. They are
     // refreshed from their diodes through the wake and in each row's reset cycles.
 
-    // Outputs are decoded from the next state and registered, so every
-    // line changes on the clock edge that starts its cycle and never glitches.
+    // Outputs are decoded from the next state and registered, so every line changes on the clock edge
+    // that starts its cycle and never glitches. SHR, SHS and TX are their windows gated by copies taken
+    // on the falling edge, so they rise half a cycle late and fall on time.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -102,9 +106,9 @@ module sequencer #(
             sel   <= 1'b0;
             rst   <= 1'b0;
             rd    <= 1'b1;
-            shr   <= 1'b0;
-            tx    <= 1'b0;
-            shs   <= 1'b0;
+            shr_window <= 1'b0;
+            tx_window  <= 1'b0;
+            shs_window <= 1'b0;
             bh    <= 1'b0;
         end else begin
             state <= state_next;
@@ -114,11 +118,27 @@ module sequencer #(
             sel   <= (state_next != IDLE);
             rst   <= ((state_next == READ) && ((cycle_next <= RESET_LAST) || flush_next)) || (state_next == WAKE);
             rd    <= !(((state_next == READ) && flush_next) || (state_next == WAKE));
-            shr   <= (state_next == READ) && (cycle_next >= SHR_FIRST) && (cycle_next <= SHR_LAST);
-            tx    <= (state_next == READ) && (cycle_next >= TX_FIRST) && (cycle_next <= TX_LAST);
-            shs   <= (state_next == READ) && (cycle_next >= SHS_FIRST) && (cycle_next <= SHS_LAST);
+            shr_window <= (state_next == READ) && (cycle_next >= SHR_FIRST) && (cycle_next <= SHR_LAST);
+            tx_window  <= (state_next == READ) && (cycle_next >= TX_FIRST) && (cycle_next <= TX_LAST);
+            shs_window <= (state_next == READ) && (cycle_next >= SHS_FIRST) && (cycle_next <= SHS_LAST);
             bh    <= (state_next == READ) && (cycle_next > RESET_LAST);
         end
     end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            shr_late <= 1'b0;
+            tx_late  <= 1'b0;
+            shs_late <= 1'b0;
+        end else begin
+            shr_late <= shr_window;
+            tx_late  <= tx_window;
+            shs_late <= shs_window;
+        end
+    end
+
+    assign shr = shr_window && shr_late;
+    assign tx  = tx_window && tx_late;
+    assign shs = shs_window && shs_late;
 
 endmodule

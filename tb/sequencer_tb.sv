@@ -10,9 +10,9 @@ module sequencer_tb;
     localparam int FRAME_LENGTH = LEAD + ROWS * ROW_LENGTH;
     localparam int REPORTED = 20;
 
-    // row windows, first and last cycle of each
-    localparam int RESET_FROM = 0,  RESET_TO = 1;
-    localparam int SHR_FROM   = 1,  SHR_TO   = 7;
+    // row windows, first and last cycle of each; SHR, TX and SHS rise half a cycle into their first
+    localparam int RESET_FROM = 0,  RESET_TO = 2;
+    localparam int SHR_FROM   = 1,  SHR_TO   = 8;
     localparam int TX_FROM    = 9,  TX_TO    = 10;
     localparam int SHS_FROM   = 1,  SHS_TO   = 16;
     localparam int FLUSH_FROM = 60;
@@ -76,7 +76,8 @@ module sequencer_tb;
         end
     end
 
-    function automatic lines_t predict(int at);
+    // early: the first half of the cycle, where a line that rises late is still low in its first cycle
+    function automatic lines_t predict(int at, bit early);
         lines_t lines;
         int row, cycle;
         bit flush;
@@ -93,9 +94,9 @@ module sequencer_tb;
         flush = (cycle >= FLUSH_FROM) && (row != ROWS - 1);
         lines.rst = (cycle >= RESET_FROM && cycle <= RESET_TO) || flush;
         lines.rd = !flush;
-        lines.tx = cycle >= TX_FROM && cycle <= TX_TO;
-        lines.shr = cycle >= SHR_FROM && cycle <= SHR_TO;
-        lines.shs = cycle >= SHS_FROM && cycle <= SHS_TO;
+        lines.tx = cycle >= TX_FROM + early && cycle <= TX_TO;
+        lines.shr = cycle >= SHR_FROM + early && cycle <= SHR_TO;
+        lines.shs = cycle >= SHS_FROM + early && cycle <= SHS_TO;
         lines.bh = cycle > RESET_TO;
         return lines;
     endfunction
@@ -106,11 +107,11 @@ module sequencer_tb;
     int samples = 0;
     int structural = 0;
 
-    task automatic compare(string when);
+    task automatic compare(string when, bit early = 1'b0);
         lines_t expected;
         logic [7:0] difference;
 
-        expected = predict(position);
+        expected = predict(position, early);
         difference = observed ^ expected;
         samples++;
         for (int i = 0; i < 8; i++) begin
@@ -138,24 +139,37 @@ module sequencer_tb;
         endcase
     endfunction
 
-    // every line changes on a clock edge or on reset only
+    // every line changes on a rising clock edge or on reset, and only SHR, TX and SHS on a falling edge
+    localparam lines_t LATE_LINES = 8'b00001110;
     realtime last_edge = -1.0;
+    realtime last_fall = -1.0;
     realtime last_reset = -1.0;
+    lines_t previous = POWER_DOWN;
 
     always @(posedge clk) last_edge = $realtime;
+    always @(negedge clk) last_fall = $realtime;
     always @(negedge rst_n) last_reset = $realtime;
 
     always @(observed) begin
-        if ($realtime != 0 && $realtime != last_edge && $realtime != last_reset) begin
+        if ($realtime != 0 && $realtime != last_edge && $realtime != last_reset
+                && !($realtime == last_fall && ((observed ^ previous) & ~LATE_LINES) == 0)) begin
             mismatches++;
             if (mismatches <= REPORTED)
-                $display("mismatch at %0t: an output changed away from a clock edge", $time);
+                $display("mismatch at %0t: an output changed away from its clock edge", $time);
         end
+        previous = observed;
+    end
+
+    // a sample a quarter of a cycle after each rising edge, before the late lines rise
+    always @(posedge clk) begin
+        #(PERIOD / 4);
+        compare("early", 1'b1);
     end
 
     task automatic run_cycles(int count);
         repeat (count) begin
             @(negedge clk);
+            #(PERIOD / 4);
             compare("cycle");
         end
     endtask
@@ -165,6 +179,7 @@ module sequencer_tb;
         int count = 0;
         while (position != target && count <= 2 * FRAME_LENGTH) begin
             @(negedge clk);
+            #(PERIOD / 4);
             compare("cycle");
             count++;
         end
