@@ -64,7 +64,7 @@ check: rtl layout lef
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossing_corners = ff_low_supply ff_cap_high ss_cap_low
-crossing_benches = readout wake wake_trim wake_dark flush powerdown settling history linearity model
+crossing_benches = readout wake wake_trim wake_dark wake_poweron flush powerdown settling history linearity model
 
 # one target a corner, so that make -j3 crossings runs the corners side by side
 crossings: $(addprefix crossings-,$(crossing_corners))

@@ -37,27 +37,30 @@ Row timing
 ----------
 
 A row is 80 cycles (4 us). Each signal is high from the clock edge that starts its first cycle to
-the edge that ends its last. SHS closes together with SHR, so the signal hold makes its large step
-from the power-down level while the column still drives the reference hold. After SHR opens, the
-signal hold moves only by the transferred signal.
+the edge that ends its last, except SHR, SHS and TX, which rise on the falling edge half a cycle into
+their first cycle. SHR and SHS close together a cycle and a half before RST falls, so both holds take
+their charge from the column while RST still drives FD, from whatever level a power-down or the
+power-on has left them at, and after the followers have risen from their power-down clamp at a wake.
+TX rises half a cycle after SHR opens, so its feedthrough misses the reference sample. After SHR
+opens, the signal hold moves only by the transferred signal.
 
 ==============  ================================  ======================
 signal          cycles                            time in row
 ==============  ================================  ======================
 SEL             0 to 79                           whole frame
-RST             0 to 1                            0 to 0.1 us
-SHR             2 to 7                            0.1 to 0.4 us
-TX              9 to 10                           0.45 to 0.55 us
-SHS             2 to 16                           0.1 to 0.85 us
+RST             0 to 2                            0 to 0.15 us
+SHR             1.5 to 8                          0.075 to 0.45 us
+TX              9.5 to 10                         0.475 to 0.55 us
+SHS             1.5 to 16                         0.075 to 0.85 us
 valid           18 to 79                          0.9 to 4 us
 RST, RD (low)   60 to 79, in every row but last   3 to 4 us
 RST, RD (low)   the LEAD cycles of wake           before the first row
-BH              2 to 79                           0.1 to 4 us
+BH              3 to 79                           0.15 to 4 us
 ==============  ================================  ======================
 
 BH holds the follower sources' bias line VBP on its gates through both samples and the valid
 window, so the noise of the bias chain is the same at both samples and cancels in OUTR - OUTS. VBP is
-refreshed from its diode through the wake and in cycles 0 and 1 of every row.
+refreshed from its diode through the wake and in cycles 0 to 2 of every row.
 
 The sequencer takes the row timing above from its own parameters, and the benches and the model read
 it from ``rtl/sequencer.sv`` (``make rtl`` writes ``build/row_timing.inc``). After its asynchronous
@@ -178,8 +181,8 @@ the met3 lanes 0.3 um. ``make lef`` writes the abstract, build/lef/locds.lef, fr
 Specification
 -------------
 
-The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit ceed74f on
-2026-12-23 (``signoff run signoff/locds.toml``). The transistor rows simulate every block as extracted
+The figures are from the sign-off run of ``.ci/run`` on a clean clone of commit d306e2b on
+2026-12-24 (``signoff run signoff/locds.toml``). The transistor rows simulate every block as extracted
 from its own layout, with the wiring between blocks as one load a net from the flat extraction of the
 macro (``spice/locds.sp``). The model rows come from the model bench, on the same netlists. Where a
 row names one corner, the specification states it there.
@@ -189,48 +192,53 @@ row                             limit                tt      ss      ff      fro
 ==============================  ===================  ======  ======  ======  ==========================
 transfer_nonlinearity           at most 1.5 %        0.40    0.53    0.32    transistors, 0.2 V swing
 transfer_nonlinearity_bias_ends at most 1.5 %        0.44    0.56    0.36    transistors, 4.5 and 5.5 uA
-settling                        at most 1 mV         0.19    0.19    0.28    transistors
-supply_current                  at most 120 uA       76.5                    transistors
+settling                        at most 1 mV         0.12    0.076   0.12    transistors
+supply_current                  at most 120 uA       77.0                    transistors
 readout_noise                   at most 600 uV rms   225     206     254     model, an estimate
 readout_noise_stretch           at most 400 uV rms   225     206     254     model, an estimate
-residual_offset                 at most 1.5 mV       0.35    0.47    0.61    transistors, 40 samples
-untrimmed_offset_sigma          reported             1.37                    transistors, 40 samples
+residual_offset                 at most 1.5 mV       0.39    0.41    0.52    transistors, 40 samples
+untrimmed_offset_sigma          reported             1.36                    transistors, 40 samples
 powerdown_current               at most 100 nA                       0.44    transistors
 wake_time                       at most 2 us         0.992   0.989   0.994   transistors, full rows
 wake_time_stretch               at most 1 us         0.992   0.989   0.994   transistors, full rows
 wake_time_trim_ends             at most 2 us         0.992   0.989   0.994   transistors, codes 0, 31
 wake_time_dark                  at most 2 us         0.992   0.989   0.994   transistors, codes 0, 16, 31
 wake_time_long                  at most 2 us         0.992   0.989   0.994   transistors, 30 us down
+wake_time_poweron               at most 2 us         0.992   0.989   0.994   transistors, after power-on
 wake_time_bias_ends             at most 2 us         0.992   0.989   0.994   transistors, dark, 4.5 and 5.5 uA
-wake_first_row                  at most 1 mV         0.16    0.20    0.039   transistors, full rows
-wake_first_row_trim_ends        at most 1 mV         0.18    0.24    0.046   transistors, codes 0, 31
-wake_first_row_dark             at most 1 mV         0.041   0.14    0.008   transistors, codes 0, 16, 31
-wake_first_row_long             at most 1 mV         0.16    0.20    0.031   transistors, 30 us down
-wake_first_row_bias_ends        at most 1 mV         0.051   0.13    0.022   transistors, dark, 4.5 and 5.5 uA
-readout_typical                 0.70 to 0.95         0.843                   transistors
-readout                         at least 0.65        0.843   0.826   0.853   transistors
-model_agreement                 at most 2 %          0.75    0.87    0.67    model against transistors
-line_overshoot                  at most 100 mV       66.8    69.9    66.1    transistors
-reset_history                   at most 1 mV         0.23    0.18    0.27    transistors
-flush_step                      at most 50 uV        2.93    2.19    3.33    transistors, codes 0, 16, 31
+wake_first_row                  at most 1 mV         0.27    0.22    0.21    transistors, full rows
+wake_first_row_trim_ends        at most 1 mV         0.27    0.23    0.22    transistors, codes 0, 31
+wake_first_row_dark             at most 1 mV         0.030   0.014   0.035   transistors, codes 0, 16, 31
+wake_first_row_long             at most 1 mV         0.27    0.22    0.20    transistors, 30 us down
+wake_first_row_poweron          at most 1 mV         0.37    0.33    0.36    transistors, after power-on
+wake_first_row_bias_ends        at most 1 mV         0.23    0.22    0.22    transistors, dark, 4.5 and 5.5 uA
+readout_typical                 0.70 to 0.95         0.839                   transistors
+readout                         at least 0.65        0.839   0.823   0.848   transistors
+model_agreement                 at most 2 %          0.22    0.37    0.066   model against transistors
+line_overshoot                  at most 100 mV       66.9    69.9    66.1    transistors
+reset_history                   at most 1 mV         0.040   0.0014  0.057   transistors
+flush_step                      at most 50 uV        2.92    2.18    3.34    transistors, codes 0, 16, 31
 logic_bench                     0 failures           0                       Icarus
 logic_reset                     0 unknown outputs    0                       Icarus
-flow_setup_slack                at least 0 ns        37.6                    OpenROAD, worst corner
-flow_hold_slack                 at least 0 ns        0.095                   OpenROAD, worst corner
+flow_setup_slack                at least 0 ns        12.7                    OpenROAD, worst corner
+flow_hold_slack                 at least 0 ns        0.087                   OpenROAD, worst corner
 flow_violations                 0                    0                       OpenROAD
 ==============================  ===================  ======  ======  ======  ==========================
 
 Units: readout rows are CDS output per volt of FD swing, residual_offset is the worst sample at each
 corner, and the flow's slacks are the worse of its ss_100C_1v60 and ff_n40C_1v95 timing with a 5 %
-derate (setup 37.6 and 39.0 ns, hold 0.828 and 0.095 ns). wake_time_stretch is a stretch row and gates
+derate (setup 12.7 and 14.0 ns, hold 0.860 and 0.087 ns). The setup slack is taken over half a cycle
+where a flip-flop on the falling edge gates SHR, SHS or TX. wake_time_stretch is a stretch row and gates
 nothing. The wake_first_row rows give the worst error of the first row after the wake against the
-settled row 3, over its valid window. Every wake row follows a finished frame that ends on a dark row and a power-down, and
+settled row 3, over its valid window. Every wake row but the power-on rows follows a finished frame
+that ends on a dark row and a power-down. The power-on rows read the first frame from the operating
+point in power-down, where both holds sit below VSS, lower than any power-down leaves them.
 flush_step is the largest excursion of the output after the flush starts inside the valid window.
 The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
-errors, LVS matches and core_settling at most 0.27 mV. The whole macro passes ``signoff run
-signoff/macro.toml`` on its flat extraction: macro_settling 0.20, 0.19 and 0.28 mV, the dark wake at
-codes 0 and 31 at most 0.994 us with a first-row error of at most 0.16 mV, and macro_line_overshoot
-67.9, 72.3 and 72.3 mV (tt, ss, ff).
+errors, LVS matches and core_settling at most 0.25 mV. The whole macro passes ``signoff run
+signoff/macro.toml`` on its flat extraction: macro_settling 0.12, 0.077 and 0.12 mV, the dark wake at
+codes 0 and 31 at most 0.994 us with a first-row error of at most 0.043 mV, and macro_line_overshoot
+68.1, 72.3 and 68.0 mV (tt, ss, ff).
 
 Model
 -----
@@ -250,12 +258,12 @@ The CDS gain is the product of four factors read from the sample deck's operatin
 =========  ======================================================  ======  ======  ======
 factor     equation                                                tt      ss      ff
 =========  ======================================================  ======  ======  ======
-A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.870   0.854   0.880
+A1         gm / (g_load + G_sf (g_load + G_sel) / gds_sel)         0.870   0.855   0.880
 A_h        (1 + C_ch / 2C_h) (1 - C_c / C_h)                       0.9994  0.9995  0.9993
 A2         gm / (gm + gds + g_source)                              0.960   0.958   0.962
 A_s        (1 - (1 + g) r) / (1 - r)                               1.0016  1.0013  1.0019
-G model    A1 A_h A2 A_s                                           0.836   0.819   0.848
-G frame    readout frame on transistors                            0.843   0.826   0.853
+G model    A1 A_h A2 A_s                                           0.837   0.820   0.848
+G frame    readout frame on transistors                            0.839   0.823   0.848
 =========  ======================================================  ======  ======  ======
 
 In A1, G is gm + gmbs + gds of the pixel follower (G_sf) and of the row select switch (G_sel), whose
@@ -273,7 +281,7 @@ follower's current at every corner, and that share is in the operating point of 
 
 The readout noise is the sum of the kT/C of both holds, the thermal noise of the devices before the
 holds sampled twice through the column's first-order response, their flicker noise through the CDS
-weighting 4 sin^2(pi f T) with T = 0.45 us between the two samples, and the noise of the devices after
+weighting 4 sin^2(pi f T) with T = 0.40 us between the two samples, and the noise of the devices after
 the holds at the readout instant (thermal) and over the readout band (flicker). It is an estimate from
 .noise at the reset level, because ngspice has no periodic noise analysis.
 
@@ -296,23 +304,23 @@ followers and the trim DAC:
 =====================  ======  ======  ======
 share                  tt      ss      ff
 =====================  ======  ======  ======
-holds, kT/C            120.4   107.5   137.8
+holds, kT/C            120.5   107.6   137.9
 pixel, thermal         82.9    75.1    93.8
-pixel, flicker         17.8    16.4    19.8
-sink, thermal          105.2   100.2   115.0
-sink, flicker          37.2    35.2    38.9
-bias, thermal          57.4    51.9    63.9
-bias, flicker          18.8    17.9    19.5
-followers, thermal     107.0   97.4    123.8
+pixel, flicker         17.3    15.9    19.2
+sink, thermal          105.2   100.3   115.0
+sink, flicker          36.6    34.7    38.2
+bias, thermal          57.4    52.0    63.9
+bias, flicker          18.4    17.6    19.1
+followers, thermal     107.1   97.5    123.8
 followers, flicker     8.0     7.6     8.7
-trim, thermal          37.5    33.3    44.2
-trim, flicker          4.1     6.7     3.3
+trim, thermal          37.5    33.4    44.2
+trim, flicker          4.2     7.0     3.4
 of these, stored       48.6    39.3    63.3
-thermal only           220.4   201.3   249.7
-total                  225.2   206.0   254.4
+thermal only           220.5   201.5   249.8
+total                  225.1   206.1   254.3
 =====================  ======  ======  ======
 
-The bias share is 60.4 uV at tt (thermal and flicker together), 54.9 uV at ss and 66.8 uV at ff.
+The bias share is 60.3 uV at tt (thermal and flicker together), 54.9 uV at ss and 66.7 uV at ff.
 Almost all of it is the sink diode and its PMOS feed, which are not held. The earlier sixfold diode gave 56.9 uV at tt
 with a supply of 95.2 uA (doc/failures.rst).
 
@@ -355,7 +363,8 @@ dashed. The bias current sweeps are in ``doc/bias_sweep.rst``:
 
 .. image:: noise_width.png
 
-``make plots`` redraws these four. The first three were redrawn from the sign-off run of the README. The column macro (``make layout-plot`` redraws it from the GDS of
+``make plots`` redraws these four. The first three were redrawn by ``make plots`` on commit d306e2b,
+from single-bench runs at tt. The column macro (``make layout-plot`` redraws it from the GDS of
 ``make layout``), from the lower edge up trim_dac, buffer_pair, sample_hold, column_load, pixel, bias
 and drivers:
 

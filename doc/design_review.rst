@@ -504,3 +504,21 @@ binding row held in each. The five findings below bear on margin, coverage and c
      - Sign-off run, model bench: readout_noise 229 / 208 / 259 uV at tt / ss / ff. The bias share is
        62.8 uV at tt (59.6 thermal, 19.8 flicker), 56.8 uV at ss and 70.0 uV at ff, against 56.9 uV at
        tt with the sixfold diode, which held the supply at 95.2 uA.
+
+First frame after power-on
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - P1
+     - Discharged holds, after power-on or a long power-down: the first row read 1.45 mV at tt, 1.83 mV at ff.
+     - binding
+     - A third RST cycle; SHR and SHS close at cycle 1.5, TX rises at 9.5.
+     - wake_time_poweron, wake_first_row_poweron.

@@ -645,3 +645,49 @@ the column's VSS only through the substrate under the cell's p-tap, which LVS co
 so every check passed. Found by reading the top cell's code, and checked on the GDS (the stubs' overlap
 with the plate was 0 um2). The stubs now take the plate's place from the placed cell and overlap it by
 1.2 um2 each.
+
+First frame with discharged holds
+---------------------------------
+
+The first frame after power-on, and a frame after a power-down long enough for the holds to leak to
+VSS, read its first row 1.45 mV (dark) and 1.42 mV (full scale) off the settled row at tt and 1.83 and
+1.72 mV at ff, so the first valid row was row 2 at 4.99 us (``signoff sim signoff/locds.toml
+wake_poweron --corner ff``, before the fix). Every wake bench had followed a finished frame and a short
+power-down, after which the holds return to their level when the outputs rise at the wake. SHR and SHS
+then closed at cycle 2, as RST fell and BH froze VBP. Discharged holds pulled the column down by 0.37 V
+while FD floated, FD followed through the follower's gate-source capacitance, and the column was
+still creeping back at both samples. The outputs, rising from their power-down clamp, also lifted the
+just-held VBP by 7.8 mV at ff.
+
+The holds must close while RST still drives FD, which absorbs their step, but not while the
+outputs are still rising from their clamp, because that rise lifts the column through the followers'
+gates and the soft reset cannot pull FD back down. At the low end of the bench current the outputs
+slew at about 10 V/us and are still rising two cycles into the first row. The row now has a third reset
+cycle, the holds close half a cycle into the second, and SHR opens at the end of cycle 8, six cycles
+after RST falls as before. TX then rises half a cycle after SHR opens instead of a cycle after, which
+keeps the valid window at cycle 18. Attempts, each a change of the sequencer alone, with the
+first-row error of ``wake_poweron`` (dark, full scale) and of the dark wake after a frame with the
+bench current at 4.5 uA (``wake_bias_ends``), which read 0.05 mV at tt before:
+
+=====================================================  ==============  ==================  ===============
+change                                                 poweron, ff     poweron, tt         4.5 uA, tt
+=====================================================  ==============  ==================  ===============
+BH from cycle 5 or 7                                   1.33, 1.36
+holds from cycle 0, onto the flushed column            0.028, 0.75                         1.27 (ss)
+RST to 2, holds at 2, SHR to 7                         1.32, 0.98
+holds at 1                                             0.51, 0.08      0.48, 0.02          0.94
+holds at 1, BH from cycle 4 or 6                       0.42, 0.03      0.45, 0.04          0.93 (ss)
+RST to 2, holds at 2, SHR to 8, TX at 9                0.68, 0.46      0.63, 0.40          0.09
+RST to 2, holds at 2, SHR to 8, TX at 9.5              0.63, 0.43      0.60, 0.39          0.045
+RST to 2, holds at 1, SHR to 8, TX at 9.5              0.21, 0.15      0.21, 0.22          0.51
+RST to 2, holds at 1.5, SHR to 8, TX at 9.5 (kept)     0.36, 0.16      0.37, 0.14          0.23
+=====================================================  ==============  ==================  ===============
+
+With TX rising on the edge where SHR opens, the dark output moved by 3.8 mV at tt and by 1.9 to
+5.0 mV over the corners, more than the residual offset can carry. The holds at 1 were landed first
+(commit ca8c34d) and passed the sign-off, with the first row at 4.5 uA 0.85 to 0.94 mV off at every
+corner. A threefold VBP refresh boost, and a boost leg twice as strong, both on the schematic with the
+holds at 1, read 1.22 mV at ss and 0.59 mV at tt with 4.5 uA, against 0.57 and 0.56 mV without
+them, because the outputs' slew, not VBP, sets when they have risen. In the sign-off run of commit
+d306e2b the first row reads at most 0.37 mV after power-on and 0.23 mV at 4.5 uA, and the closest case
+found is the dark first row after power-on at the ff_cap_high crossing, 0.84 mV (doc/crossings.rst).

@@ -21,9 +21,11 @@ Testbench
 
 ``tb/sequencer_tb.sv`` holds a reference model of its own. The model counts clock edges from the
 accepted frame request and derives the wake, the row, the cycle in the row and every line from that
-count, so it shares no expression with the RTL. Every output is compared with the model at the
-falling edge of every clock, and once more 1 ps after the asynchronous reset is asserted. An output
-that changes away from a rising clock edge or a reset edge also counts as a mismatch.
+count, so it shares no expression with the RTL. Every output is compared with the model a quarter of
+a cycle after each rising and each falling clock edge, so SHR, SHS and TX must be low in the first
+half of their first cycle and high in its second, and once more 1 ps after the asynchronous reset is
+asserted. An output that changes away from a rising clock edge or a reset edge counts as a mismatch,
+except SHR, SHS and TX on a falling edge.
 
 The stimulus runs a wake and every row of a frame, with frame requests during the wake and in the
 middle of a row, which must be ignored. A second frame is requested with ``start`` held high across
