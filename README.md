@@ -191,11 +191,14 @@ The trim search reads the first dark row after the wake early in its valid windo
 costs 0.54 of the CPU time of the deck at commit 8067933 (`signoff sim signoff/locds.toml trim --corner
 tt --samples 2 --seed 5` on both trees, run side by side: 78 s against 145 s).
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1331 s of wall time on 8 cores
-on commit d306e2b, with the sign-off ending SIGNOFF PASS on all three configurations, which
-`make check` runs side by side. Eight single wake runs of about a minute each shared the machine with
-it for part of that time. In that run the macro's benches on the flat extraction took 270 s of its
-spec check and ran beside the locds configuration (1007 s of spec, 280 s of faults).
+The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 1338 s of wall time on 8 cores,
+alone on the machine, on commit 04d3e4e, with the sign-off ending SIGNOFF PASS on all three
+configurations, which `make check` runs side by side, and with the same figures as the run of d306e2b
+above. The run of d306e2b took 1331 s with eight single wake runs of about a minute each beside it for
+part of the time; in it the macro's benches on the flat extraction took 270 s of their spec check and
+ran beside the locds configuration (1007 s of spec, 280 s of faults). The new wake_poweron bench adds
+six runs of 24 to 26 s of ngspice time each (the runs of the 04d3e4e sign-off) to the locds
+spec check.
 
 ## Files
 
