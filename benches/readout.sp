@@ -1,8 +1,8 @@
-locds readout: wake from power-down, then a dark, a mid-scale and a full-scale row
+locds readout: wake from power-down, then a dark row and rows at half and all of qfull
 
 .include column.inc
 
-* photocharge in fC for 0.2 V on FD, loaded before each transfer
+* half and all of qfull, loaded before each transfer
 Iq 0 Q PWL(0 0 {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {0.5*qfull*1e-15/(4*tclk)} {trow1+trow+qoff*tclk} {0.5*qfull*1e-15/(4*tclk)}
 + {trow1+trow+qoff*tclk+1n} 0 {trow1+2*trow+qon*tclk} 0 {trow1+2*trow+qon*tclk+1n} {qfull*1e-15/(4*tclk)} {trow1+2*trow+qoff*tclk} {qfull*1e-15/(4*tclk)}
 + {trow1+2*trow+qoff*tclk+1n} 0)
@@ -23,7 +23,7 @@ Iq 0 Q PWL(0 0 {trow1+trow+qon*tclk} 0 {trow1+trow+qon*tclk+1n} {0.5*qfull*1e-15
 .meas tran fds3 find v(xdut.xpix.fd) at={trow1+2*trow+shs_end*tclk}
 .meas tran cds3 avg v(cds) from={trow1+2*trow+70*tclk} to={trow1+2*trow+79*tclk}
 
-* headroom at ss: follower source to VDD at the reset level, and the column at reset and at full swing
+* headroom at ss: follower source to VDD at the reset level, and the column at reset and in the full row
 .meas tran outr_reset avg v(outr) from={trow1+70*tclk} to={trow1+79*tclk}
 .meas tran headroom_v param='vdd-outr_reset'
 .meas tran col_reset find v(col) at={trow1+shr_end*tclk}

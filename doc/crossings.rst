@@ -34,7 +34,7 @@ figure (bench)                                  ff_low_supply ff_cap_high   ss_c
 CDS gain (readout)                              0.827         0.849         0.822         >= 0.65
 line_overshoot_mv (readout)                     59.5          66.1          69.9          <= 100
 COL at reset, V (readout)                       0.579         0.911         0.356
-COL at full swing, V (readout)                  0.434         0.756         0.239
+COL in the full row, V (readout)                0.434         0.756         0.239
 follower headroom, V (readout)                  0.90          0.94          0.80
 nonlinearity_pct at a 0.2 V swing (linearity)   0.31          0.25          0.46          <= 1.5
 sink_margin_mv at full swing (linearity)        301           627           105

@@ -85,7 +85,8 @@ bias current IBIAS         5 uA nominal, 4.5 uA to 5.5 uA accepted, from a PMOS 
 clock                      20 MHz, 4 us rows of 80 cycles
 column line                2 pF
 loads on OUTR and OUTS     1 pF each
-full-scale photocharge     0.315 fC, 0.2 V on FD at tt, scaled by the linearity bench to 0.2 V at each corner
+full-scale photocharge     0.442 fC at tt, 0.488 fC at ss, 0.397 fC at ff, for 0.2 V on FD
+bench photocharge          0.315 fC a full row, 0.143 V on FD at tt, 0.129 V at ss, 0.159 V at ff
 trim code                  T4 to T0, 0 to 31, chosen at tt, 1.8 V and 27 C
 =========================  ===============================================================
 
@@ -97,7 +98,18 @@ transfer_nonlinearity_bias_ends, wake_time_bias_ends and wake_first_row_bias_end
 range at ss is the hardest case, because more current raises the pixel follower's Vgs and the sink's
 saturation voltage. At a 0.2 V swing at ss and 5 uA, COL sits at 0.178 V at the signal sample, and the
 sink's saturation voltage from its operating point there is 0.073 V, so the sink is 105 mV above it
-(``sink_margin_mv``, printed by the linearity bench at every corner).
+(``sink_margin_mv``, printed by the linearity bench at every corner). The settling bench is not run
+at the ends of the range in CI. Run once at ss process, 1.62 V and 70 C (``signoff sim
+signoff/locds.toml settling --corner ss --at temp=70 --at ibias=4.5u``), it reads 0.16 mV at 4.5 uA
+and 0.050 mV at 5 uA, and against rows with longer windows (see the settling row below) 0.34 mV and
+0.16 mV, inside its 1 mV.
+
+The full-scale photocharge is the charge that the linearity bench applies after calibrating on its
+first row. Every other bench loads 0.315 fC in a full row, so the readout, settling, wake,
+reset_history and flush_step figures are read at 65 % to 80 % of the 0.2 V full scale, and
+supply_current over a row at half of that and a dark row. The charges and swings are from the
+calibration rows of ``signoff sim signoff/locds.toml linearity --corner CORNER`` on the circuit of
+commit d76ffd2.
 
 Every row is judged at three corners:
 
@@ -187,43 +199,43 @@ from its own layout, with the wiring between blocks as one load a net from the f
 macro (``spice/locds.sp``). The model rows come from the model bench, on the same netlists. Where a
 row names one corner, the specification states it there.
 
-==============================  ===================  ======  ======  ======  ==========================
-row                             limit                tt      ss      ff      from
-==============================  ===================  ======  ======  ======  ==========================
-transfer_nonlinearity           at most 1.5 %        0.40    0.53    0.32    transistors, 0.2 V swing
-transfer_nonlinearity_bias_ends at most 1.5 %        0.44    0.56    0.36    transistors, 4.5 and 5.5 uA
-settling                        at most 1 mV         0.12    0.076   0.12    transistors
-supply_current                  at most 120 uA       77.0                    transistors
-readout_noise                   at most 600 uV rms   225     206     254     model, an estimate
-readout_noise_stretch           at most 400 uV rms   225     206     254     model, an estimate
-residual_offset                 at most 1.5 mV       0.39    0.41    0.52    transistors, 40 samples
-untrimmed_offset_sigma          reported             1.36                    transistors, 40 samples
-powerdown_current               at most 100 nA                       0.44    transistors
-wake_time                       at most 2 us         0.992   0.989   0.994   transistors, full rows
-wake_time_stretch               at most 1 us         0.992   0.989   0.994   transistors, full rows
-wake_time_trim_ends             at most 2 us         0.992   0.989   0.994   transistors, codes 0, 31
-wake_time_dark                  at most 2 us         0.992   0.989   0.994   transistors, codes 0, 16, 31
-wake_time_long                  at most 2 us         0.992   0.989   0.994   transistors, 30 us down
-wake_time_poweron               at most 2 us         0.992   0.989   0.994   transistors, after power-on
-wake_time_bias_ends             at most 2 us         0.992   0.989   0.994   transistors, dark, 4.5 and 5.5 uA
-wake_first_row                  at most 1 mV         0.27    0.22    0.21    transistors, full rows
-wake_first_row_trim_ends        at most 1 mV         0.27    0.23    0.22    transistors, codes 0, 31
-wake_first_row_dark             at most 1 mV         0.030   0.014   0.035   transistors, codes 0, 16, 31
-wake_first_row_long             at most 1 mV         0.27    0.22    0.20    transistors, 30 us down
-wake_first_row_poweron          at most 1 mV         0.37    0.33    0.36    transistors, after power-on
-wake_first_row_bias_ends        at most 1 mV         0.23    0.22    0.22    transistors, dark, 4.5 and 5.5 uA
-readout_typical                 0.70 to 0.95         0.839                   transistors
-readout                         at least 0.65        0.839   0.823   0.848   transistors
-model_agreement                 at most 2 %          0.22    0.37    0.066   model against transistors
-line_overshoot                  at most 100 mV       66.9    69.9    66.1    transistors
-reset_history                   at most 1 mV         0.040   0.0014  0.057   transistors
-flush_step                      at most 50 uV        2.92    2.18    3.34    transistors, codes 0, 16, 31
-logic_bench                     0 failures           0                       Icarus
-logic_reset                     0 unknown outputs    0                       Icarus
-flow_setup_slack                at least 0 ns        12.7                    OpenROAD, worst corner
-flow_hold_slack                 at least 0 ns        0.087                   OpenROAD, worst corner
-flow_violations                 0                    0                       OpenROAD
-==============================  ===================  ======  ======  ======  ==========================
+================================  ===================  ======  ======  ======  ==========================
+row                               limit                tt      ss      ff      from
+================================  ===================  ======  ======  ======  ==========================
+transfer_nonlinearity             at most 1.5 %        0.32    0.46    0.23    transistors, 0.2 V swing
+transfer_nonlinearity_bias_ends   at most 1.5 %        0.34    0.47    0.25    transistors, 4.5 and 5.5 uA
+settling                          at most 1 mV         0.12    0.076   0.12    transistors, 0.315 fC
+supply_current                    at most 120 uA       77.0                    transistors
+readout_noise                     at most 600 uV rms   225     206     254     model, an estimate
+readout_noise_stretch             at most 400 uV rms   225     206     254     model, an estimate
+residual_offset                   at most 1.5 mV       0.39    0.41    0.52    transistors, 40 samples
+untrimmed_offset_sigma            reported             1.36                    transistors, 40 samples
+powerdown_current                 at most 100 nA                       0.44    transistors
+wake_time                         at most 2 us         0.992   0.989   0.994   transistors, full rows
+wake_time_stretch                 at most 1 us         0.992   0.989   0.994   transistors, full rows
+wake_time_trim_ends               at most 2 us         0.992   0.989   0.994   transistors, codes 0, 31
+wake_time_dark                    at most 2 us         0.992   0.989   0.994   transistors, codes 0, 16, 31
+wake_time_long                    at most 2 us         0.992   0.989   0.994   transistors, 30 us down
+wake_time_poweron                 at most 2 us         0.992   0.989   0.994   transistors, after power-on
+wake_time_bias_ends               at most 2 us         0.992   0.989   0.994   transistors, dark, 4.5 and 5.5 uA
+wake_first_row                    at most 1 mV         0.27    0.22    0.21    transistors, full rows
+wake_first_row_trim_ends          at most 1 mV         0.27    0.23    0.22    transistors, codes 0, 31
+wake_first_row_dark               at most 1 mV         0.030   0.014   0.035   transistors, codes 0, 16, 31
+wake_first_row_long               at most 1 mV         0.27    0.22    0.20    transistors, 30 us down
+wake_first_row_poweron            at most 1 mV         0.37    0.33    0.36    transistors, after power-on
+wake_first_row_bias_ends          at most 1 mV         0.23    0.22    0.22    transistors, dark, 4.5 and 5.5 uA
+readout_typical                   0.70 to 0.95         0.839                   transistors
+readout                           at least 0.65        0.839   0.823   0.848   transistors
+model_agreement                   at most 2 %          0.22    0.37    0.066   model against transistors
+line_overshoot                    at most 100 mV       66.9    69.9    66.1    transistors
+reset_history                     at most 1 mV         0.040   0.0014  0.057   transistors
+flush_step                        at most 50 uV        2.92    2.18    3.34    transistors, codes 0, 16, 31
+logic_bench                       0 failures           0                       Icarus
+logic_reset                       0 unknown outputs    0                       Icarus
+flow_setup_slack                  at least 0 ns        12.7                    OpenROAD, worst corner
+flow_hold_slack                   at least 0 ns        0.087                   OpenROAD, worst corner
+flow_violations                   0                    0                       OpenROAD
+================================  ===================  ======  ======  ======  ==========================
 
 Units: readout rows are CDS output per volt of FD swing, residual_offset is the worst sample at each
 corner, and the flow's slacks are the worse of its ss_100C_1v60 and ff_n40C_1v95 timing with a 5 %
@@ -234,6 +246,18 @@ settled row 3, over its valid window. Every wake row but the power-on rows follo
 that ends on a dark row and a power-down. The power-on rows read the first frame from the operating
 point in power-down, where both holds sit below VSS, lower than any power-down leaves them.
 flush_step is the largest excursion of the output after the flush starts inside the valid window.
+
+settling is the CDS output of a dark row after a full row and of a full row after a dark row, at 0.315
+fC, against the output predicted from FD's levels at the ends of SHR and SHS, with gain and offset
+from the same rows on an eight times slower clock. FD follows the column through the pixel follower's
+gate-source capacitance, so its own settling in the windows is counted as signal and not as error.
+core_settling and macro_settling are measured in the same way. Against the same rows with both
+settling windows 300 ns longer (SHR and SHS opening 300 ns and 600 ns later, TX moving with SHR, every
+other edge in place), the output is off by 0.20, 0.12 and 0.15 mV at tt, ss and ff, and by 0.18 mV at
+tt with 0.442 fC. These comparisons were run once outside CI, with ``signoff sim signoff/locds.toml
+settling`` on the circuit of commit d76ffd2 and on a copy whose ``rtl/sequencer.sv`` moves SHR_LAST,
+TX_FIRST, TX_LAST and SHS_LAST 6, 6, 6 and 12 cycles later.
+
 The drawn core alone passes its own sign-off (``signoff run signoff/core.toml``), with zero DRC
 errors, LVS matches and core_settling at most 0.25 mV. The whole macro passes ``signoff run
 signoff/macro.toml`` on its flat extraction: macro_settling 0.12, 0.077 and 0.12 mV, the dark wake at

@@ -304,7 +304,7 @@ runs of ``signoff sim signoff/locds.toml BENCH --corner C`` on the final tree.
        the capacitor added). Every wake row is met with the estimate in place. Closed since by the
        whole extraction (see the review of the drawn column below).
    * - D4
-     - The linearity bench swept a fixed 0.315 fC, which gives 0.2 V on FD at tt only. At ss the swing
+     - The linearity bench swept a fixed 0.315 fC at every corner. At ss the swing
        was 0.175 V, and the 0.78 % shown became 1.14 % at a true 0.2 V.
      - binding
      - The bench's first row is a full row that calibrates the charge to a 0.2 V swing at the corner.

@@ -390,7 +390,7 @@ same run reads 0.14 mV.
 Linearity charge fixed at the tt swing
 --------------------------------------
 
-The linearity sweep used 0.315 fC at every corner, which gives 0.175 V on FD at ss and 0.233 V at ff,
+The linearity sweep used 0.315 fC at every corner, which then gave 0.175 V on FD at ss and 0.233 V at ff,
 so at ss it showed 0.78 % where a 0.2 V swing gives 1.14 %. The bench now calibrates its charge on a
 full first row. ngspice can't run an Icarus co-simulation twice in one process ("This VVP simulation
 has already run and can not be reused"), so ``alterparam`` with ``reset`` was ruled out. The run

@@ -54,7 +54,7 @@ noise-check` checks the model's noise estimate by a seeded time-domain run (doc/
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer and the layout, and reads one frame at tt (a wake, a dark, a mid-scale and a full-scale row), printing the CDS output and gain |
+| `make` | builds the sequencer and the layout, and reads one frame at tt (a wake, then a dark row and rows at half and all of the bench photocharge), printing the CDS output and gain |
 | `make check` | the tests of `make test`, then `signoff run` on every configuration in `signoff/`, the three side by side, each log printed when all have ended |
 | `make test` | the tests of the model's measurements (`tests/`), with the trim header test |
 | `make layout` | draws the seven blocks, the column macro locds and its two-column array locds_pair into build/gds with gdstk |
@@ -89,7 +89,7 @@ factors.
 |---|---|---|---|---|---|---|
 | transfer_nonlinearity, 0.2 V swing at each corner | at most 1.5 % | 0.32 | 0.46 | 0.23 | extracted blocks | met |
 | transfer_nonlinearity_bias_ends, 4.5 and 5.5 uA | at most 1.5 % | 0.34 | 0.47 | 0.25 | extracted blocks | met |
-| settling | at most 1 mV | 0.12 | 0.076 | 0.12 | extracted blocks | met |
+| settling, against the output predicted from FD's sampled levels, 0.315 fC | at most 1 mV | 0.12 | 0.076 | 0.12 | extracted blocks | met |
 | supply_current | at most 120 uA at tt | 77.0 |  |  | extracted blocks | met |
 | readout_noise | at most 600 uV rms | 225 | 206 | 254 | model, extracted blocks | met |
 | readout_noise_stretch | at most 400 uV rms | 225 | 206 | 254 | model, extracted blocks | met |
@@ -121,7 +121,8 @@ factors.
 | flow_hold_slack, worse of ss and ff Liberty | at least 0 ns | 0.087 | | | OpenROAD, routed | met |
 | flow_violations | 0 | 0 | | | OpenROAD, routed | met |
 
-Every row that the specification binds is at least 30 % inside its limit at every corner. The closest are the supply
+Every row that the specification binds is at least 30 % inside its limit at tt, ss and ff, the three
+corners of the sign-off run. The closest are the supply
 (77.0 uA, 36 % inside 120 uA), line_overshoot (69.9 mV at ss, 30 % inside 100 mV) and the wake rows, whose 20 cycles (1 us less the few nanoseconds by
 which PD falls after its clock edge) meet the 1 us stretch as well. Apart from the power-on rows, the
 wake rows follow a finished frame of full, full and dark rows and a power-down of one clock (30 us for
@@ -134,14 +135,22 @@ row 3, and the largest is 0.37 mV (wake_first_row_poweron at tt). The first fram
 also run once outside CI at conditions that no configuration names (`signoff sim signoff/locds.toml
 wake_poweron` with `--at temp=70` at ss, `--at ibias=4.5u` at ss and ff, and at the crossing
 ff_low_supply): its first row reads at most 0.66 mV (ss, 70 C, dark), and 0.84 mV at the
-ff_cap_high crossing (doc/crossings.rst). A power-down long enough for
+ff_cap_high crossing (doc/crossings.rst), only 16 % inside 1 mV, so the 30 % holds at the sign-off
+corners alone. A power-down long enough for
 the holds to leak only part of the way (about 100 ms at ff) was not simulated, nor was the power-on
 frame on the flat extraction of the macro. flush_step is the largest excursion of
 the output over the part of the valid window after the flush starts, in a flushed dark row and a
 flushed full row. The linearity bench calibrates its photocharge on a full first row, so the sweep
-reaches a 0.2 V swing on FD at every corner, and a run that misses 0.2 V by more than 2 % fails. The
-other benches use 0.315 fC. The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
-rows run both ends at every corner.
+reaches a 0.2 V swing on FD at every corner (0.442 fC at tt), and a run that misses 0.2 V by more than
+2 % fails. The other benches use 0.315 fC, which gives 0.143 V on FD at tt, 0.129 V at ss and 0.159 V
+at ff (calibration rows of `signoff sim signoff/locds.toml linearity` on the circuit of commit
+d76ffd2), so the settling, wake, reset_history and flush_step figures are read at that swing, and
+supply_current over a row at half of it and a dark row. settling
+compares each row's output with the output predicted from FD's levels sampled at the ends of SHR and
+SHS, so FD's own settling counts as signal (doc/datasheet.rst gives the output against longer
+windows, at most 0.20 mV). The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
+rows run both ends at tt, ss and ff. The settling bench was run at 4.5 uA once, outside CI, at ss
+process, 1.62 V and 70 C, where it reads 0.16 mV (0.050 mV at 5 uA).
 
 The whole column is one drawn cell, locds, 76.0 um wide and 230.6 um tall (17,524 um2), which tiles
 at a pitch of 76.0 um (doc/datasheet.rst gives its pins). `signoff run signoff/macro.toml` ends SIGNOFF
