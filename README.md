@@ -148,7 +148,7 @@ d76ffd2), so the settling, wake, reset_history and flush_step figures are read a
 supply_current over a row at half of it and a dark row. settling
 compares each row's output with the output predicted from FD's levels sampled at the ends of SHR and
 SHS, so FD's own settling counts as signal (doc/datasheet.rst gives the output against longer
-windows, at most 0.20 mV). The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
+windows, at most 0.20 mV at tt, ss and ff). The bench current is accepted from 4.5 uA to 5.5 uA, and the *_bias_ends
 rows run both ends at tt, ss and ff. The settling bench was run at 4.5 uA once, outside CI, at ss
 process, 1.62 V and 70 C, where it reads 0.16 mV (0.050 mV at 5 uA).
 
