@@ -11,7 +11,7 @@
 .param code=16 vpin=0.4 ibias=5u tibias=0
 * a bench can stop the current again from tbias_stop to tbias_back, here past any run
 .param tbias_stop=1 tbias_back=2
-* photocharge of a full row in fC, 0.143 V on FD at tt; the linearity bench scales it to a 0.2 V swing
+* photocharge of a full row in fC, short of the 0.2 V swing; the linearity bench scales its own
 .param qfull=0.315
 * the clock slows eight times at tslow, and a second frame is requested just after
 .param tslow=1
