@@ -650,7 +650,7 @@ First frame with discharged holds
 ---------------------------------
 
 The first frame after power-on, and a frame after a power-down long enough for the holds to leak to
-VSS, read its first row 1.45 mV (dark) and 1.42 mV (full scale) off the settled row at tt and 1.83 and
+VSS, read its first row 1.45 mV (dark) and 1.42 mV (full row) off the settled row at tt and 1.83 and
 1.72 mV at ff, so the first valid row was row 2 at 4.99 us (``signoff sim signoff/locds.toml
 wake_poweron --corner ff``, before the fix). Every wake bench had followed a finished frame and a short
 power-down, after which the holds return to their level when the outputs rise at the wake. SHR and SHS
@@ -666,7 +666,7 @@ slew at about 10 V/us and are still rising two cycles into the first row. The ro
 cycle, the holds close half a cycle into the second, and SHR opens at the end of cycle 8, six cycles
 after RST falls as before. TX then rises half a cycle after SHR opens instead of a cycle after, which
 keeps the valid window at cycle 18. Attempts, each a change of the sequencer alone, with the
-first-row error of ``wake_poweron`` (dark, full scale) and of the dark wake after a frame with the
+first-row error of ``wake_poweron`` (dark, full row) and of the dark wake after a frame with the
 bench current at 4.5 uA (``wake_bias_ends``), which read 0.05 mV at tt before:
 
 =====================================================  ==============  ==================  ===============
